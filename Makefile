@@ -1,0 +1,42 @@
+# ============================================================================
+#  Makefile  Yucap layouts, netlists, signoff and tests
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CELLS    := yc_capunit yc_caparray
+LIB      := $(wildcard lib/*.tcl) layout/build.tcl
+
+export PDK_ROOT
+
+.PHONY: all layout netlist signoff test clean
+
+all: signoff
+
+# ----------------------------------------------------------------------------
+#  Layouts and LVS sources
+# ----------------------------------------------------------------------------
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl $(LIB)
+	@mkdir -p build/log
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/log/magic_$*.log 2>&1 \
+		|| { tail -5 build/log/magic_$*.log; exit 1; }
+	@test -s $@
+
+netlist:
+	bash scripts/netlist.sh build/netlist
+
+# ----------------------------------------------------------------------------
+#  Signoff and tests
+# ----------------------------------------------------------------------------
+
+signoff: layout netlist
+	signoff run signoff/mdac.toml
+
+test:
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

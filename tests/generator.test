@@ -1,0 +1,161 @@
+# ============================================================================
+#  generator.test  Parameter limits of the capacitor generators
+# ============================================================================
+
+source [file join $root lib yc_caparray.tcl]
+
+proc rejects {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "accepted"
+    }
+    if {![string match $pattern $message]} {
+        return "wrong message: $message"
+    }
+    return rejected
+}
+
+proc accepts {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return "rejected: $message"
+    }
+    return accepted
+}
+
+# ----------------------------------------------------------------------------
+#  Unit size
+# ----------------------------------------------------------------------------
+
+foreach cell {yc_capunit yc_caparray} {
+    foreach name {w l} {
+        test $cell-$name-min "$cell $name at its lower limit" -body {
+            accepts {${cell}_shapes $name 5.0}
+        } -result accepted
+        test $cell-$name-below "$cell $name one step below its lower limit" -body {
+            rejects {${cell}_shapes $name 4.99} "*parameter $name = 4.99 um is outside 5.0 to 30.0 um"
+        } -result rejected
+        test $cell-$name-max "$cell $name at its upper limit" -body {
+            accepts {${cell}_shapes $name 30.0}
+        } -result accepted
+        test $cell-$name-above "$cell $name one step above its upper limit" -body {
+            rejects {${cell}_shapes $name 30.01} "*parameter $name = 30.01 um is outside*"
+        } -result rejected
+        test $cell-$name-grid "$cell $name off its 10 nm grid" -body {
+            rejects {${cell}_shapes $name 8.005} "*parameter $name = 8.005 um is not a multiple of 0.01 um"
+        } -result rejected
+        test $cell-$name-text "$cell $name not a number" -body {
+            rejects {${cell}_shapes $name eight} "*parameter $name = 'eight' is not a number*"
+        } -result rejected
+        test $cell-$name-missing "$cell $name given empty" -body {
+            rejects {${cell}_shapes $name {}} "*parameter $name is missing*"
+        } -result rejected
+    }
+
+    test $cell-shield-empty "$cell shield net empty" -body {
+        rejects {${cell}_shapes shield {}} "*parameter shield is empty*"
+    } -result rejected
+    test $cell-shield-bad "$cell shield net not a plain name" -body {
+        rejects {${cell}_shapes shield 1VCM} "*parameter shield = '1VCM' is not a plain net name*"
+    } -result rejected
+    test $cell-unknown "$cell unknown parameter" -body {
+        rejects {${cell}_shapes width 8.0} "*unknown parameter width*"
+    } -result rejected
+    test $cell-odd-arguments "$cell parameter without a value" -body {
+        rejects {${cell}_shapes w} "*name value pairs*"
+    } -result rejected
+}
+
+test yc_capunit-shield-port "unit shield named like a plate port" -body {
+    rejects {yc_capunit_shapes shield TOP} "*clashes with a plate port"
+} -result rejected
+
+test yc_caparray-shield-port "array shield named like an array port" -body {
+    rejects {yc_caparray_shapes shield AGG} "*clashes with an array port"
+} -result rejected
+
+# ----------------------------------------------------------------------------
+#  Columns and aggressor layers
+# ----------------------------------------------------------------------------
+
+test yc_caparray-columns-min "columns at the lower limit" -body {
+    accepts {yc_caparray_shapes columns 6}
+} -result accepted
+test yc_caparray-columns-below "columns one pair below the lower limit" -body {
+    rejects {yc_caparray_shapes columns 4} "*parameter columns = 4 is outside 6 to 22"
+} -result rejected
+test yc_caparray-columns-max "columns at the upper limit" -body {
+    accepts {yc_caparray_shapes columns 22}
+} -result accepted
+test yc_caparray-columns-above "columns one pair above the upper limit" -body {
+    rejects {yc_caparray_shapes columns 24} "*parameter columns = 24 is outside 6 to 22"
+} -result rejected
+test yc_caparray-columns-odd "odd columns" -body {
+    rejects {yc_caparray_shapes columns 11} "*parameter columns = 11 is odd*"
+} -result rejected
+test yc_caparray-columns-text "columns not an integer" -body {
+    rejects {yc_caparray_shapes columns 12.5} "*parameter columns = '12.5' is not an integer*"
+} -result rejected
+test yc_caparray-agg-one "aggressor on Metal5 alone" -body {
+    accepts {yc_caparray_shapes agg metal5}
+} -result accepted
+test yc_caparray-agg-empty "aggressor layers empty" -body {
+    rejects {yc_caparray_shapes agg {}} "*parameter agg is empty*"
+} -result rejected
+test yc_caparray-agg-wrong "aggressor on a layer not allowed" -body {
+    rejects {yc_caparray_shapes agg {metal5 metal4}} "*parameter agg holds 'metal4'*"
+} -result rejected
+test yc_caparray-agg-twice "aggressor layer named twice" -body {
+    rejects {yc_caparray_shapes agg {metal6 metal6}} "*names a layer twice"
+} -result rejected
+
+# ----------------------------------------------------------------------------
+#  Position map
+# ----------------------------------------------------------------------------
+
+set ring [lrepeat 12 D]
+set upper {D P7 P5 P3 P1 P9 P10 P2 P4 P6 P8 D}
+set lower {D N7 N5 N3 N1 N9 N10 N2 N4 N6 N8 D}
+
+test yc_caparray-map-default "default map is common-centroid with Cf central" -body {
+    yc::array::default_map 12
+} -result [list $ring $upper $lower $ring]
+
+test yc_caparray-map-explicit "explicit default map" -body {
+    accepts {yc_caparray_shapes map [list $ring $upper $lower $ring]}
+} -result accepted
+
+test yc_caparray-map-ring "active unit moved into the dummy ring" -body {
+    set moved_ring [lreplace $ring 3 3 P3]
+    set moved_upper [lreplace $upper 3 3 D]
+    accepts {yc_caparray_shapes map [list $moved_ring $moved_upper $lower $ring]}
+} -result accepted
+
+test yc_caparray-map-missing "map with a unit missing" -body {
+    rejects {yc_caparray_shapes map [list $ring [lreplace $upper 4 4 D] $lower $ring]} \
+        "*parameter map has no position for unit P1"
+} -result rejected
+
+test yc_caparray-map-twice "map with a unit placed twice" -body {
+    rejects {yc_caparray_shapes map [list [lreplace $ring 0 0 N6] $upper $lower $ring]} \
+        "*parameter map places unit N6 twice*"
+} -result rejected
+
+test yc_caparray-map-unknown "map with an unknown unit" -body {
+    rejects {yc_caparray_shapes map [list [lreplace $ring 0 0 Q1] $upper $lower $ring]} \
+        "*position (0,0) holds 'Q1'*"
+} -result rejected
+
+test yc_caparray-map-short "map row too short" -body {
+    rejects {yc_caparray_shapes map [list $ring [lrange $upper 0 10] $lower $ring]} \
+        "*map row 1 has 11 positions, needs 12"
+} -result rejected
+
+test yc_caparray-map-rows "map with three rows" -body {
+    rejects {yc_caparray_shapes map [list $ring $upper $lower]} "*map has 3 rows, needs 4"
+} -result rejected
+
+test yc_caparray-map-blocked "exit blocked by another active unit" -body {
+    set blocked_ring [lreplace $ring 4 4 P1]
+    set blocked_upper [lreplace $upper 4 5 P9 D]
+    rejects {yc_caparray_shapes map [list $blocked_ring $blocked_upper $lower $ring]} \
+        "*blocks the exit of unit P9 at (1,4) with unit P1"
+} -result rejected

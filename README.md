@@ -1,0 +1,54 @@
+# Yucap
+
+Yucap is a library of matched layout primitives for 1.2 V mixed-signal IP on IHP SG13G2. Each primitive is a Magic Tcl generator in `lib/` with an xschem symbol and schematic in `xschem/`, and each concrete cell is built from source by a script in `layout/`. The library is proven on a fully differential 3-bit MDAC stage, the front-end stage of a pipeline converter.
+
+## 1 Cells
+
+The cells built so far are listed below.
+
+| Cell | Function | Ports |
+|---|---|---|
+| `yc_capunit` | 8.0 um x 8.0 um `cap_cmim` inside a shield on every metal layer, one top-plate opening and one floor hole | TOP, BOT, VCM |
+| `yc_caparray` | 2 x 10 core of shielded units in a full dummy ring (4 x 12 positions), common-centroid order, AGG channel between the core rows | TOP_P1..P10, TOP_N1..N10, BOT_P1..P10, BOT_N1..N10, VCM, AGG |
+
+Units P1 to P8 and N1 to N8 are the sampling units, and P9, P10, N9 and N10 form Cf. Layouts are built into `build/` and never committed.
+
+## 2 Commands
+
+Two commands cover normal use, run from the top of a clone.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and LVS netlist, then runs `signoff run signoff/mdac.toml` |
+| `make test` | runs the generator tests and prints `N passed, N failed` |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, the one list of open items.
+
+## 3 Tools
+
+The project uses the tools below, all found on PATH, with the kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
+
+| Tool | Used for |
+|---|---|
+| `signoff` | DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, specification rows |
+| Magic 8.3 | layout generation and GDS output |
+| xschem 3.4 | schematics and the LVS source netlists |
+| KLayout, netgen | called by `signoff` |
+| ngspice 45 | benches |
+| tclsh 8.6 with tcltest, GNU make | tests and build |
+
+Every tool that the specification names is served on this machine, so none is replaced. `.ci/run` installs make and Tcl from Debian's packages where they are missing, and fails at once when a chip tool or the kit is absent.
+
+## 4 Layout
+
+The files are laid out as below.
+
+| Folder | Contents |
+|---|---|
+| `lib/` | generator procedures |
+| `layout/` | one build script per signoff cell |
+| `xschem/` | symbols, schematics and `xschemrc` |
+| `scripts/` | netlisting |
+| `signoff/` | `mdac.toml`, the locked limits files and `pending` |
+| `doc/` | layout notes |
+| `tests/` | tcltest suites and `cases/` |
