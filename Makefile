@@ -35,7 +35,7 @@ netlist:
 signoff: layout netlist
 	signoff run signoff/mdac.toml
 
-test:
+test: layout netlist
 	tclsh tests/run.tcl
 
 clean:

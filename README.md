@@ -20,7 +20,7 @@ Two commands cover normal use, run from the top of a clone.
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and LVS netlist, then runs `signoff run signoff/mdac.toml` |
-| `make test` | runs the generator tests and prints `N passed, N failed` |
+| `make test` | builds the layouts, runs the generator and bench tests, and prints `N passed, N failed` |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, the one list of open items.
 
@@ -49,6 +49,7 @@ The files are laid out as below.
 | `layout/` | one build script per signoff cell |
 | `xschem/` | symbols, schematics and `xschemrc` |
 | `scripts/` | netlisting |
+| `bench/` | ngspice decks and their Tcl post-processing |
 | `signoff/` | `mdac.toml`, the locked limits files and `pending` |
-| `doc/` | layout notes |
-| `tests/` | tcltest suites and `cases/` |
+| `doc/` | layout notes and bench reports |
+| `tests/` | tcltest suites, `cases/` and `faults/` (deliberate test bugs applied by signoff) |
