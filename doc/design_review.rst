@@ -1,0 +1,107 @@
+==============================
+MDAC design review findings
+==============================
+
+1 Findings of the plan review
+=============================
+
+Each finding of the plan review is listed below with the case that fails, its fix and the test or run that covers it. A covering test or run that does not exist yet is marked "not built yet".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - one SC CMFB on the first-stage loads is positive feedback, and on the second stage alone leaves the first-stage common mode to two fixed currents
+     - SC CMFB as cell ``yc_cmfb`` on the second-stage PMOS loads, plus a continuous first-stage loop
+     - loop bench common-mode probe and a settle run from a rail (not built yet)
+   * - DR2
+     - serious
+     - per-unit exits do not fit a 4 x 5 core, and the longer inner routes alone exceed the 0.1 % spread
+     - 2 x 10 core, every active unit exits outward through the dummy ring with the same shape
+     - spread bench (``spread_pct``) and the array_area row
+   * - DR3
+     - serious
+     - the code-error check took e_i from self-capacitance, so route capacitance predicted a false 16 mV error
+     - spread bench also prints transfer weights and AGG coupling; codeerr bench measures its own weights
+     - spread bench weights; codeerr bench (not built yet)
+   * - DR4
+     - serious
+     - an aggressor outside the ring is beyond the 8 um halo, so shield faults are caught only through the lid
+     - AGG in a channel between the core rows
+     - shield_cut fault and ``c_agg`` of the spread bench
+   * - DR5
+     - serious
+     - 0.1 % settling takes 43 to 53 ns at ss_hot
+     - design point set at ss_hot, outputs held at VCM in PH1
+     - settle bench at ss_hot and the crossing study (not built yet)
+   * - DR6
+     - serious
+     - the residue budget took capacitor mismatch as a pure gain error and had no offset line
+     - targets of 0.02 % weight spread and 78 dB gain, an offset line, new sum of 0.79 mV
+     - ``hand-dr6`` test (1.0 mV at code 4), spread bench weights; residue bench (not built yet)
+   * - DR7
+     - serious
+     - AC benches biased where the MDAC never runs (input common mode at 0.6 V, floating summing and CMFB nodes)
+     - VCMI - VCM source in the DC feedback, CMFB node as a bench net, five warm-up conversions, operating point printed
+     - operating-point lines of every bench and an ota run with a wrong VCMI (not built yet)
+   * - DR8
+     - serious
+     - code_error_match passes on a broken measurement at the 0.02 % weight spread
+     - second pass with a 1 fF bench capacitor, fault codeerr_no_feedthrough, exit on missing weights
+     - codeerr bench and fault codeerr_no_feedthrough (not built yet)
+   * - DR9
+     - serious
+     - a ring check on closed rings passes with a ring removed
+     - check starts from the devices and compares with the declared rings
+     - ring_removed fault and the ring tests (not built yet)
+   * - DR10
+     - moderate
+     - a listed failing test broke the lock
+     - locked row ``yucap:miss:*``
+     - the lock check of every signoff run
+   * - DR11
+     - moderate
+     - noise budget used sqrt(2kT/Cs)
+     - sampled term with Cs + Cf + Cp, op-amp term added, 153 uV at tt and 169 uV at ss_hot
+     - ``hand-noise-tt`` and ``hand-noise-hot`` tests; noise bench (not built yet)
+   * - DR12
+     - moderate
+     - CI had no time budget
+     - fixed counts, cost per cycle in ``doc/ci_budget.rst``, 60 minutes on two cores
+     - CI stage times printed by ``.ci/run``; ``doc/ci_budget.rst`` (not built yet)
+   * - DR13
+     - moderate
+     - 8.0 um units need about 6,400 um2, above the 5,000 um2 stretch row
+     - none, both stretch rows kept and the unit size recorded
+     - array_area row, 7,176.5 um2 in signoff; noise row (not built yet)
+
+2 Cases of the second review
+============================
+
+The three cases below were read from the plan and the specification. Each holds for the plan as written, and each part is not built yet, so the rule below is what the part is built to, and the case stands in ``signoff/pending`` under the row of that part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Pending row
+   * - 7.1
+     - removing the line through N = 0 and N = 8 also removes a feed-through error that is the same on every transition, so codeerr_no_feedthrough survives
+     - compare the accumulated code errors directly, with the prediction scaled by the equation (2) gain factor only, so a constant error per transition counts in ``dev_max_mv``
+     - ``mdac:spec:code_error_match``, ``yucap:fault:codeerr_no_feedthrough``
+   * - 7.2
+     - .noise integrated to the closed-loop bandwidth holds pi/4 of a one-pole band, where the sampled output holds pi/2, so the op-amp term prints low by a factor of 1.41
+     - integrate .noise to at least 100 times the closed-loop bandwidth, until the total stops rising, and fail when the trnoise run differs from it by more than a stated tolerance
+     - ``yucap:stretch:noise``
+   * - 7.3
+     - the first-stage common-mode loop stays closed inside ``yc_ota`` while the loop bench probes the outputs, so a poor margin there is never printed
+     - bring both sides of a break in the first-stage load-gate control net out as ``yc_ota`` ports, joined in the MDAC, probe there too and print the smaller margin as ``cm_pm_deg``
+     - ``yucap:stretch:cm_loop_pm``

@@ -50,6 +50,7 @@ The files are laid out as below.
 | `xschem/` | symbols, schematics and `xschemrc` |
 | `scripts/` | netlisting |
 | `bench/` | ngspice decks and their Tcl post-processing |
+| `hand/` | hand analysis of the stage equations (package `yucap_hand`) and its ideal ngspice stage |
 | `signoff/` | `mdac.toml`, the locked limits files and `pending` |
-| `doc/` | layout notes and bench reports |
+| `doc/` | layout notes, bench reports and the design review table |
 | `tests/` | tcltest suites, `cases/` and `faults/` (deliberate test bugs applied by signoff) |
