@@ -3,5 +3,5 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] build.tcl]
-yc_build yc_capunit w 8.0 l 8.0 shield VCM
+yc_build yc_capunit yc_capunit {} w 8.0 l 8.0 shield VCM
 quit -noprompt

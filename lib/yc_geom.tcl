@@ -153,7 +153,8 @@ proc yc::um {nm} {
 # Paints a shape list into the edit cell.  Metal goes first so that every
 # contact lands on existing metal, and labels become ports in list order.
 proc yc::paint_shapes {shapes} {
-    set order {m1 m2 m3 m4 m5 m6 m7 mimcap mimcc via1 via2 via3 via4 via5 via6}
+    set order {nwell pdiff ndiff psd nsd poly pdc ndc psc nsc pc
+               m1 m2 m3 m4 m5 m6 m7 mimcap mimcc via1 via2 via3 via4 via5 via6}
     foreach layer $order {
         foreach entry $shapes {
             if {[lindex $entry 0] ne "label" && [lindex $entry 0] eq $layer} {

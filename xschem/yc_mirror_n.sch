@@ -1,0 +1,117 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {=============================================
+ yc_mirror_n.sch  NMOS cascoded mirror, 1:5
+=============================================} -600 -440 0 0 0.3 0.3 {}
+T {Mirror row} -100 60 0 0 0.3 0.3 {}
+T {Cascode row} -100 -200 0 0 0.3 0.3 {}
+T {Dummies} 500 -200 0 0 0.3 0.3 {}
+T {Ports} -600 -200 0 0 0.3 0.3 {}
+T {The cascode-row dummies have every terminal on XO, so they only add
+capacitance there; the mirror-row dummies are off with every terminal on S.} -600 420 0 0 0.25 0.25 {}
+N -60 200 -20 200 {lab=IN}
+N 20 140 20 170 {lab=XR}
+N 20 230 20 260 {lab=S}
+N 20 200 80 200 {lab=B}
+N 220 200 260 200 {lab=IN}
+N 300 140 300 170 {lab=XO}
+N 300 230 300 260 {lab=S}
+N 300 200 360 200 {lab=B}
+N -60 -60 -20 -60 {lab=CASC}
+N 20 -120 20 -90 {lab=IN}
+N 20 -30 20 0 {lab=XR}
+N 20 -60 80 -60 {lab=B}
+N 220 -60 260 -60 {lab=CASC}
+N 300 -120 300 -90 {lab=OUT}
+N 300 -30 300 0 {lab=XO}
+N 300 -60 360 -60 {lab=B}
+N 540 200 580 200 {lab=S}
+N 620 140 620 170 {lab=S}
+N 620 230 620 260 {lab=S}
+N 620 200 680 200 {lab=B}
+N 540 -60 580 -60 {lab=XO}
+N 620 -120 620 -90 {lab=XO}
+N 620 -30 620 0 {lab=XO}
+N 620 -60 680 -60 {lab=B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=R
+l=1u
+w=2u
+ng=1
+m=4
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -60 200 0 0 {name=l1 lab=IN}
+C {lab_pin.sym} 20 140 0 1 {name=l2 lab=XR}
+C {lab_pin.sym} 20 260 0 1 {name=l3 lab=S}
+C {lab_pin.sym} 80 200 0 1 {name=l4 lab=B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 200 0 0 {name=O
+l=1u
+w=2u
+ng=1
+m=20
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 200 0 0 {name=l5 lab=IN}
+C {lab_pin.sym} 300 140 0 1 {name=l6 lab=XO}
+C {lab_pin.sym} 300 260 0 1 {name=l7 lab=S}
+C {lab_pin.sym} 360 200 0 1 {name=l8 lab=B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=CR
+l=0.5u
+w=2u
+ng=1
+m=4
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -60 -60 0 0 {name=l9 lab=CASC}
+C {lab_pin.sym} 20 -120 0 1 {name=l10 lab=IN}
+C {lab_pin.sym} 20 0 0 1 {name=l11 lab=XR}
+C {lab_pin.sym} 80 -60 0 1 {name=l12 lab=B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -60 0 0 {name=CO
+l=0.5u
+w=2u
+ng=1
+m=20
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -60 0 0 {name=l13 lab=CASC}
+C {lab_pin.sym} 300 -120 0 1 {name=l14 lab=OUT}
+C {lab_pin.sym} 300 0 0 1 {name=l15 lab=XO}
+C {lab_pin.sym} 360 -60 0 1 {name=l16 lab=B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=DM
+l=1u
+w=2u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 540 200 0 0 {name=l17 lab=S}
+C {lab_pin.sym} 620 140 0 1 {name=l18 lab=S}
+C {lab_pin.sym} 620 260 0 1 {name=l19 lab=S}
+C {lab_pin.sym} 680 200 0 1 {name=l20 lab=B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -60 0 0 {name=DC
+l=0.5u
+w=2u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 540 -60 0 0 {name=l21 lab=XO}
+C {lab_pin.sym} 620 -120 0 1 {name=l22 lab=XO}
+C {lab_pin.sym} 620 0 0 1 {name=l23 lab=XO}
+C {lab_pin.sym} 680 -60 0 1 {name=l24 lab=B}
+C {iopin.sym} -600 -140 0 0 {name=p1 lab=IN}
+C {iopin.sym} -600 -100 0 0 {name=p2 lab=OUT}
+C {iopin.sym} -600 -60 0 0 {name=p3 lab=CASC}
+C {iopin.sym} -600 -20 0 0 {name=p4 lab=S}
+C {iopin.sym} -600 20 0 0 {name=p5 lab=B}
