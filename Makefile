@@ -10,7 +10,7 @@ LIB      := $(wildcard lib/*.tcl) layout/build.tcl
 
 export PDK_ROOT
 
-.PHONY: all layout netlist signoff test clean
+.PHONY: all layout netlist signoff test rings clean
 
 all: signoff
 
@@ -41,3 +41,6 @@ test: layout netlist
 
 clean:
 	rm -rf build
+
+rings: layout
+	bash scripts/rings.sh

@@ -59,7 +59,7 @@ Each finding of the plan review is listed below with the case that fails, its fi
      - serious
      - a ring check on closed rings passes with a ring removed
      - check starts from the devices and compares with the declared rings
-     - ring_removed fault and the ring tests (not built yet)
+     - fault ring_removed and the ring tests in ``tests/rings.test``
    * - DR10
      - moderate
      - a listed failing test broke the lock

@@ -32,7 +32,8 @@ proc yc_diffpair_shapes {args} {
     set cell yc_diffpair
     set params [yc::parse_args $cell {type pmos w 4.5 l 0.5 fingers 16 pattern abba ring 0.5} $args]
     set type [yc::fet::check_type $cell [dict get $params type]]
-    set w [yc::check_length $cell w [dict get $params w] 1.0 20.0]
+    # three tracks per row: S, D1 and D2
+    set w [yc::check_length $cell w [dict get $params w] [yc::fet::min_w 3] 20.0]
     set l [yc::check_length $cell l [dict get $params l] 0.3 10.0]
     set fingers [yc::check_integer $cell fingers [dict get $params fingers] 4 64]
     set pattern [dict get $params pattern]

@@ -36,6 +36,15 @@ namespace eval yc::fet {
     variable max_w        20000
 }
 
+# Narrowest row that holds its Metal2 tracks over the diffusion, in um
+proc yc::fet::min_w {tracks} {
+    variable strip_inset
+    variable endcap
+    variable via
+    variable track_pitch
+    expr {(2 * ($strip_inset + $endcap) + $via + ($tracks - 1) * $track_pitch) / 1000.0}
+}
+
 proc yc::fet::check_type {cell type} {
     if {$type ni {nmos pmos}} {
         yc::fail $cell "parameter type = '$type' is not nmos or pmos"

@@ -28,9 +28,10 @@ proc yc_mirror_shapes {args} {
     set cell yc_mirror
     set params [yc::parse_args $cell {type nmos w 2.0 l 1.0 cascode_w 2.0 cascode_l 0.5 reference 1 ratio 4 ring 0.5} $args]
     set type [yc::fet::check_type $cell [dict get $params type]]
-    set w [yc::check_length $cell w [dict get $params w] 1.0 20.0]
+    # tracks: S, XR and XO in the main row; XR, XO, IN and OUT in the cascode row
+    set w [yc::check_length $cell w [dict get $params w] [yc::fet::min_w 3] 20.0]
     set l [yc::check_length $cell l [dict get $params l] 0.3 10.0]
-    set cascode_w [yc::check_length $cell cascode_w [dict get $params cascode_w] 1.0 20.0]
+    set cascode_w [yc::check_length $cell cascode_w [dict get $params cascode_w] [yc::fet::min_w 4] 20.0]
     set cascode_l [yc::check_length $cell cascode_l [dict get $params cascode_l] 0.3 10.0]
     set reference [yc::check_integer $cell reference [dict get $params reference] 1 4]
     set ratio [yc::check_integer $cell ratio [dict get $params ratio] 1 16]

@@ -159,3 +159,49 @@ test yc_caparray-map-blocked "exit blocked by another active unit" -body {
     rejects {yc_caparray_shapes map [list $blocked_ring $blocked_upper $lower $ring]} \
         "*blocks the exit of unit P9 at (1,4) with unit P1"
 } -result rejected
+
+# ----------------------------------------------------------------------------
+#  Transistor generators
+# ----------------------------------------------------------------------------
+# Each row: generator, parameter, a value just inside, a value just outside,
+# and the message expected for the outside value.
+
+source [file join $root lib yc_diffpair.tcl]
+source [file join $root lib yc_mirror.tcl]
+source [file join $root lib yc_guardring.tcl]
+
+foreach {generator name inside outside message} {
+    yc_diffpair  w          1.58  1.575 "*parameter w = 1.575 um is outside 1.58 to 20.0 um"
+    yc_diffpair  w          20.0  20.005 "*parameter w = 20.005 um is outside 1.58 to 20.0 um"
+    yc_diffpair  l          0.3   0.295 "*parameter l = 0.295 um is outside 0.3 to 10.0 um"
+    yc_diffpair  l          10.0  10.005 "*parameter l = 10.005 um is outside 0.3 to 10.0 um"
+    yc_diffpair  fingers    8     0     "*parameter fingers = 0 is outside 4 to 64"
+    yc_diffpair  fingers    64    72    "*parameter fingers = 72 is outside 4 to 64"
+    yc_diffpair  fingers    16    12    "*parameter fingers = 12 is not a multiple of 8*"
+    yc_diffpair  pattern    ab    abab  "*parameter pattern = 'abab' is not abba or ab"
+    yc_diffpair  type       nmos  nfet  "*parameter type = 'nfet' is not nmos or pmos"
+    yc_diffpair  ring       2.0   2.005 "*parameter ring = 2.005 um is outside 0.5 to 2.0 um"
+    yc_mirror    w          1.58  1.575 "*parameter w = 1.575 um is outside 1.58 to 20.0 um"
+    yc_mirror    cascode_w  2.0   1.995 "*parameter cascode_w = 1.995 um is outside 2.0 to 20.0 um"
+    yc_mirror    cascode_l  0.3   0.295 "*parameter cascode_l = 0.295 um is outside 0.3 to 10.0 um"
+    yc_mirror    cascode_w  20.0  20.005 "*parameter cascode_w = 20.005 um is outside 2.0 to 20.0 um"
+    yc_mirror    ratio      16    17    "*parameter ratio = 17 is outside 1 to 16"
+    yc_mirror    ratio      2     0     "*parameter ratio = 0 is outside 1 to 16"
+    yc_mirror    reference  4     5     "*parameter reference = 5 is outside 1 to 4"
+    yc_mirror    ratio      4     5     "*gives an even row with an odd reference count*"
+    yc_guardring width      2.0   1.995 "*parameter width = 1.995 um is outside 2.0 to 200.0 um"
+    yc_guardring height     200.0 200.005 "*parameter height = 200.005 um is outside 2.0 to 200.0 um"
+    yc_guardring kind       ntap  nwell "*parameter kind = 'nwell' is not ptap or ntap"
+    yc_guardring units      32    33    "*parameter units = 33 is outside 0 to 32"
+    yc_guardring cap_l      0.3   0.295 "*parameter cap_l = 0.295 um is outside 0.3 to 10.0 um"
+    yc_guardring net        VDD   {}    "*parameter net is empty*"
+    yc_guardring net        VDD   C     "*clashes with the capacitor port"
+} {
+    test $generator-$name-$outside "$generator $name = $outside" -body {
+        list [accepts {${generator}_shapes $name $inside}] [rejects {${generator}_shapes $name $outside} $message]
+    } -result {accepted rejected}
+}
+
+test yc_mirror-order "reference units sit symmetric about the centre" -body {
+    list [yc::mirror::order 2 10] [yc::mirror::order 1 4]
+} -result {{O O R O O O O O O R O O} {O O R O O}}

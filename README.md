@@ -11,6 +11,10 @@ The cells built so far are listed below.
 | `yc_capunit` | 8.0 um x 8.0 um `cap_cmim` inside a shield on every metal layer, one top-plate opening and one floor hole | TOP, BOT, VCM |
 | `yc_caparray` | 2 x 10 core of shielded units in a full dummy ring (4 x 12 positions), common-centroid order, AGG channel between the core rows | TOP_P1..P10, TOP_N1..N10, BOT_P1..P10, BOT_N1..N10, VCM, AGG |
 
+| `yc_diffpair_p` | PMOS input pair, 72 um / 0.5 um a side, common centroid over two rows, end dummies | G1, G2, D1, D2, S, B |
+| `yc_mirror_n`, `yc_mirror_p` | cascoded current mirrors, 1:5 NMOS and 1:10 PMOS, mirror and cascode rows | IN, OUT, CASC, S, B |
+| `yc_guardring_p`, `yc_guardring_n` | p-tap and n-tap guard rings, each around a MOS decoupling capacitor | C, VSS or VDD |
+
 Units P1 to P8 and N1 to N8 are the sampling units, and P9, P10, N9 and N10 form Cf. Layouts are built into `build/` and never committed.
 
 ## 2 Commands
@@ -20,7 +24,7 @@ Two commands cover normal use, run from the top of a clone.
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and LVS netlist, then runs `signoff run signoff/mdac.toml` |
-| `make test` | builds the layouts, runs the generator and bench tests, and prints `N passed, N failed` |
+| `make test` | builds the layouts, runs the generator, ring-check and bench tests, and prints `N passed, N failed` |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, the one list of open items.
 
@@ -50,6 +54,7 @@ The files are laid out as below.
 | `xschem/` | symbols, schematics and `xschemrc` |
 | `scripts/` | netlisting |
 | `bench/` | ngspice decks and their Tcl post-processing |
+| `checks/` | the guard-ring check, run in Magic (`make rings`) |
 | `hand/` | hand analysis of the stage equations (package `yucap_hand`) and its ideal ngspice stage |
 | `signoff/` | `mdac.toml`, the locked limits files and `pending` |
 | `doc/` | layout notes, bench reports and the design review table |
