@@ -180,6 +180,12 @@ test characterisation-mirror-least "the least margin of a side is reported" -bod
         [characterisation::figure $report margin_output_mirror_mv]
 } -result {1 10.00}
 
+test characterisation-mirror-least-first "the same margins swapped name the other finger" -body {
+    set report [mirror::report [mirror_log {x3 {0.15 0.14}}] $mirror_netlist yc_mirror_n]
+    list [regexp -line {^output mirror: 2 fingers, least margin on x3 } $report] \
+        [characterisation::figure $report margin_output_mirror_mv]
+} -result {1 10.00}
+
 test characterisation-mirror-missing "a finger missing from the log fails" -body {
     set text [string map {"n.xmirror.x4.nsg13_l" "n.xmirror.x10.nsg13_l"} [mirror_log]]
     catch {mirror::report $text $mirror_netlist yc_mirror_n} message
