@@ -27,7 +27,7 @@ build/gds/%.gds: layout/%.tcl $(LIB)
 	@test -s $@
 
 netlist:
-	bash scripts/netlist.sh build/netlist
+	bash scripts/netlist.sh build/netlist $(CELLS)
 
 # ----------------------------------------------------------------------------
 #  Signoff and tests
@@ -43,4 +43,4 @@ clean:
 	rm -rf build
 
 rings: layout
-	bash scripts/rings.sh
+	bash scripts/rings.sh $(CELLS)

@@ -4,15 +4,16 @@
 # ============================================================================
 set -euo pipefail
 
-if [ $# -ne 1 ]; then
-    echo "usage: $0 OUTDIR" >&2
+if [ $# -lt 2 ]; then
+    echo "usage: $0 OUTDIR CELL..." >&2
     exit 2
 fi
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 mkdir -p "$1"
 outdir=$(cd "$1" && pwd)
-cells=(yc_capunit yc_caparray yc_diffpair_p yc_mirror_n yc_mirror_p yc_guardring_p yc_guardring_n)
+shift
+cells=("$@")
 
 # xschem exits 1 without a message when it cannot create ~/.xschem, as under
 # a HOME that does not exist yet.

@@ -6,10 +6,11 @@ set -uo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 rc="${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-cells=("$@")
-if [ ${#cells[@]} -eq 0 ]; then
-    cells=(yc_capunit yc_caparray yc_diffpair_p yc_mirror_n yc_mirror_p yc_guardring_p yc_guardring_n)
+if [ $# -eq 0 ]; then
+    echo "usage: $0 CELL..." >&2
+    exit 2
 fi
+cells=("$@")
 
 failed=0
 for cell in "${cells[@]}"; do

@@ -118,8 +118,12 @@ test rings-case-no-declaration "a missing declaration fails" -body {
     list $status [string match "*ring declaration * is missing or unreadable" [lindex $lines 0]]
 } -result {1 1}
 
+test rings-no-cells "the script fails when no cell is named" -body {
+    list [catch {exec bash [file join $root scripts rings.sh]} output] [string match "usage:*" $output]
+} -result {1 1}
+
 test rings-built "every built cell passes" -body {
-    set status [catch {exec bash [file join $root scripts rings.sh]} output]
+    set status [catch {exec make -s -C $root rings} output]
     puts $output
     set status
 } -result 0
