@@ -15,22 +15,26 @@ Figure              Measurement
 ``c_agg_UNIT``      coupling from AGG into the held top plate, in aF
 ==================  ======================================================================
 
-``bench/spread_post.tcl`` reads the log and prints ``spread_pct`` = (max - min) / mean x 100 over the 20 active units, the unit farthest from the mean, the same two figures for the transfer weights, and the largest AGG coupling. It exits non-zero when a unit is missing, a line is garbled or a unit is printed twice.
+``bench/spread_post.tcl`` reads the log and prints ``spread_pct`` = (max - min) / mean x 100 over the 20 active units, the unit farthest from the mean, the same two figures for the transfer weights, the largest AGG coupling with its unit, and ``agg_residue_uv``. A tie names the first unit in the order P1..P10, N1..N10. The script exits non-zero when a unit is missing, a line is garbled, a unit is printed twice, a Cf weight is not positive or ``SIGNOFF_VDD`` is not set.
+
+``agg_residue_uv`` is the residue step that one AGG edge of the full supply puts on a summing node. For each side it adds the magnitudes of the ten AGG couplings, multiplies by the corner's VDD and divides by Cf, which is the transfer weight of units 9 and 10 of that side. The larger side is printed. The project's own row ``agg_coupling`` holds it to 100 uV. The residue budget of 0.76 mV leaves 0.24 mV under the 1.0 mV row, and this row takes 0.1 mV of it. A shield missing over every unit changes every unit alike and leaves ``spread_pct`` at zero, so only this row catches it.
+
+``make test`` holds ``agg_residue_uv`` against an ideal charge amplifier in ngspice (``tests/cases/agg_charge.sp``), with a 1.2 V AGG step through three unequal couplings and Cf of 98.4 fF and 98.0 fF. Both gave 137.475 uV.
 
 ``make test`` holds C of TOP_P1 from the bench against the kit's ``cap_cmim`` value (1.5 fF/um2 area, 0.04 fF/um perimeter) plus every extracted capacitor on TOP_P1. The run recorded here gave 105.220 fF from both.
 
 2 Results
 =========
 
-The first layout met the row, so no second attempt was needed. The figures below come from ``signoff run signoff/mdac.toml`` on the layout of this change.
+The first layout met the row, so no second attempt was needed. The figures below come from ``signoff run signoff/mdac.toml``, run when the ``agg_coupling`` row was added.
 
-=========  ============  ==========  ============  ==========  ==============
-Corner     spread_pct    C_top, fF   weight, %     w, fF       AGG, aF
-=========  ============  ==========  ============  ==========  ==============
-tt         0.00000       105.22      0.00000       98.40       0.000
-ss_hot     0.00000       114.86      0.00000       108.04      0.000
-ff_cold    0.00000       95.60       0.00000       88.78       0.000
-=========  ============  ==========  ============  ==========  ==============
+=========  ============  ==========  ============  ==========  ==============  ===============
+Corner     spread_pct    C_top, fF   weight, %     w, fF       AGG, aF         AGG residue, uV
+=========  ============  ==========  ============  ==========  ==============  ===============
+tt         0.00000       105.22      0.00000       98.40       0.000           0.000
+ss_hot     0.00000       114.86      0.00000       108.04      0.000           0.000
+ff_cold    0.00000       95.60       0.00000       88.78       0.000           0.000
+=========  ============  ==========  ============  ==========  ==============  ===============
 
 The spread is zero because every active unit has the same shapes within Magic's 8 um coupling halo, mirrored between the halves, and every exit runs the same length under one dummy. At tt the top-plate net carries 97.28 fF of MIM and 7.94 fF of wiring, of which 6.71 fF goes to the shield, 1.12 fF to the unit's own bottom-plate exit and 0.11 fF to the substrate at the array edge. The row does not include random MIM mismatch, which the kit models separately.
 
@@ -45,4 +49,5 @@ Fault                  Patch                                            Result a
 cap_enlarged_spread    unit P3 drawn 8.16 um x 8.00 um                  spread_pct 1.820, P3 named, row fails
 cap_enlarged_lvs       the same patch                                   LVS fails on the size of P3
 shield_cut             lid and channel-side wall of P3 removed          spread_pct 0.570, P3 named, AGG 198 aF
+shield_cut_all         lid and channel-side wall of every unit removed  spread_pct 0, AGG 1980 aF a side, 12,075 uV, agg_coupling fails
 =====================  ===============================================  ============================================
