@@ -69,3 +69,7 @@ S2f f out ph2 0 ideal
 S1x x 0   ph1 0 ideal
 Cp  x 0  {cp}
 Eamp out 0 0 x {a0}
+
+* Switch feed-through: cft from PH2 to the summing node adds -cft V(ph2) / Cf at
+* the output.  In PH2 it also loads the summing node, so it counts in Cp there.
+Cft ph2 x {cft}

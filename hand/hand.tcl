@@ -116,14 +116,39 @@ proc hand::code_errors {transitions} {
     return $result
 }
 
-# Transition error of each step D(k-1) -> D(k) for unit errors e_k: the unit
-# switched in that step carries -V_REF e_k, scaled by the gain factor.
+# Predicted transition error of each step D(k-1) -> D(k).  The measured step of
+# unit k is -V_REF (1 + e_k) f, with f = G / G0 of equation (2), so its error
+# against the ideal -V_REF is V_REF (1 - f) - V_REF e_k f.  The finite-gain
+# term V_REF (1 - f) is kept here and in the measurement alike, so a constant
+# error per step accumulates on both sides instead of dropping out.
 proc hand::transition_errors {vref errors {factor 1.0}} {
     set vref [hand::number hand::transition_errors V_REF $vref 0 Inf 1]
     set factor [hand::number hand::transition_errors factor $factor 0 Inf 1]
     hand::errors hand::transition_errors $errors 8
     set result {}
-    foreach e $errors { lappend result [expr {-$vref * $e * $factor}] }
+    foreach e $errors { lappend result [expr {$vref * (1.0 - (1.0 + $e) * $factor)}] }
+    return $result
+}
+
+# Measured transition errors from the two runs of figure 6.  The feed-through
+# run holds D(k-1) in both phases and is subtracted from the transition run,
+# which steps from D(k-1) to D(k), and the ideal step -V_REF is taken off.
+proc hand::measured_transitions {steps feeds vref} {
+    set vref [hand::number hand::measured_transitions V_REF $vref 0 Inf 1]
+    if {[llength $steps] == 0} {
+        error "hand::measured_transitions: no transition runs given"
+    }
+    if {[llength $feeds] != [llength $steps]} {
+        error "hand::measured_transitions: [llength $steps] transition runs but [llength $feeds] feed-through runs"
+    }
+    set result {}
+    set index 0
+    foreach step $steps feed $feeds {
+        incr index
+        set step [hand::number hand::measured_transitions "transition run $index" $step]
+        set feed [hand::number hand::measured_transitions "feed-through run $index" $feed]
+        lappend result [expr {$step - $feed + $vref}]
+    }
     return $result
 }
 

@@ -9,6 +9,7 @@ namespace eval hand::sim {
     variable cunit 100e-15
     variable cf    200e-15
     variable cp    180e-15
+    variable clock 1.0      ;# PH2 high level in check.sp
     variable runs  0
 }
 
@@ -34,11 +35,12 @@ proc hand::sim::run {folder params} {
     return $value
 }
 
-proc hand::sim::base {a0 errors} {
+# feedthrough is the PH2-to-summing-node capacitance cft of the deck
+proc hand::sim::base {a0 errors {feedthrough 0}} {
     variable cunit
     variable cf
     variable cp
-    set params [dict create a0 $a0 cunit $cunit cf $cf cp $cp pf 0]
+    set params [dict create a0 $a0 cunit $cunit cf $cf cp $cp pf 0 cft $feedthrough]
     set index 0
     foreach e $errors { dict set params e[incr index] $e }
     return $params
@@ -69,16 +71,16 @@ proc hand::sim::gain {folder form a0 vin} {
 }
 
 # Residue of code N for input vin, bottom plates to +/-vref in PH2
-proc hand::sim::residue {folder code vin vref errors a0} {
-    set params [hand::sim::base $a0 $errors]
+proc hand::sim::residue {folder code vin vref errors a0 {feedthrough 0}} {
+    set params [hand::sim::base $a0 $errors $feedthrough]
     set params [hand::sim::set_plates $params 1 [lrepeat 8 $vin]]
     set params [hand::sim::set_plates $params 2 [hand::sim::plates $code $vref]]
     hand::sim::run $folder $params
 }
 
 # Calibration run: code `from` in PH1, code `to` in PH2
-proc hand::sim::transition {folder from to vref errors a0} {
-    set params [hand::sim::base $a0 $errors]
+proc hand::sim::transition {folder from to vref errors a0 {feedthrough 0}} {
+    set params [hand::sim::base $a0 $errors $feedthrough]
     set params [hand::sim::set_plates $params 1 [hand::sim::plates $from $vref]]
     set params [hand::sim::set_plates $params 2 [hand::sim::plates $to $vref]]
     hand::sim::run $folder $params
