@@ -15,6 +15,16 @@ namespace eval rings {
         ntap {nsubdiffcont ntapdiffcont}
     }
     variable metal1_types {metal1 ndiffc pdiffc psubdiffcont nsubdiffcont ptapdiffcont ntapdiffcont polycont via1}
+
+    # The gate types with a ring rule, and every other type that needs none.
+    # Any further type fails, because a device the check does not know (the
+    # kit's hvnmos, for one) would otherwise never be asked for a ring.
+    variable device_rings {nmos ptap pmos ntap}
+    variable ringless_types {
+        nwell ndiff pdiff ndiffc pdiffc poly polycont
+        metal2 metal3 metal4 metal5 metal6 metal7 via2 via3 via4 via5 via6
+        mimcap mimcapcontact checkpaint error_p error_s error_ps
+    }
 }
 
 proc rings::rects {layout types} {
@@ -139,13 +149,15 @@ proc rings::cell_of {grid x y} {
 # ----------------------------------------------------------------------------
 #  Analysis
 # ----------------------------------------------------------------------------
-# Returns a dict: rings (list of {kind cells point contacts}), devices (list
-# of {type centre enclosing_ring_indices}) and problems.
+# Returns a dict: rings (list of {kind point has_contact}), devices (list of
+# {type rect enclosing_ring_indices}) and unknown (list of {type first_rect}).
 
 proc rings::analyse {layout} {
     variable tap_types
     variable tap_contacts
     variable metal1_types
+    variable device_rings
+    variable ringless_types
     set metal1 [rings::rects $layout $metal1_types]
     set pure_metal1 [rings::rects $layout metal1]
     set wells [rings::rects $layout nwell]
@@ -165,14 +177,23 @@ proc rings::analyse {layout} {
         dict set contacts $kind [rings::rects $layout [dict get $tap_contacts $kind]]
     }
 
+    # types without a rule
+    set known [concat [dict keys $device_rings] $ringless_types $metal1_types {*}[dict values $tap_types]]
+    set unknown {}
+    foreach type [lsort [dict keys $layout]] {
+        if {$type ni $known && [llength [dict get $layout $type]]} {
+            lappend unknown [list $type [lindex [dict get $layout $type] 0]]
+        }
+    }
+
     set devices {}
-    foreach type {nmos pmos} {
+    foreach type [dict keys $device_rings] {
         foreach rect [rings::rects $layout $type] { lappend devices [list $type $rect] }
     }
     set everything [list $wells {*}[dict values $walls] {*}[dict values $contacts]]
     foreach device $devices { lappend everything [list [lindex $device 1]] }
     if {[llength [concat {*}$everything]] == 0} {
-        return [dict create rings {} devices {}]
+        return [dict create rings {} devices {} unknown $unknown]
     }
     set grid [rings::grid $everything]
     set well_groups [rings::components [rings::cover $grid $wells]]
@@ -222,10 +243,10 @@ proc rings::analyse {layout} {
         set index 0
         foreach ring $rings {
             lassign $ring kind group reached point has_contact
-            set wanted [expr {$type eq "nmos" ? "ptap" : "ntap"}]
+            set wanted [dict get $device_rings $type]
             if {$kind eq $wanted && $has_contact && ![dict exists $reached $cell] && ![dict exists $group $cell]} {
                 set in_well 1
-                if {$type eq "pmos"} {
+                if {$wanted eq "ntap"} {
                     dict for {ring_cell -} $group {
                         if {$well_group eq "" || ![dict exists $well_group $ring_cell]} { set in_well 0; break }
                     }
@@ -241,7 +262,7 @@ proc rings::analyse {layout} {
         lassign $ring kind group reached point has_contact
         lappend summary [list $kind $point $has_contact]
     }
-    dict create rings $summary devices $result_devices
+    dict create rings $summary devices $result_devices unknown $unknown
 }
 
 # Compares the analysis, with a net name per ring, against the declaration.
@@ -253,6 +274,11 @@ proc rings::judge {analysis nets declared {unit_um 0.005}} {
                 || ![string is integer -strict [lindex $item 2]] || [lindex $item 2] < 1} {
             return [list "declaration '$item' is not {ptap|ntap NET COUNT}"]
         }
+    }
+    foreach item [dict get $analysis unknown] {
+        lassign $item type rect
+        set where [format "%.3f, %.3f" [expr {[lindex $rect 0] * $unit_um}] [expr {[lindex $rect 1] * $unit_um}]]
+        lappend problems "$type at ($where) um has no ring rule"
     }
     set found [dict create]
     set index 0
@@ -289,7 +315,9 @@ proc rings::judge {analysis nets declared {unit_um 0.005}} {
         set where [format "%.3f, %.3f" [expr {[lindex $rect 0] * $unit_um}] [expr {[lindex $rect 1] * $unit_um}]]
         lappend problems "$type at ($where) um lies in no closed $kind ring"
     }
-    if {$loose > 3} {
+    if {$loose == 4} {
+        lappend problems "1 more device lies in no closed ring of its kind"
+    } elseif {$loose > 4} {
         lappend problems "[expr {$loose - 3}] more devices lie in no closed ring of their kind"
     }
     return $problems

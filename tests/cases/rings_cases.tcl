@@ -52,6 +52,26 @@ lassign $ring_box x0 y0 x1 y1
 set middle [expr {($y0 + $y1) / 2}]
 case ring_gap $decap {{ptap VSS 1}} [list [yc::um [expr {$x0 - 100}]] [yc::um $middle] [yc::um [expr {$x0 + 600}]] [yc::um [expr {$middle + 5}]]]
 
+# the kit's own thick-oxide devices beside the ring, and a MIM capacitor alone
+foreach {name device params shapes declared} [list \
+    hv_nmos  sg13_hv_nmos {w 1.0 l 0.45} $decap {{ptap VSS 1}} \
+    hv_pmos  sg13_hv_pmos {w 1.0 l 0.45} $decap {{ptap VSS 1}} \
+    mim_only cap_cmim     {w 5.0 l 5.0}  {}     {}] {
+    load $name -silent
+    yc::paint_shapes $shapes
+    box values [yc::um [expr {$x1 + 3000}]] [yc::um $y0] [yc::um [expr {$x1 + 3000}]] [yc::um $y0]
+    magic::gencell sg13g2::$device device {*}$params
+    foreach child [cellname list children $name] {
+        load $child -silent
+        save $child
+    }
+    load $name -silent
+    save $name
+    set handle [open $name.rings w]
+    puts $handle $declared
+    close $handle
+}
+
 # no transistors and no ring
 case no_devices {{m1 {0 0 2000 2000}} {label PLATE m1 {0 0 500 500}}} {}
 
