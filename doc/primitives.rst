@@ -52,6 +52,9 @@ The check fails on any of the cases below.
 * an NMOS gate inside no closed p-tap ring
 * a PMOS gate inside no closed n-tap ring that lies within the gate's own n-well
 * a ring with no contact, a missing or foreign layout, a missing or garbled declaration
+* a layer type that the check has no rule for, such as the kit's thick-oxide ``hvnmos`` and ``hvpmos``, a poly resistor or a diode, named with its place
+
+A cell that holds only MIM capacitors needs no ring and passes. Loose devices are named up to three, and the rest are counted.
 
 ``make rings`` runs the check on every built cell, and ``make test`` runs it on the drawn cases of ``tests/cases/rings_cases.tcl``. The fault ring_removed draws ``yc_mirror_n`` without its ring and must be reported as ``ptap ring on B: declared 1, found 0``.
 
