@@ -16,7 +16,7 @@ Bench                       Cell             Conditions
 ``bench/mirror_p.sp``       yc_mirror_p      10 uA ideal reference from IN to VSS, CASC at VDD - 0.90 V, OUT at 0.60 V, S and B at VDD
 ==========================  ===============  ==================================================================================
 
-The pair bench prints ``offset_mv``, which is V(G1) - V(G2) where the two drain currents are equal, and the operating point at that input: ``vs_v``, ``id1_ua`` and ``id2_ua``. The mirror benches print ``ratio_err_pct`` = (Iout / Iin / ratio - 1) x 100 and ``rout_mohm``, which is the output resistance from a 1 Hz AC run with the source on OUT driven. ``bench/mirror_post.tcl`` reads Vds and Vdsat (PSP's ``vdss``) of every extracted finger from the log. It assigns each finger a role from its nets, since the extractor renumbers fingers and may swap drain and source. It then prints the least Vds - Vdsat of each role as ``margin_ROLE_mv``.
+The pair bench prints ``offset_mv``, which is V(G1) - V(G2) where the two drain currents are equal, and the operating point at that input: ``vs_v``, ``id1_ua`` and ``id2_ua``. The mirror benches print ``ratio_err_pct`` = (Iout / Iin / ratio - 1) x 100 and ``rout_mohm``, which is the output resistance from a 1 Hz AC run with the source on OUT driven. ``bench/mirror_post.tcl`` reads Vds and Vdsat (PSP's ``vdss``) of every extracted finger from the log. It assigns each finger a role from its nets, since the extractor renumbers fingers and may swap drain and source. It then prints the least Vds - Vdsat of each role as ``margin_ROLE_mv``. PSP reports both ``vds`` and ``vdss`` as magnitudes for either device type, so the same difference serves both mirrors, and a negative margin is a finger below saturation.
 
 The rows in ``signoff/mdac.toml`` are listed below. They are stretch rows without limits, because the specification bounds none of these figures.
 
@@ -93,14 +93,35 @@ The yc_mirror_n ratio error is the output conductance of the mirror devices at w
 4 Hand checks
 =============
 
-``tests/characterisation.test`` reruns the tt figures and holds them against hand figures. Its output in ``tclsh tests/run.tcl`` on the layouts of this change is given below.
+``tests/characterisation.test`` reruns the benches and holds their figures against hand figures. Its output in ``make test`` on the layouts of this change is given below.
 
-=================  ==========  ==========  =======  ==============
-Check              Bench       Hand        Ratio    Passes within
-=================  ==========  ==========  =======  ==============
-pair sigma, mV     0.3974      0.5185      0.766    0.6 to 1.4
-mirror_n rout      0.5881      0.4854      1.211    0.9 to 1.5
-mirror_p rout      1.7883      1.4686      1.218    0.9 to 1.5
-=================  ==========  ==========  =======  ==============
+===================  ==========  ==========  =======  ==============
+Check                Bench       Hand        Ratio    Passes within
+===================  ==========  ==========  =======  ==============
+pair sigma, mV       0.3974      0.5185      0.766    0.6 to 1.4
+mirror_n rout, Mohm  0.5881      0.4854      1.211    1.0 to 1.5
+mirror_p rout, Mohm  1.7883      1.4686      1.218    1.0 to 1.5
+===================  ==========  ==========  =======  ==============
 
-The Pelgrom figure takes A_VT from the kit's model file and the gate areas from the extracted netlist. The window allows for the 13 % sampling error of 30 samples. The rout figure is gm_c ro_c ro_m, computed from an ngspice operating point of the 20 output mirror and 20 cascode fingers biased at the bench's V(IN), V(CASC) and V(OUT). For yc_mirror_n these are gm_c = 0.9986 mS, ro_c = 21.07 kohm and ro_m = 23.08 kohm, and for yc_mirror_p they are 0.9943 mS, 30.99 kohm and 47.67 kohm. The estimate leaves out the cascode's body transconductance and the ro_c + ro_m term, which both raise Rout, so the bench sits about 21 % above it. A bench figure off by a factor of 2 in either direction falls outside each window. With ``rout_mohm`` halved in ``bench/mirror_n.sp`` and ``offset_mv`` doubled in ``bench/pair_offset.sp``, both checks failed, at ratios of 0.606 and 1.533.
+The Pelgrom figure takes A_VT from the kit's model file and the gate areas from the extracted netlist. The window allows for the 13 % sampling error of 30 samples.
+
+The mirror hand figures come from a separate ngspice deck that holds both stacks of the cell alone. Each role is one instance whose model, w, l, ng and m are read from the cell's schematic netlist (``build/netlist/CELL.spice``, which LVS holds to the layout). The deck takes the model section, temperature and VDD from the deck that ``signoff sim`` wrote for the run, and fixes V(IN), V(CASC) and V(OUT) at the values that the bench printed, so the two inner nodes settle as they do in the bench.
+
+The rout figure is gm_c ro_c ro_m from that deck at tt. For yc_mirror_n these are gm_c = 0.9986 mS, ro_c = 21.07 kohm and ro_m = 23.08 kohm, and for yc_mirror_p they are 0.9943 mS, 30.99 kohm and 47.67 kohm. The estimate leaves out three terms that all raise Rout: gmb_c / gm_c, 1 / (gm_c ro_m) and 1 / (gm_c ro_c). The bench must therefore sit at or above the estimate, and the check fails a ratio below 1.0. From the same operating points the three terms come to 0.121 + 0.043 + 0.048 = 0.211 for yc_mirror_n (gmb_c = 0.1203 mS) and 0.164 + 0.021 + 0.032 = 0.218 for yc_mirror_p (gmb_c = 0.1632 mS), which accounts for both measured ratios. The upper end of 1.5 leaves room for these terms and fails a bench figure twice the estimate. With ``rout_mohm`` halved in ``bench/mirror_n.sp`` and ``offset_mv`` doubled in ``bench/pair_offset.sp``, both checks failed, at ratios of 0.606 and 1.533. With ``rout_mohm`` scaled by 0.8 the mirror_n ratio fell to 0.969, which the present window fails and the former window of 0.9 to 1.5 passed. With m = 10 written for the output devices of ``build/netlist/yc_mirror_n.spice`` and the layout unchanged, the hand figure doubled and the check failed at a ratio of 0.606.
+
+The margins are compared at ss_hot, where two yc_mirror_n devices sit below saturation. The deck takes Vds from its own node voltages, with the sign of the device type, and Vdsat from the model. The figures are given below.
+
+===========  ==================  ==========  ==========
+Cell         Role                Bench, mV   Deck, mV
+===========  ==================  ==========  ==========
+yc_mirror_n  reference mirror    -11.56      -11.563
+yc_mirror_n  output mirror       4.39        4.395
+yc_mirror_n  reference cascode   -12.84      -12.845
+yc_mirror_n  output cascode      259.71      259.709
+yc_mirror_p  reference mirror    31.34       31.337
+yc_mirror_p  output mirror       30.87       30.866
+yc_mirror_p  reference cascode   82.74       82.742
+yc_mirror_p  output cascode      66.25       66.253
+===========  ==================  ==========  ==========
+
+Every bench margin must lie within 0.1 mV of the deck. The bench prints margins to 0.01 mV, and apart from that rounding the two differ only in the junction areas and dummy fingers of the extracted cell. They agree within 0.006 mV. The tolerance is 40 times below the smallest margin compared (4.39 mV), so a margin that is doubled, halved or of the wrong sign fails. With the margin in ``bench/mirror_post.tcl`` replaced by its absolute value, the yc_mirror_n comparison failed on both reference devices (+11.56 mV and +12.84 mV against the deck), and so did the five post-processing tests whose fingers sit below saturation. The test file before this change passed all its tests with that replacement in place.
