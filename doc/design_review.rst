@@ -54,7 +54,7 @@ Each finding of the plan review is listed below with the case that fails, its fi
      - serious
      - code_error_match passes on a broken measurement at the 0.02 % weight spread
      - second pass with a 1 fF bench capacitor, fault codeerr_no_feedthrough, exit on missing weights
-     - codeerr bench and fault codeerr_no_feedthrough (not built yet)
+     - ``hand-sim-code-errors`` with a 1 fF PH2 feed-through, held against the prediction and the equation (4) residue steps, and the planted bugs ``hand_no_feedthrough``, ``hand_no_accumulation`` and ``hand_no_finite_gain`` in ``tests/hand_sim.test``; codeerr bench and fault codeerr_no_feedthrough (not built yet)
    * - DR9
      - serious
      - a ring check on closed rings passes with a ring removed
@@ -105,3 +105,48 @@ The three cases below were read from the plan and the specification. Each holds 
      - the first-stage common-mode loop stays closed inside ``yc_ota`` while the loop bench probes the outputs, so a poor margin there is never printed
      - bring both sides of a break in the first-stage load-gate control net out as ``yc_ota`` ports, joined in the MDAC, probe there too and print the smaller margin as ``cm_pm_deg``
      - ``yucap:stretch:cm_loop_pm``
+
+3 Review of the landed primitives
+=================================
+
+The review of the primitives, benches and hand analysis found the cases below, each shown on a copy of the project. Each is now held by the test or fault named with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3.1
+     - with the lid and channel-side wall removed over every active unit the spread stays at 0 % and the 198 aF of AGG coupling a unit was judged by nothing
+     - the project's row ``agg_coupling`` holds the residue step of a full-supply AGG edge over Cf to 100 uV, 0.1 mV of the budget's 0.24 mV headroom
+     - fault ``shield_cut_all`` (12,075 uV at tt), ``spread-agg-*`` tests and ``spread-agg-sim`` against an ideal charge amplifier
+   * - R3.2
+     - ``yc_capunit`` broke M5.f from about 10 um and the slit rules at 30 um, inside its accepted range
+     - see section 1 of ``doc/layout_notes.rst``
+     - signoff cells at intermediate and largest unit sizes, and the array at the largest unit
+   * - 9.3
+     - the AGG pick was tested in one order with a negative largest value, so ``-v`` in place of ``abs(v)`` passed
+     - tests in both orders with a positive largest value, and a tie case
+     - ``spread-agg-positive``, ``spread-agg-positive-first``, ``spread-agg-tie``, ``spread-tie``
+   * - 9.4
+     - no mirror test held a finger out of saturation, so ``abs(vds - vdss)`` passed
+     - negative-margin cases for NMOS and PMOS, and the margins held against a second ngspice run of the same stacks
+     - ``characterisation-mirror-negative-*`` and ``characterisation-margin-*``
+   * - 9.5
+     - the ideal stage had no feed-through and the accumulation was applied to both sides, so neither could fail
+     - 1 fF from PH2 to the summing node and an independent sum of equation (4) residue steps
+     - ``hand-sim-code-errors`` and ``hand-sim-planted-*``
+   * - 9.6
+     - hand-analysis limits were tested only far past their bounds
+     - a value just past and just inside every limit
+     - limit table in ``tests/hand.test``
+   * - 9.7
+     - printed run counts, a comment's sum and the rout window did not match what ran, and the rout hand deck fixed its own sizes
+     - counts taken from the runs, the rout ratio held from 1.0 to 1.5, sizes read from the cell's netlist
+     - ``characterisation-rout-window``, ``characterisation-cell-*``
+   * - 9.8
+     - the ring check ignored MOS types other than ``nmos`` and ``pmos``, and the gap test accepted any two problems
+     - every layer type without a ring rule fails by name, and the gap test names both problems
+     - ``rings-hv-*``, ``rings-kit-types``, ``rings-loose-*``, ``rings-metal-gap``
