@@ -10,6 +10,11 @@ source [file join [file dirname [info script]] yc_geom.tcl]
 # The enclosure band runs from 0.6 um to 2.5 um outside the MIM edge, so two
 # units 3.1 um apart share one 1.90 um wall.  TopMetal1 needs the full 1.90 um
 # where it carries TopVia2.
+#
+# A bottom plate wider than 10 um both ways needs 0.6 um of Metal5 space
+# beside its sides (M5.f), so its Metal5 wall narrows to 0.70 um and the via
+# strips to 0.60 um.  A floor or lid sheet over 30 um both ways gets slits
+# (Slt.c), drawn as holes because Magic has no slit layer.
 
 namespace eval yc::unit {
     variable m5_enclosure   600
@@ -17,6 +22,9 @@ namespace eval yc::unit {
     variable band_outer    2500
     variable band_centre   1550
     variable m5_inset       210
+    variable m5_wide_space  600
+    variable m5_wide_width 10000
+    variable via_enclosure   50
     variable top_inset     1040
     variable stub_width    1640
     variable tm1_space     1640
@@ -29,6 +37,11 @@ namespace eval yc::unit {
     variable lane_top       600
     variable lane_bottom   1800
     variable via_margin     350
+    variable slit_sheet   30000
+    variable slit_width    2800
+    variable slit_length  20000
+    variable slit_inset     400
+    variable slit_pitch   25000
     variable min_um         5.0
     variable max_um        30.0
 }
@@ -37,6 +50,19 @@ proc yc::unit::pitch {size_nm} {
     variable band_inner
     variable band_outer
     expr {$size_nm + $band_inner + $band_outer}
+}
+
+# Metal5 wall inset from the band edges, wider once the plate counts as wide
+proc yc::unit::m5_inset {w l} {
+    variable m5_inset
+    variable m5_wide_space
+    variable m5_wide_width
+    variable m5_enclosure
+    variable band_inner
+    if {min($w, $l) + 2 * $m5_enclosure <= $m5_wide_width} {
+        return $m5_inset
+    }
+    expr {$m5_enclosure + $m5_wide_space - $band_inner}
 }
 
 # Checks w and l; both are kept on a 10 nm grid so the MIM centre lies on 5 nm
@@ -54,13 +80,11 @@ proc yc::unit::boxes {w l} {
     variable band_inner
     variable band_outer
     variable band_centre
-    variable m5_inset
     variable top_inset
     variable tv1_box
     variable strip
-    variable pad
-    variable lane_top
-    variable lane_bottom
+    variable via_enclosure
+    set inset [yc::unit::m5_inset $w $l]
     set a [expr {$w / 2}]
     set b [expr {$l / 2}]
     set mim [list [expr {-$a}] [expr {-$b}] $a $b]
@@ -69,9 +93,9 @@ proc yc::unit::boxes {w l} {
     dict set boxes top      [yc::grow $mim [expr {-$top_inset}]]
     dict set boxes outer    [yc::grow $mim $band_outer]
     dict set boxes band     [yc::ring [yc::grow $mim $band_outer] [yc::grow $mim $band_inner]]
-    dict set boxes m5band   [yc::ring [yc::grow $mim [expr {$band_outer - $m5_inset}]] \
-                                      [yc::grow $mim [expr {$band_inner + $m5_inset}]]]
-    set half [expr {$strip / 2}]
+    dict set boxes m5band   [yc::ring [yc::grow $mim [expr {$band_outer - $inset}]] \
+                                      [yc::grow $mim [expr {$band_inner + $inset}]]]
+    set half [expr {min($strip / 2, ($band_outer - $band_inner) / 2 - $inset - $via_enclosure)}]
     dict set boxes strip    [yc::ring [yc::grow $mim [expr {$band_centre + $half}]] \
                                       [yc::grow $mim [expr {$band_centre - $half}]]]
     set half [expr {$tv1_box / 2}]
@@ -86,7 +110,6 @@ proc yc::unit::boxes {w l} {
 proc yc::unit::cuts {w l} {
     variable band_inner
     variable band_outer
-    variable m5_inset
     variable stub_width
     variable tm1_space
     variable pad
@@ -94,6 +117,7 @@ proc yc::unit::cuts {w l} {
     variable lane_top
     variable lane_bottom
     set boxes [yc::unit::boxes $w $l]
+    set inset [yc::unit::m5_inset $w $l]
     set b [expr {$l / 2}]
     set yd [dict get $boxes drop_y]
     set yb [dict get $boxes bottom_y]
@@ -101,11 +125,84 @@ proc yc::unit::cuts {w l} {
     set gap [expr {$pad / 2 + $metal_space}]
     dict set cuts m6 [list [list [expr {$lane_top - $opening}] [expr {$b + $band_inner}] \
                                  [expr {$lane_top + $opening}] [expr {$b + $band_outer}]]]
-    dict set cuts m5 [list [list [expr {$lane_top - $gap}] [expr {$b + $band_inner + $m5_inset}] \
-                                 [expr {$lane_top + $gap}] [expr {$b + $band_outer - $m5_inset}]]]
+    dict set cuts m5 [list [list [expr {$lane_top - $gap}] [expr {$b + $band_inner + $inset}] \
+                                 [expr {$lane_top + $gap}] [expr {$b + $band_outer - $inset}]]]
     dict set cuts m4 [list [yc::centred $lane_top $yd [expr {2 * $gap}] [expr {2 * $gap}]] \
                            [yc::centred $lane_bottom $yb [expr {2 * $gap}] [expr {2 * $gap}]]]
     return $cuts
+}
+
+# Slits of one unit, by layer.  Rows and columns share the pitch evenly, so
+# the pattern repeats from unit to unit.  Metal4 and TopMetal2 take east-west
+# slits and Metal1 north-south ones, so the two floors open together only
+# where they cross.
+proc yc::unit::slits {w l} {
+    variable slit_width
+    variable slit_length
+    variable slit_inset
+    variable slit_pitch
+    set px [yc::unit::pitch $w]
+    set py [yc::unit::pitch $l]
+    set rows [expr {($py + $slit_pitch - 1) / $slit_pitch}]
+    set columns [expr {($px + $slit_pitch - 1) / $slit_pitch}]
+    set half_x [expr {min($slit_length / 2, $w / 2 - $slit_inset)}]
+    set half_y [expr {min($slit_length / 2, $l / 2 - $slit_inset)}]
+    set half_width [expr {$slit_width / 2}]
+    set slits [dict create m1 {} m4 {} m7 {}]
+    for {set k 0} {$k < $rows} {incr k} {
+        set y [yc::snap [expr {$py * (2.0 * $k + 1 - $rows) / (2.0 * $rows)}]]
+        set bar [list [expr {-$half_x}] [expr {$y - $half_width}] $half_x [expr {$y + $half_width}]]
+        dict lappend slits m4 $bar
+        dict lappend slits m7 $bar
+    }
+    for {set k 0} {$k < $columns} {incr k} {
+        set x [yc::snap [expr {$px * (2.0 * $k + 1 - $columns) / (2.0 * $columns)}]]
+        dict lappend slits m1 [list [expr {$x - $half_width}] [expr {-$half_y}] [expr {$x + $half_width}] $half_y]
+    }
+    return $slits
+}
+
+# One flag per placed unit: whether the floor and lid sheet that it joins
+# spans more than slit_sheet both ways.  Sheets are the units' outer boxes
+# joined where they touch.
+proc yc::unit::slitted {w l units} {
+    variable slit_sheet
+    set outer [dict get [yc::unit::boxes $w $l] outer]
+    set placed {}
+    set group {}
+    set index 0
+    foreach unit $units {
+        dict with unit {
+            lappend placed [yc::place $outer $cx $cy $fx $fy]
+        }
+        lappend group $index
+        incr index
+    }
+
+    # join touching boxes
+    set count [llength $placed]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j 0} {$j < $i} {incr j} {
+            if {[lindex $group $i] == [lindex $group $j]} { continue }
+            if {![yc::touches [lindex $placed $i] [lindex $placed $j]]} { continue }
+            set from [lindex $group $i]
+            set to [lindex $group $j]
+            set group [lmap g $group { expr {$g == $from ? $to : $g} }]
+        }
+    }
+
+    # extent of every sheet
+    foreach g $group rect $placed {
+        if {[info exists extent($g)]} {
+            set extent($g) [yc::bound $extent($g) $rect]
+        } else {
+            set extent($g) $rect
+        }
+    }
+    lmap g $group {
+        lassign $extent($g) x0 y0 x1 y1
+        expr {$x1 - $x0 > $slit_sheet && $y1 - $y0 > $slit_sheet}
+    }
 }
 
 # Metal3 corridor of an active unit from its bottom-plate pad to edge_y
@@ -181,11 +278,17 @@ proc yc::unit::shield {w l units extra_cuts} {
     variable via_margin
     set boxes [yc::unit::boxes $w $l]
     set local_cuts [yc::unit::cuts $w $l]
+    set slits [yc::unit::slits $w $l]
     foreach layer {m1 m2 m3 m4 m5 m6 m7} { set cut($layer) {} }
-    foreach unit $units {
+    foreach unit $units slitted [yc::unit::slitted $w $l $units] {
         dict with unit {
             dict for {layer rects} $local_cuts {
                 foreach rect $rects { lappend cut($layer) [yc::place $rect $cx $cy $fx $fy] }
+            }
+            if {$slitted} {
+                dict for {layer rects} $slits {
+                    foreach rect $rects { lappend cut($layer) [yc::place $rect $cx $cy $fx $fy] }
+                }
             }
         }
     }

@@ -91,6 +91,19 @@ proc yc::overlaps {a b} {
     expr {$ax0 < $bx1 && $bx0 < $ax1 && $ay0 < $by1 && $by0 < $ay1}
 }
 
+# True also where the two only share an edge or a corner
+proc yc::touches {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    expr {$ax0 <= $bx1 && $bx0 <= $ax1 && $ay0 <= $by1 && $by0 <= $ay1}
+}
+
+proc yc::bound {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    list [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]
+}
+
 # Rectangle minus a list of cut rectangles, as a list of rectangles
 proc yc::subtract {rect cuts} {
     set pieces [list $rect]
@@ -126,6 +139,12 @@ proc yc::ring {outer inner} {
 proc yc::grow {rect d} {
     lassign $rect x0 y0 x1 y1
     list [expr {$x0 - $d}] [expr {$y0 - $d}] [expr {$x1 + $d}] [expr {$y1 + $d}]
+}
+
+# Nearest point of the 5 nm grid
+proc yc::snap {value} {
+    variable grid_nm
+    expr {$grid_nm * round($value / double($grid_nm))}
 }
 
 proc yc::centred {x y width height} {

@@ -72,6 +72,87 @@ test yc_caparray-shield-port "array shield named like an array port" -body {
     rejects {yc_caparray_shapes shield AGG} "*clashes with an array port"
 } -result rejected
 
+test yc_capunit-largest "unit at the largest size both ways" -body {
+    accepts {yc_capunit_shapes w 30.0 l 30.0}
+} -result accepted
+test yc_caparray-largest "array at the largest unit and column count" -body {
+    accepts {yc_caparray_shapes w 30.0 l 30.0 columns 22}
+} -result accepted
+
+# ----------------------------------------------------------------------------
+#  Metal5 wall and slits across the size range
+# ----------------------------------------------------------------------------
+
+proc side_height {boxes name} {
+    lassign [lindex [dict get $boxes $name] 0] - y0 - y1
+    expr {$y1 - $y0}
+}
+
+proc units_at {w l places} {
+    lmap place $places {
+        lassign $place cx cy
+        dict create cx $cx cy $cy fx 1 fy 1 kind active
+    }
+}
+
+test yc_capunit-m5-narrow "plate 10.0 um wide keeps the 0.21 um Metal5 space" -body {
+    yc::unit::m5_inset 8800 8800
+} -result 210
+test yc_capunit-m5-wide "plate 10.01 um wide takes the 0.6 um Metal5 space" -body {
+    yc::unit::m5_inset 8810 8810
+} -result 600
+test yc_capunit-m5-orders "narrow side decides, in both orders" -body {
+    list [yc::unit::m5_inset 8800 30000] [yc::unit::m5_inset 30000 8800] \
+         [yc::unit::m5_inset 8810 30000] [yc::unit::m5_inset 30000 8810]
+} -result {210 210 600 600}
+test yc_capunit-m5-walls "Metal5 wall and via strip widths, 8.0 um and 12.52 um x 11.8 um" -body {
+    set small [yc::unit::boxes 8000 8000]
+    set large [yc::unit::boxes 12520 11800]
+    list [side_height $small m5band] [side_height $small strip] \
+         [side_height $large m5band] [side_height $large strip]
+} -result {1480 720 700 600}
+
+test yc_capunit-slit-sheet "single unit sheet of 30.0 um takes no slits, 30.01 um does" -body {
+    set one [units_at 0 0 {{0 0}}]
+    list [yc::unit::slitted 25000 25000 $one] [yc::unit::slitted 25010 25010 $one]
+} -result {0 1}
+test yc_capunit-slit-orders "slits need a sheet over 30 um both ways, in both orders" -body {
+    set one [units_at 0 0 {{0 0}}]
+    list [yc::unit::slitted 25000 30000 $one] [yc::unit::slitted 30000 25000 $one] \
+         [yc::unit::slitted 25010 30000 $one] [yc::unit::slitted 30000 25010 $one]
+} -result {0 0 1 1}
+test yc_capunit-slit-touch "units that touch form one sheet, 1 nm apart they do not" -body {
+    # 20 um units have 25 um outer boxes
+    set joined [units_at 0 0 {{0 0} {25000 0} {0 25000} {25000 25000}}]
+    set apart [units_at 0 0 {{0 0} {25001 0} {0 25001} {25001 25001}}]
+    list [yc::unit::slitted 20000 20000 $joined] [yc::unit::slitted 20000 20000 $apart]
+} -result {{1 1 1 1} {0 0 0 0}}
+test yc_capunit-slit-groups "two array rows take slits at 10.96 um, not at 10.95 um" -body {
+    # two rows of three at the array pitch, and one unit far away
+    set result {}
+    foreach l {10950 10960} {
+        set py [yc::unit::pitch $l]
+        set px [yc::unit::pitch 8000]
+        set places [list [list 0 0] [list $px 0] [list [expr {2 * $px}] 0] \
+                         [list 0 $py] [list $px $py] [list [expr {2 * $px}] $py] {0 100000}]
+        lappend result [yc::unit::slitted 8000 $l [units_at 0 0 $places]]
+    }
+    set result
+} -result {{0 0 0 0 0 0 0} {1 1 1 1 1 1 0}}
+
+test yc_capunit-slits-largest "slits of the 30 um unit" -body {
+    yc::unit::slits 30000 30000
+} -result {m1 {{-9675 -10000 -6875 10000} {6875 -10000 9675 10000}} m4 {{-10000 -9675 10000 -6875} {-10000 6875 10000 9675}} m7 {{-10000 -9675 10000 -6875} {-10000 6875 10000 9675}}}
+test yc_capunit-slits-rows "one slit row up to a 25.0 um pitch, two past it" -body {
+    list [llength [dict get [yc::unit::slits 21900 21900] m4]] \
+         [llength [dict get [yc::unit::slits 21910 21910] m4]] \
+         [llength [dict get [yc::unit::slits 21900 21910] m1]] \
+         [llength [dict get [yc::unit::slits 21910 21900] m1]]
+} -result {1 2 1 2}
+test yc_capunit-slits-short "slits of a 5 um wide unit stop 0.4 um inside the MIM" -body {
+    dict get [yc::unit::slits 5000 12000] m4
+} -result {{-2100 -1400 2100 1400}}
+
 # ----------------------------------------------------------------------------
 #  Columns and aggressor layers
 # ----------------------------------------------------------------------------

@@ -43,3 +43,16 @@ test length-fine "length finer than 1 nm" -body {
     catch {yc::check_length cell w 8.0004 5 30} message
     set message
 } -result {cell: parameter w = 8.0004 um is finer than 1 nm}
+
+test touches-edge "boxes sharing an edge touch, 1 apart do not" -body {
+    list [yc::touches {0 0 10 10} {10 0 20 10}] [yc::touches {0 0 10 10} {11 0 20 10}] \
+         [yc::touches {10 0 20 10} {0 0 10 10}]
+} -result {1 0 1}
+
+test bound-orders "bounding box in both orders" -body {
+    list [yc::bound {0 5 10 20} {-5 0 8 30}] [yc::bound {-5 0 8 30} {0 5 10 20}]
+} -result {{-5 0 10 30} {-5 0 10 30}}
+
+test snap-grid "snap to the 5 nm grid, halves away from zero" -body {
+    list [yc::snap 8275.0] [yc::snap 8277.4] [yc::snap 8277.5] [yc::snap -8277.5]
+} -result {8275 8275 8280 -8280}
