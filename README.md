@@ -10,12 +10,13 @@ The cells built so far are listed below.
 |---|---|---|
 | `yc_capunit` | 8.0 um x 8.0 um `cap_cmim` inside a shield on every metal layer, one top-plate opening and one floor hole | TOP, BOT, VCM |
 | `yc_caparray` | 2 x 10 core of shielded units in a full dummy ring (4 x 12 positions), common-centroid order, AGG channel between the core rows | TOP_P1..P10, TOP_N1..N10, BOT_P1..P10, BOT_N1..N10, VCM, AGG |
-
+| `yc_capunit_w12`, `yc_capunit_w26`, `yc_capunit_w30` | the unit at 12.52 um x 11.8 um, 26.0 um x 25.2 um and 30.0 um x 30.0 um, the largest size | TOP, BOT, VCM |
+| `yc_caparray_w12`, `yc_caparray_w30` | the array with 6 columns (2 x 4 core, 4 x 6 positions) of 12.52 um x 11.8 um and of 30.0 um units | TOP_P1..P4, TOP_N1..N4, BOT_P1..P4, BOT_N1..N4, VCM, AGG |
 | `yc_diffpair_p` | PMOS input pair, 72 um / 0.5 um a side, common centroid over two rows, end dummies | G1, G2, D1, D2, S, B |
 | `yc_mirror_n`, `yc_mirror_p` | cascoded current mirrors, 1:5 NMOS and 1:10 PMOS, mirror and cascode rows | IN, OUT, CASC, S, B |
 | `yc_guardring_p`, `yc_guardring_n` | p-tap and n-tap guard rings, each around a MOS decoupling capacitor | C, VSS or VDD |
 
-Units P1 to P8 and N1 to N8 are the sampling units, and P9, P10, N9 and N10 form Cf. Layouts are built into `build/` and never committed.
+Units P1 to P8 and N1 to N8 are the sampling units, and P9, P10, N9 and N10 form Cf. The cells with a size suffix hold the capacitor generators clean across their 5 um to 30 um range and take no part in the MDAC. Layouts are built into `build/` and never committed.
 
 ## 2 Commands
 
