@@ -124,8 +124,8 @@ The review of the primitives, benches and hand analysis found the cases below, e
      - fault ``shield_cut_all`` (12,075 uV at tt), ``spread-agg-*`` tests and ``spread-agg-sim`` against an ideal charge amplifier
    * - R3.2
      - ``yc_capunit`` broke M5.f from about 10 um and the slit rules at 30 um, inside its accepted range
-     - see section 1 of ``doc/layout_notes.rst``
-     - signoff cells at intermediate and largest unit sizes, and the array at the largest unit
+     - from a 10 um bottom plate the Metal5 wall keeps 0.60 um of space, and sheets over 30 um take slits, so the whole range of 5 to 30 um is drawn clean (section 1.1 of ``doc/layout_notes.rst``)
+     - signoff cells ``yc_capunit_w12``, ``yc_capunit_w26``, ``yc_capunit_w30``, ``yc_caparray_w12`` and ``yc_caparray_w30`` through drc, lvs and pex, and the threshold tests of ``tests/generator.test``
    * - 9.3
      - the AGG pick was tested in one order with a negative largest value, so ``-v`` in place of ``abs(v)`` passed
      - tests in both orders with a positive largest value, and a tie case
