@@ -58,5 +58,5 @@ The files are laid out as below.
 | `checks/` | the guard-ring check, run in Magic (`make rings`) |
 | `hand/` | hand analysis of the stage equations (package `yucap_hand`) and its ideal ngspice stage |
 | `signoff/` | `mdac.toml`, the locked limits files and `pending` |
-| `doc/` | layout notes, bench reports and the design review table |
+| `doc/` | layout notes, hand analysis, bench reports and the design review table |
 | `tests/` | tcltest suites, `cases/` and `faults/` (deliberate test bugs applied by signoff) |
