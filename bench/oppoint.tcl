@@ -1,0 +1,84 @@
+# ============================================================================
+#  oppoint.tcl  Device cards and operating points from ngspice logs
+# ============================================================================
+
+namespace eval oppoint {}
+
+# MOS cards of one subcircuit, DEVICE -> {drain gate source}; MIM cards are
+# passed over
+proc oppoint::devices {text cell tag} {
+    set cards {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match +* $line] && [llength $cards] > 0} {
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } else {
+            lappend cards $line
+        }
+    }
+    set inside 0
+    set found 0
+    set devices [dict create]
+    foreach card $cards {
+        set words [string tolower $card]
+        if {![string is list $words] || [llength $words] == 0} { continue }
+        set keyword [lindex $words 0]
+        if {$keyword eq ".subckt" && [lindex $words 1] eq [string tolower $cell]} {
+            set inside 1
+            set found 1
+        } elseif {$inside && $keyword eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match x* $keyword]} {
+            if {[lsearch -regexp $words {^cap_cmim$}] >= 0} { continue }
+            if {[llength $words] < 6} {
+                error "$tag: device card is too short: $card"
+            }
+            dict set devices $keyword [lrange $words 1 3]
+        }
+    }
+    if {!$found} {
+        error "$tag: the netlist has no subcircuit $cell"
+    }
+    if {[dict size $devices] == 0} {
+        error "$tag: subcircuit $cell has no devices"
+    }
+    return $devices
+}
+
+# Columns of "show n : vds vdss", DEVICE -> {vds V vdss V}
+proc oppoint::operating_points {text instance tag} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set points [dict create]
+    set columns {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [lindex $words 0]
+        if {$keyword eq "device"} {
+            set columns {}
+            foreach name [lrange $words 1 end] {
+                if {![regexp "^n\\.${instance}\\.(\[^.\]+)\\." $name - device]} {
+                    error "$tag: line $line_number names $name, which is not in $instance"
+                }
+                if {[dict exists $points $device]} {
+                    error "$tag: line $line_number repeats device $device"
+                }
+                dict set points $device {}
+                lappend columns $device
+            }
+        } elseif {$keyword in {vds vdss}} {
+            set values [lrange $words 1 end]
+            if {[llength $columns] == 0 || [llength $values] != [llength $columns]} {
+                error "$tag: line $line_number does not match its device line: [string trim $line]"
+            }
+            foreach device $columns value $values {
+                if {![regexp "^$number\$" $value]} {
+                    error "$tag: line $line_number has $value for $keyword of $device"
+                }
+                dict set points $device $keyword $value
+            }
+        }
+    }
+    return $points
+}

@@ -1,0 +1,176 @@
+# ============================================================================
+#  ota.test  Op-amp bench post-processing
+# ============================================================================
+
+source [file join $root bench ota_post.tcl]
+
+namespace eval otatest {
+    variable netlist [read [open [file join $::root tests cases ota_cells.spice]]]
+    variable base {vin_cm 0.4 vo1_cm 0.41 vrep 0.41 vout_cm 0.6 idd_ua 512.0
+                   gain_db 81.5 ugf_mhz 230.0 pm_deg 72.0}
+    variable margins {x1 {0.31 0.12} x2 {0.30 0.12} x3 {0.32 0.20} x4 {0.42 0.09}
+                      x5 {0.001 0.30} x6 {0.0 0.05} x8 {0.002 0.30}}
+}
+
+# Log in the form that the deck prints, every value from base unless given
+proc otatest::log {{changes {}} {drop {}} {points {}}} {
+    variable base
+    variable margins
+    set figures [dict merge $base $changes]
+    set lines {"Circuit: Open-loop gain" ""}
+    dict for {name value} $figures {
+        if {$name in $drop} { continue }
+        lappend lines [format "%s = %.8e" $name $value]
+    }
+    set table [dict merge $margins $points]
+    set header "device"
+    set vds "vds"
+    set vdss "vdss"
+    dict for {device pair} $table {
+        if {$device in $drop} { continue }
+        append header " n.xota.$device.nsg13_lv_nmos"
+        append vds " [lindex $pair 0]"
+        append vdss " [lindex $pair 1]"
+    }
+    lappend lines " Resistor, model ..." $header $vds $vdss
+    join $lines \n
+}
+
+proc otatest::report {args} {
+    variable netlist
+    ota::report [otatest::log {*}$args] $netlist yc_ota xota {ZP ZN}
+}
+
+proc otatest::failure {args} {
+    variable netlist
+    if {![catch {ota::report [otatest::log {*}$args] $netlist yc_ota xota {ZP ZN}} message]} {
+        return "passed"
+    }
+    lindex [split $message \n] end
+}
+
+proc otatest::figure {report name} {
+    regexp -line "^$name = (\\S+)\$" $report - value
+    return $value
+}
+
+# ----------------------------------------------------------------------------
+#  Least margin
+# ----------------------------------------------------------------------------
+# x5 and x8 are the nulling resistors (on ZP and ZN) and x6 a dummy, so
+# none of them counts.
+
+test ota-margin "least margin over the judged devices" -body {
+    set report [otatest::report]
+    list [otatest::figure $report margin_min_mv] [regexp {least margin on x3 } $report] [regexp {over 4 devices} $report]
+} -result {120.00 1 1}
+
+test ota-margin-order "unequal margins picked in both orders" -body {
+    set first [otatest::report {} {} {x3 {0.30 0.25} x4 {0.30 0.27}}]
+    set second [otatest::report {} {} {x3 {0.30 0.27} x4 {0.30 0.25}}]
+    list [otatest::figure $first margin_min_mv] [regexp {least margin on x4 } $first] \
+         [otatest::figure $second margin_min_mv] [regexp {least margin on x3 } $second]
+} -result {30.00 1 30.00 1}
+
+test ota-margin-negative "a device out of saturation prints a negative margin" -body {
+    otatest::figure [otatest::report {} {} {x1 {0.10 0.1123}}] margin_min_mv
+} -result -12.30
+
+test ota-margin-triode "the nulling resistor is left out by its net" -body {
+    set report [otatest::report {} {} {x5 {0.0001 0.3}}]
+    list [otatest::figure $report margin_min_mv] [regexp {on x5 } $report]
+} -result {120.00 0}
+
+test ota-margin-triode-unknown "a triode net that no device uses fails" -body {
+    catch {ota::report [otatest::log] $otatest::netlist yc_ota xota {ZQ}} message
+    set message
+} -result {ota: triode net ZQ is on no device of yc_ota}
+
+test ota-margin-missing "a device missing from the log fails" -body {
+    otatest::failure {} x3
+} -result {ota: the log has no vds of x3}
+
+test ota-margin-extra "a device missing from the netlist fails" -body {
+    otatest::failure {} {} {x9 {0.3 0.1}}
+} -result {ota: the log names device x9, which the netlist lacks}
+
+test ota-margin-garbled "a garbled operating point fails" -body {
+    string match "ota: line * has 0.3#1 for vds of x1" [otatest::failure {} {} {x1 {0.3#1 0.1}}]
+} -result 1
+
+# ----------------------------------------------------------------------------
+#  Common modes
+# ----------------------------------------------------------------------------
+
+foreach {name key inside past} {
+    input       vin_cm   {0.4099 0.3901}  {0.4101 0.3899}
+    first-stage vo1_cm   {0.4199 0.4001}  {0.4201 0.3999}
+    output      vout_cm  {0.6099 0.5901}  {0.6101 0.5899}
+} {
+    foreach value $inside sense {above below} {
+        test ota-cm-$key-inside-$sense "$name common mode just inside 10 mV $sense" -body {
+            otatest::failure [list $key $value]
+        } -result passed
+    }
+    foreach value $past sense {above below} {
+        test ota-cm-$key-past-$sense "$name common mode just past 10 mV $sense" -body {
+            otatest::failure [list $key $value]
+        } -result "ota: the $name common mode is more than 10.0 mV from its target"
+    }
+}
+
+test ota-cm-two "two common modes off are both named" -body {
+    otatest::failure {vin_cm 0.6 vout_cm 0.5}
+} -result "ota: the input, output common mode is more than 10.0 mV from its target"
+
+test ota-cm-target "the first-stage target is the replica, not a fixed value" -body {
+    otatest::failure {vo1_cm 0.45 vrep 0.455}
+} -result passed
+
+# ----------------------------------------------------------------------------
+#  Broken logs
+# ----------------------------------------------------------------------------
+
+foreach name {vin_cm vo1_cm vrep vout_cm idd_ua gain_db ugf_mhz pm_deg} {
+    test ota-missing-$name "a log without $name fails" -body {
+        otatest::failure {} $name
+    } -result "ota: the log has no $name line"
+}
+
+test ota-garbled "a garbled figure fails" -body {
+    set text [string map {"gain_db = 8.15000000e+01" "gain_db = 8.1#e+01"} [otatest::log]]
+    catch {ota::report $text $otatest::netlist yc_ota xota {ZP ZN}} message
+    set message
+} -result {ota: 'gain_db = 8.1#e+01' is not 'gain_db = number'}
+
+test ota-repeated "a figure printed twice fails" -body {
+    catch {ota::report "[otatest::log]\npm_deg = 60" $otatest::netlist yc_ota xota {ZP ZN}} message
+    set message
+} -result {ota: the log has pm_deg 2 times}
+
+test ota-no-subckt "a netlist without the cell fails" -body {
+    catch {ota::report [otatest::log] $otatest::netlist yc_cmfb xota {}} message
+    set message
+} -result {ota: the netlist has no subcircuit yc_cmfb}
+
+test ota-command-no-log "the command fails without a log" -setup {
+    set saved [array get ::env]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    set ::env(OTA_LOG) [file join $root tests cases no_such.log]
+    set ::env(OTA_NETLIST) [file join $root tests cases ota_cells.spice]
+} -body {
+    list [catch {exec tclsh [file join $root bench ota_post.tcl] yc_ota xota} message] \
+        [string match "*no_such.log*" $message]
+} -cleanup {
+    unset -nocomplain ::env(OTA_LOG) ::env(OTA_NETLIST)
+    array set ::env $saved
+} -result {1 1}
+
+test ota-command-no-input "the command fails with neither a log path nor SIGNOFF_DIR" -setup {
+    set saved [array get ::env]
+    unset -nocomplain ::env(SIGNOFF_DIR) ::env(OTA_LOG) ::env(OTA_NETLIST)
+} -body {
+    list [catch {exec tclsh [file join $root bench ota_post.tcl] yc_ota xota} message] $message
+} -cleanup {
+    array set ::env $saved
+} -result {1 {ota: neither OTA_LOG nor SIGNOFF_DIR is set}}
