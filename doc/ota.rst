@@ -29,7 +29,7 @@ VDD, VSS   supply     1.2 V and ground
 2 Groups
 ========
 
-Each group is one subcircuit of ``design/yc_ota.spice`` and one primitive instance. The table gives the parameters with w per finger, l in um and fingers per side, the total W/L per side, and the drain current per side at tt from ``tclsh bench/ota_design.tcl tt``. All NMOS bodies are on VSS and all PMOS bodies on VDD.
+Each group is one subcircuit of ``design/yc_ota.spice`` and one primitive instance. The table gives the parameters with w per finger, l in um and fingers per side, the total W/L per side, and the drain current per side at tt from the schematic-level design deck ``design/ota_design.sp`` at tt (its ``@KIT@``, ``@MOS@``, ``@CAP@``, ``@TEMP@`` and ``@NETLIST@`` fields filled for the corner). All NMOS bodies are on VSS and all PMOS bodies on VDD.
 
 =================  ===========  ===================================================  ===============  ==========
 Group              Primitive    Parameters                                           W/L per side     ID at tt
@@ -109,7 +109,7 @@ The hand gain (83.6, 78.9 and 86.1 dB) lies 2 to 2.4 dB under the simulated gain
 4 Results
 =========
 
-The figures below come from ``tclsh bench/ota_design.tcl CORNER`` on this netlist. The bench is ``bench/ota_design.sp``: DC feedback through 1 GH and a VCMI - VCM source from each output to the opposite input, AC through 1 F, an ideal common-mode servo on CMFB (gain 1e4, clamped to the rails), CMC_OUT tied to CMC_IN through 0 V, and 10 uA into IBIAS. The gain is read at 1 Hz with 0.4 pF per output, f_u and the phase margin with 0.6 pF. The beta loop is broken at the far end of Cf (214 fF), with Cs 856 fF and Cp 190 fF on each summing node and Cf in series with Cs + Cp in place of the feedback on each output, beside 0.4 pF. The first-stage common-mode loop is read with a series voltage probe between CMC_OUT and CMC_IN. The least margin is Vds - Vdsat (PSP ``vds`` and ``vdss``) over every device except the two triode nulling devices.
+The figures below come from the same design deck at each corner. The deck: DC feedback through 1 GH and a VCMI - VCM source from each output to the opposite input, AC through 1 F, an ideal common-mode servo on CMFB (gain 1e4, clamped to the rails), CMC_OUT tied to CMC_IN through 0 V, and 10 uA into IBIAS. The gain is read at 1 Hz with 0.4 pF per output, f_u and the phase margin with 0.6 pF. The beta loop is broken at the far end of Cf (214 fF), with Cs 856 fF and Cp 190 fF on each summing node and Cf in series with Cs + Cp in place of the feedback on each output, beside 0.4 pF. The first-stage common-mode loop is read with a series voltage probe between CMC_OUT and CMC_IN. The least margin is Vds - Vdsat (PSP ``vds`` and ``vdss``) over every device except the two triode nulling devices.
 
 =============================  ==============  ==============  ==============
 Figure                         tt              ss_hot          ff_cold
