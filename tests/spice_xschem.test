@@ -1,0 +1,127 @@
+# ============================================================================
+#  spice_xschem.test  xschem views from the design netlist
+# ============================================================================
+
+source [file join $root scripts spice_xschem.tcl]
+
+proc sx_failure {text} {
+    if {![catch {sx::parse $text} message]} { return parsed }
+    return $message
+}
+
+# ----------------------------------------------------------------------------
+#  Broken netlists
+# ----------------------------------------------------------------------------
+
+test sx-continuation "a continuation with nothing before it fails" -body {
+    sx_failure "+ a b"
+} -result {spice_xschem: line 1 continues nothing}
+
+test sx-outside "a device outside a subcircuit fails" -body {
+    sx_failure "X1 a b c d sg13_lv_nmos w=1u l=1u ng=1 m=1"
+} -result {spice_xschem: line 1 places X1 outside a subcircuit}
+
+test sx-nested "a subcircuit opened inside another fails" -body {
+    sx_failure ".subckt a x\n.subckt b y\n.ends"
+} -result {spice_xschem: line 2 opens .subckt b y inside a}
+
+test sx-twice "a subcircuit defined twice fails" -body {
+    sx_failure ".subckt a x\n.ends\n.subckt a x\n.ends"
+} -result {spice_xschem: line 3 defines a twice}
+
+test sx-no-ends "a subcircuit without .ends fails" -body {
+    sx_failure ".subckt a x"
+} -result {spice_xschem: subcircuit a has no .ends}
+
+test sx-stray-ends "an .ends with nothing open fails" -body {
+    sx_failure ".ends"
+} -result {spice_xschem: line 1 closes no subcircuit}
+
+test sx-other-card "a card that is not a subcircuit device fails" -body {
+    sx_failure ".subckt a x\nR1 x 0 1k\n.ends"
+} -result {spice_xschem: line 2: 'R1' is not .subckt, .ends or an X card}
+
+test sx-net-after-parameter "a net after the parameters fails" -body {
+    sx_failure ".subckt a x\nX1 x x x x sg13_lv_nmos w=1u l=1u y\n.ends"
+} -result {spice_xschem: line 2 has y after its parameters}
+
+proc sx_schematic_failure {text} {
+    set design [sx::parse $text]
+    if {![catch {sx::schematic $design top test} message]} { return drawn }
+    return $message
+}
+
+test sx-pin-count "a MOS with three nets fails" -body {
+    sx_schematic_failure ".subckt top x\nX1 x x x sg13_lv_nmos w=1u l=1u ng=1 m=1\n.ends"
+} -result {spice_xschem: X1 in top has 3 nets, sg13_lv_nmos needs 4}
+
+test sx-missing-w "a MOS without w fails" -body {
+    sx_schematic_failure ".subckt top x\nX1 x x x x sg13_lv_pmos l=1u ng=1 m=1\n.ends"
+} -result {spice_xschem: X1 in top has no w}
+
+test sx-unknown-master "an unknown master fails" -body {
+    sx_schematic_failure ".subckt top x\nX1 x x nokit_device\n.ends"
+} -result {spice_xschem: X1 in top uses nokit_device, which is neither a kit device nor a subcircuit here}
+
+test sx-port-count "a subcircuit instance with a net too few fails" -body {
+    sx_schematic_failure ".subckt leaf a b\n.ends\n.subckt top x\nX1 x leaf\n.ends"
+} -result {spice_xschem: X1 in top has 1 nets, leaf has 2 ports}
+
+test sx-parameters "parameters passed to a subcircuit fail" -body {
+    sx_schematic_failure ".subckt leaf a\n.ends\n.subckt top x\nX1 x leaf w=2\n.ends"
+} -result {spice_xschem: X1 in top passes parameters to leaf}
+
+test sx-cli "the command fails on a missing netlist" -body {
+    list [catch {exec tclsh [file join $root scripts spice_xschem.tcl] [file join $root tests cases no_such.spice] yc_ota [file join $root build]} message] \
+        [string match "*no_such.spice*" $message]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
+#  Round trip through xschem
+# ----------------------------------------------------------------------------
+# The committed views, netlisted by xschem, must give every device card of
+# design/yc_ota.spice back, with the same nets, model and sizes.
+
+proc sx_devices {text} {
+    set result {}
+    set design [sx::parse $text]
+    dict for {name body} $design {
+        foreach element [dict get $body elements] {
+            lassign $element instance master nets params
+            set instance [string toupper [string range $instance 1 end]]
+            regsub {^M} $instance {} instance
+            lappend result [list $name $instance $master $nets [lsort -stride 2 [dict get $params]]]
+        }
+    }
+    lsort $result
+}
+
+test sx-views-current "committed views equal a fresh run of the generator" -body {
+    set folder [file join $root build spice_xschem]
+    file delete -force $folder
+    file mkdir $folder
+    set names [sx::run [file join $root design yc_ota.spice] yc_ota $folder]
+    set stale {}
+    foreach name $names {
+        foreach suffix {sch sym} {
+            set fresh [read [open [file join $folder $name.$suffix]]]
+            set path [file join $root xschem $name.$suffix]
+            if {![file exists $path] || [read [open $path]] ne $fresh} { lappend stale $name.$suffix }
+        }
+    }
+    set stale
+} -result {}
+
+test sx-round-trip "xschem netlist of yc_ota against the design netlist" -body {
+    exec bash [file join $root scripts netlist.sh] [file join $root build spice_xschem netlist] yc_ota
+    set design [read [open [file join $root design yc_ota.spice]]]
+    set netlist [read [open [file join $root build spice_xschem netlist yc_ota.spice]]]
+    set cleaned {}
+    foreach line [split $netlist \n] {
+        if {[regexp {^\*|^\.PININFO|^\s*$} $line]} { continue }
+        lappend cleaned $line
+    }
+    set expected [sx_devices $design]
+    set got [sx_devices [join $cleaned \n]]
+    list [llength $expected] [expr {$expected eq $got}]
+} -result {65 1}
