@@ -35,13 +35,55 @@ Cell                Devices                                                     
 ``yc_diffpair_p``   PMOS pair, each side 16 x 4.5 um / 0.5 um, rows ABBAABBA and BAABBAAB  n-tap on B, in its n-well
 ``yc_mirror_n``     NMOS 1:5, mirror 2 um / 1 um, cascode 2 um / 0.5 um, 4 + 20 fingers    p-tap on B
 ``yc_mirror_p``     PMOS 1:10, same devices, 2 + 20 fingers                                n-tap on B, in its n-well
+``yc_stack_n``      NMOS, two sides of 8 x 2 um / 1 um, cascode 2 um / 0.5 um              p-tap on B
+``yc_stack_p1``     PMOS, one side of 8 x 4 um / 1 um, no cascode row                      n-tap on B, in its n-well
+``yc_stack_p2``     PMOS 1:3, split gates, 4 + 12 x 2 um / 0.5 um, cascode 0.3 um          n-tap on B, in its n-well
 ``yc_guardring_p``  NMOS decap, 8 x 2 um / 2 um, gate on C                                 p-tap on VSS
 ``yc_guardring_n``  PMOS decap, 8 x 2 um / 2 um, gate on C                                 n-tap on VDD
 ==================  =====================================================================  ==========================
 
 The pair puts G1 on the pads above each row and G2 below, so both devices share one centroid in x and in y. In a mirror row the reference units sit symmetric about the centre. The cascode row repeats the order of the mirror row above it, with a diffusion break wherever a reference unit meets an output unit. The two ring cells hold a MOS decoupling capacitor because signoff's LVS refuses a cell whose schematic has no device. The decap is meant for bias lines in the op-amp.
 
-3 Ring check
+3 Common-source stack
+=====================
+
+``yc_stack`` draws one or two matched sides of same-type devices with a common source S and the ring net as body B. Each side has its own drain. A cascode row can be placed above the lower row, with one gate C for both sides. The lower devices then drain on the inner nets X1 and X2, and the cascode devices take X1 and X2 to D1 and D2. The stack serves as the tail, the cascoded loads and the second-stage devices of the op-amp.
+
+The lower row holds the units of both sides. Equal sides interleave as A B B A, so they share one centroid, and unequal sides keep the smaller side symmetric about the row centre as in the mirror. The cascode row repeats the order of the lower row, with a diffusion break wherever the sides meet. With common gates every gate is contacted above its row. With split gates G1 is contacted above the lower row and G2 below it.
+
+The parameters are listed below. A length lies on the 5 nm grid.
+
+=============  ======================================  ===================================================
+Parameter      Range                                   Note
+=============  ======================================  ===================================================
+type           nmos or pmos
+w              1.58 um to 20.0 um, 1.16 um one side    three Metal2 tracks per row (two with one side)
+l              0.3 um to 10.0 um
+fingers1       2 to 64, even
+fingers2       0 to 64, even                           0 draws one side only
+gates          common or split                         split needs two sides
+cascode_l      0 or 0.3 um to 10.0 um                  0 leaves the cascode row out
+cascode_w      2.0 um to 20.0 um, 1.16 um one side     four tracks (two with one side), read only with a cascode row
+ring           0.5 um to 2.0 um
+=============  ======================================  ===================================================
+
+Equal sides need an even unit count per side (fingers a multiple of 4), and unequal sides refuse an odd smaller side in a row of even length, because neither has a common centroid in one row.
+
+The ports are given in the table below, in their order.
+
+=======  ======================================  =====================================
+Port     Function                                Present
+=======  ======================================  =====================================
+G        gate of both sides                      common gates
+G1, G2   gates of side 1 and side 2              split gates
+C        cascode gate                            with a cascode row
+S        common source                           always
+D1       drain of side 1                         always
+D2       drain of side 2                         two sides
+B        body and guard ring                     always
+=======  ======================================  =====================================
+
+4 Ring check
 ============
 
 ``checks/rings.tcl`` runs in Magic on a built ``.mag`` and the ``.rings`` file that its build script writes, a list of ``{kind net count}``. It flattens the cell and takes a ring to be the tap diffusion that Metal1 also covers. On a grid whose lines are the edges of every ring, contact, n-well and gate rectangle, a ring is closed when it walls off cells that the outside cannot reach, so a gap of one database unit opens it. Every closed ring with a contact is named by Magic's ``getnode`` at a point of its Metal1.
@@ -58,7 +100,7 @@ A cell that holds only MIM capacitors needs no ring and passes. Loose devices ar
 
 ``make rings`` runs the check on every built cell, and ``make test`` runs it on the drawn cases of ``tests/cases/rings_cases.tcl``. The fault ring_removed draws ``yc_mirror_n`` without its ring and must be reported as ``ptap ring on B: declared 1, found 0``.
 
-4 Drawing mends
+5 Drawing mends
 ===============
 
 The transistor rows are painted directly, so Magic's FET generator and its default vias are not used. The rules that earlier drawings broke in the kit's KLayout deck, and the change made, are listed below.

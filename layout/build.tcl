@@ -3,7 +3,7 @@
 # ============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach generator {yc_caparray yc_diffpair yc_mirror yc_guardring} {
+foreach generator {yc_caparray yc_diffpair yc_mirror yc_guardring yc_stack} {
     source [file join $root lib $generator.tcl]
 }
 
