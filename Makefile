@@ -5,7 +5,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := yc_capunit yc_caparray yc_diffpair_p yc_mirror_n yc_mirror_p \
-            yc_stack_n yc_stack_p1 yc_stack_p2 \
+            yc_stack_n yc_stack_p1 yc_stack_p2 yc_asm_demo yc_asm_mix \
             yc_guardring_p yc_guardring_n \
             yc_capunit_w12 yc_capunit_w26 yc_capunit_w30 yc_caparray_w12 \
             yc_caparray_w30

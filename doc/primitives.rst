@@ -100,7 +100,55 @@ A cell that holds only MIM capacitors needs no ring and passes. Loose devices ar
 
 ``make rings`` runs the check on every built cell, and ``make test`` runs it on the drawn cases of ``tests/cases/rings_cases.tcl``. The fault ring_removed draws ``yc_mirror_n`` without its ring and must be reported as ``ptap ring on B: declared 1, found 0``.
 
-5 Drawing mends
+5 Block assembly
+================
+
+``yc_assemble`` (``lib/yc_assemble.tcl``) paints the shape lists of several primitives into one flat Magic cell and wires their ports. Blocks are stacked in columns, left-aligned, and each column has a routing channel on its left. Every net that reaches two or more ports gets one vertical Metal5 line in the channel of each column that holds one of those ports. Each port is joined to its line by a horizontal Metal4 jog, with Via4 where the jog meets the line. A net that spans columns also gets a Metal4 trunk below all blocks, which joins its lines. Jogs run on Metal4 because the transistor blocks keep their straps on Metal3, and a Metal3 jog would cross them. Metal4 and Metal5 pass over the Metal1 guard rings freely.
+
+A port is brought up to Metal4 where its label lies, as listed below.
+
+=====================================  ==========================================================================
+Port                                   Access
+=====================================  ==========================================================================
+transistor strap (Metal3)              Via3 on the label square, the jog 0.05 um past it
+guard ring (Metal1 corner square)      Via1, Via2 and Via3 stacked on 0.40 um Metal2 and Metal3 landings
+capacitor TOP and BOT (Metal3 exits)   the exit continues above the unit to a Via3, 0.5 um past the edge for the left exit and 1.0 um for the right one, so the right jog passes above the left stub
+capacitor shield (TopMetal2 label)     the jog runs 0.5 um onto the Metal4 floor at the left edge
+=====================================  ==========================================================================
+
+The spacing used is listed below.
+
+=====================================  ==========
+Item                                   Value
+=====================================  ==========
+line and jog width                     0.21 um
+channel line pitch, trunk pitch        0.50 um
+channel to column                      1.00 um
+space between blocks, default          2.00 um
+space between blocks, least (NW.b1)    1.80 um
+=====================================  ==========
+
+The call takes name value pairs: ``blocks``, ``ports`` and ``gap`` (the space between blocks, and between columns and trunks, in um). Each entry of ``blocks`` is ``{name {generator args...} placement map}``. The generator is one of ``yc_diffpair``, ``yc_mirror``, ``yc_stack``, ``yc_guardring`` and ``yc_capunit``, with its own parameters. The placement is ``auto`` (above the block before, in its column, column 0 at first), ``{column K}`` (above the last block of column K) or ``{column K Y}`` (in column K with its lower edge at Y um). The map is a list of port and net pairs and must name every port of the block exactly once. Two ports of one block may share a net (a PMOS load with S and B on VDD), and the assembly joins them. ``ports`` lists the top-level nets that become ports, in order. Every other net is labelled as well, without being a port, so a bench can probe it. A routed net is labelled on its first jog, between channel and column, and a net with one port on that port's own label.
+
+An example is given below. It is the build of ``yc_asm_demo``.
+
+.. code-block:: tcl
+
+   set blocks {
+       {mirror {yc_mirror type nmos w 2.0 l 1.0 cascode_w 2.0 cascode_l 0.5 reference 2 ratio 5}
+               auto       {IN IN OUT OUT CASC CASC S VSS B VSS}}
+       {cap    {yc_capunit w 8.0 l 8.0 shield VCM}
+               auto       {TOP OUT BOT VSS VCM VSS}}
+       {load   {yc_stack type pmos w 4.0 l 1.0 fingers1 8 fingers2 0}
+               {column 1} {G VBP S VDD D1 OUT B VDD}}
+   }
+   yc_assemble blocks $blocks ports {IN CASC VBP OUT VDD VSS}
+
+The assembly stops with an error naming the block for an unknown port, a port mapped twice, an unmapped port, an empty map, a shape list without ports, a name used twice, a generator without access rules, a malformed placement, two blocks of one column closer than the gap, and a top-level port that is empty, repeated or used by no block. Before it returns, it checks every route shape against the route shapes of other nets on the same layer, and against the blocks' own metal, for the 0.21 um space. A route may meet only the block metal that it is drawn to join, the exit route of a capacitor or the floor that a shield jog lands on.
+
+Two signoff cells are built with it. ``yc_asm_demo`` is an NMOS mirror (the ``yc_mirror_n`` sizes) driving a single PMOS load (``yc_stack_p1``) and one unit capacitor from OUT to VSS, in two columns. ``yc_asm_mix`` places every generator over three columns at the sizes of the signoff cells. It is a wiring exercise, not a circuit. The schematics of both are built from the symbols of the concrete cells.
+
+6 Drawing mends
 ===============
 
 The transistor rows are painted directly, so Magic's FET generator and its default vias are not used. The rules that earlier drawings broke in the kit's KLayout deck, and the change made, are listed below.
