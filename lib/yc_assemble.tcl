@@ -2,11 +2,10 @@
 #  yc_assemble.tcl  Flat block assembly with channel routing
 # ============================================================================
 
-set yc_lib [file dirname [info script]]
-foreach generator {yc_diffpair yc_stack yc_guardring yc_capunit} {
-    source [file join $yc_lib $generator.tcl]
-}
-unset yc_lib generator
+source [file join [file dirname [info script]] yc_diffpair.tcl]
+source [file join [file dirname [info script]] yc_stack.tcl]
+source [file join [file dirname [info script]] yc_guardring.tcl]
+source [file join [file dirname [info script]] yc_capunit.tcl]
 
 # ----------------------------------------------------------------------------
 #  Rules and spacing, nm
@@ -320,9 +319,9 @@ proc yc::assemble::build {args} {
         if {[catch {${generator}_shapes {*}[lrange $call 1 end]} shapes]} {
             yc::fail $cell "block $name: $shapes"
         }
-        set ports [yc::assemble::ports_of $name $shapes]
-        set map [yc::assemble::check_map $name $ports $map]
-        set accesses [yc::assemble::access [dict get $families $generator] $name $ports $map]
+        set labels [yc::assemble::ports_of $name $shapes]
+        set map [yc::assemble::check_map $name $labels $map]
+        set accesses [yc::assemble::access [dict get $families $generator] $name $labels $map]
 
         # extent with the access shapes, taken from its lower-left corner
         set body {}
