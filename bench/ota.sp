@@ -39,11 +39,21 @@ Vacn    acn     0       dc 0 ac -0.5
 *  Loads and output common-mode servo
 * ----------------------------------------------------------------------------
 * The servo trims the PMOS load gates from VBP until the output common mode
-* sits on VCM; it stands in for the switched-capacitor CMFB.
+* sits on VCM, within the rails.  It stands in for the switched-capacitor
+* CMFB.
 
 Clp     outp    0       0.4p
 Cln     outn    0       0.4p
-Bcmfb   cmfb    0       v = v(vbp) + {kcm} * ((v(outp) + v(outn)) / 2 - v(vcm))
+Bcmfb   cmfb    0       v = max(0, min({vdd}, v(vbp) + {kcm} * ((v(outp) + v(outn)) / 2 - v(vcm))))
+
+* ----------------------------------------------------------------------------
+*  Starting point
+* ----------------------------------------------------------------------------
+* The DC feedback also has a state with both outputs at VDD, the inputs near
+* 1.0 V and the input pair off.  The node sets start the solver at the
+* amplifying state instead.
+
+.nodeset v(outp)=0.6 v(outn)=0.6 v(inp)=0.4 v(inn)=0.4
 
 .control
 set num_threads = 1
@@ -55,8 +65,8 @@ set numdgt = 8
 
 op
 let vin_cm = (v(inp) + v(inn)) / 2
-let vo1_cm = (v(xota.o1p) + v(xota.o1n)) / 2
-let vrep = v(xota.vrep)
+let vo1_cm = (v(xota.x1) + v(xota.x2)) / 2
+let vrep = v(xota.vref)
 let vout_cm = (v(outp) + v(outn)) / 2
 let vcmfb = v(cmfb)
 let vbias_p = v(vbp)

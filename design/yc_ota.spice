@@ -16,12 +16,12 @@ XB D2 G2 S B sg13_lv_pmos w=5.0u l=0.5u ng=1 m=24
 X1 D1 G S B sg13_lv_pmos w=8.0u l=1.0u ng=1 m=20
 .ends
 
-* yc_stack type nmos w 6.4 l 0.5 fingers1 10 fingers2 10 gates common cascode_w 6.4 cascode_l 0.3
+* yc_stack type nmos w 3.2 l 0.5 fingers1 20 fingers2 20 gates common cascode_w 5.0 cascode_l 0.3
 .subckt ota_load1 G C S D1 D2 B
-X1 X1 G S B sg13_lv_nmos w=6.4u l=0.5u ng=1 m=10
-X2 X2 G S B sg13_lv_nmos w=6.4u l=0.5u ng=1 m=10
-XC1 D1 C X1 B sg13_lv_nmos w=6.4u l=0.3u ng=1 m=10
-XC2 D2 C X2 B sg13_lv_nmos w=6.4u l=0.3u ng=1 m=10
+X1 X1 G S B sg13_lv_nmos w=3.2u l=0.5u ng=1 m=20
+X2 X2 G S B sg13_lv_nmos w=3.2u l=0.5u ng=1 m=20
+XC1 D1 C X1 B sg13_lv_nmos w=5.0u l=0.3u ng=1 m=20
+XC2 D2 C X2 B sg13_lv_nmos w=5.0u l=0.3u ng=1 m=20
 .ends
 
 * yc_diffpair type pmos w 1.6 l 1.0 fingers 8
@@ -30,36 +30,36 @@ XA D1 G1 S B sg13_lv_pmos w=1.6u l=1.0u ng=1 m=8
 XB D2 G2 S B sg13_lv_pmos w=1.6u l=1.0u ng=1 m=8
 .ends
 
-* yc_stack type nmos w 6.4 l 0.5 fingers1 2 fingers2 2 gates split
+* yc_stack type nmos w 3.0 l 0.5 fingers1 4 fingers2 4 gates split
 .subckt ota_cmload G1 G2 S D1 D2 B
-X1 D1 G1 S B sg13_lv_nmos w=6.4u l=0.5u ng=1 m=2
-X2 D2 G2 S B sg13_lv_nmos w=6.4u l=0.5u ng=1 m=2
+X1 D1 G1 S B sg13_lv_nmos w=3.0u l=0.5u ng=1 m=4
+X2 D2 G2 S B sg13_lv_nmos w=3.0u l=0.5u ng=1 m=4
 .ends
 
-* yc_stack type nmos w 1.6 l 0.5 fingers1 10 fingers2 10 gates split cascode_w 4.0 cascode_l 0.3
+* yc_stack type nmos w 2.0 l 0.5 fingers1 8 fingers2 8 gates split cascode_w 5.0 cascode_l 0.3
 .subckt ota_gain2 G1 G2 C S D1 D2 B
-X1 X1 G1 S B sg13_lv_nmos w=1.6u l=0.5u ng=1 m=10
-X2 X2 G2 S B sg13_lv_nmos w=1.6u l=0.5u ng=1 m=10
-XC1 D1 C X1 B sg13_lv_nmos w=4.0u l=0.3u ng=1 m=10
-XC2 D2 C X2 B sg13_lv_nmos w=4.0u l=0.3u ng=1 m=10
+X1 X1 G1 S B sg13_lv_nmos w=2.0u l=0.5u ng=1 m=8
+X2 X2 G2 S B sg13_lv_nmos w=2.0u l=0.5u ng=1 m=8
+XC1 D1 C X1 B sg13_lv_nmos w=5.0u l=0.3u ng=1 m=8
+XC2 D2 C X2 B sg13_lv_nmos w=5.0u l=0.3u ng=1 m=8
 .ends
 
-* yc_stack type nmos w 1.6 l 0.5 fingers1 2 fingers2 0
+* yc_stack type nmos w 2.0 l 0.5 fingers1 2 fingers2 0
 .subckt ota_rep G S D1 B
-X1 D1 G S B sg13_lv_nmos w=1.6u l=0.5u ng=1 m=2
+X1 D1 G S B sg13_lv_nmos w=2.0u l=0.5u ng=1 m=2
 .ends
 
-* yc_stack type pmos w 4.2 l 0.5 fingers1 30 fingers2 30 gates common cascode_w 4.2 cascode_l 0.3
+* yc_stack type pmos w 4.5 l 0.5 fingers1 28 fingers2 28 gates common cascode_w 4.5 cascode_l 0.3
 .subckt ota_load2 G C S D1 D2 B
-X1 X1 G S B sg13_lv_pmos w=4.2u l=0.5u ng=1 m=30
-X2 X2 G S B sg13_lv_pmos w=4.2u l=0.5u ng=1 m=30
-XC1 D1 C X1 B sg13_lv_pmos w=4.2u l=0.3u ng=1 m=30
-XC2 D2 C X2 B sg13_lv_pmos w=4.2u l=0.3u ng=1 m=30
+X1 X1 G S B sg13_lv_pmos w=4.5u l=0.5u ng=1 m=28
+X2 X2 G S B sg13_lv_pmos w=4.5u l=0.5u ng=1 m=28
+XC1 D1 C X1 B sg13_lv_pmos w=4.5u l=0.3u ng=1 m=28
+XC2 D2 C X2 B sg13_lv_pmos w=4.5u l=0.3u ng=1 m=28
 .ends
 
-* yc_stack type pmos w 4.2 l 0.5 fingers1 2 fingers2 0
+* yc_stack type pmos w 4.5 l 0.5 fingers1 2 fingers2 0
 .subckt ota_repp G S D1 B
-X1 D1 G S B sg13_lv_pmos w=4.2u l=0.5u ng=1 m=2
+X1 D1 G S B sg13_lv_pmos w=4.5u l=0.5u ng=1 m=2
 .ends
 
 * yc_stack type nmos w 2.0 l 1.0 fingers1 2 fingers2 0
@@ -82,12 +82,10 @@ X1 D1 G S B sg13_lv_nmos w=2.0u l=1.0u ng=1 m=2
 X1 D1 G S B sg13_lv_nmos w=2.0u l=0.5u ng=1 m=2
 .ends
 
-* yc_stack type nmos w 2.0 l 1.0 fingers1 2 fingers2 2 gates common cascode_w 2.0 cascode_l 0.5
-.subckt ota_bias_nsink G C S D1 D2 B
+* yc_stack type nmos w 2.0 l 1.0 fingers1 2 fingers2 0 cascode_w 2.0 cascode_l 0.5
+.subckt ota_bias_nsink G C S D1 B
 X1 X1 G S B sg13_lv_nmos w=2.0u l=1.0u ng=1 m=2
-X2 X2 G S B sg13_lv_nmos w=2.0u l=1.0u ng=1 m=2
 XC1 D1 C X1 B sg13_lv_nmos w=2.0u l=0.5u ng=1 m=2
-XC2 D2 C X2 B sg13_lv_nmos w=2.0u l=0.5u ng=1 m=2
 .ends
 
 * yc_stack type nmos w 2.0 l 1.0 fingers1 2 fingers2 0
@@ -95,20 +93,14 @@ XC2 D2 C X2 B sg13_lv_nmos w=2.0u l=0.5u ng=1 m=2
 X1 D1 G S B sg13_lv_nmos w=2.0u l=1.0u ng=1 m=2
 .ends
 
-* yc_stack type pmos w 8.0 l 1.0 fingers1 2 fingers2 2 gates common
-.subckt ota_bias_p G S D1 D2 B
-X1 D1 G S B sg13_lv_pmos w=8.0u l=1.0u ng=1 m=2
-X2 D2 G S B sg13_lv_pmos w=8.0u l=1.0u ng=1 m=2
-.ends
-
-* yc_stack type pmos w 8.0 l 1.0 fingers1 6 fingers2 4 gates common
+* yc_stack type pmos w 8.0 l 1.0 fingers1 8 fingers2 4 gates common
 .subckt ota_bias_p2 G S D1 D2 B
-X1 D1 G S B sg13_lv_pmos w=8.0u l=1.0u ng=1 m=6
+X1 D1 G S B sg13_lv_pmos w=8.0u l=1.0u ng=1 m=8
 X2 D2 G S B sg13_lv_pmos w=8.0u l=1.0u ng=1 m=4
 .ends
 
 * yc_stack type pmos w 8.0 l 1.0 fingers1 2 fingers2 0
-.subckt ota_bias_p3 G S D1 B
+.subckt ota_bias_p G S D1 B
 X1 D1 G S B sg13_lv_pmos w=8.0u l=1.0u ng=1 m=2
 .ends
 
@@ -136,10 +128,12 @@ X1 D1 G S B sg13_lv_pmos w=1.6u l=2.0u ng=1 m=2
 * bias
 Xnref   NB NB VSS VSS ota_bias_nref
 Xncas   IBIAS NB IBIAS VSS ota_bias_ncas
-Xnsink  NB IBIAS VSS VBT VBP VSS ota_bias_nsink
+Xnsinkt NB IBIAS VSS VBT VSS ota_bias_nsink
+Xnsinkp NB IBIAS VSS VBP VSS ota_bias_nsink
 Xvcpsnk NB VSS VCP VSS ota_bias_vcpsink
-Xbiasp  VBT VDD VBT VCN VDD ota_bias_p
-Xbiasp3 VBT VDD VCN2 VDD ota_bias_p3
+Xbiaspt VBT VDD VBT VDD ota_bias_p
+Xbiaspn VBT VDD VCN VDD ota_bias_p
+Xbiasp3 VBT VDD VCN2 VDD ota_bias_p
 Xbiasp2 VBT VDD VREF CMT VDD ota_bias_p2
 Xvcna   VCN VCNL VCN VSS ota_vcna
 Xvcnb   VCNL VSS VCNL VSS ota_vcnb

@@ -21,45 +21,20 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=X1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=S}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=B}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MC1
 w=2.0u
-l=1.0u
+l=0.5u
 ng=1
 m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=X2}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=G}
-C {lab_pin.sym} 320 30 0 0 {name=l7 lab=S}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=D1}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=C}
+C {lab_pin.sym} 320 30 0 0 {name=l7 lab=X1}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=B}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MC1
-w=2.0u
-l=0.5u
-ng=1
-m=2
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=D1}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=C}
-C {lab_pin.sym} 620 30 0 0 {name=l11 lab=X1}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=B}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MC2
-w=2.0u
-l=0.5u
-ng=1
-m=2
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=D2}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=C}
-C {lab_pin.sym} 920 30 0 0 {name=l15 lab=X2}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=B}
 C {iopin.sym} -400 400 0 0 {name=p1 lab=G}
 C {iopin.sym} -400 440 0 0 {name=p2 lab=C}
 C {iopin.sym} -400 480 0 0 {name=p3 lab=S}
 C {iopin.sym} -400 520 0 0 {name=p4 lab=D1}
-C {iopin.sym} -400 560 0 0 {name=p5 lab=D2}
-C {iopin.sym} -400 600 0 0 {name=p6 lab=B}
+C {iopin.sym} -400 560 0 0 {name=p5 lab=B}

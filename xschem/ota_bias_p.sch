@@ -21,20 +21,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=D1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=S}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=B}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2
-w=8.0u
-l=1.0u
-ng=1
-m=2
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 30 0 0 {name=l5 lab=D2}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=G}
-C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=S}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=B}
 C {iopin.sym} -400 400 0 0 {name=p1 lab=G}
 C {iopin.sym} -400 440 0 0 {name=p2 lab=S}
 C {iopin.sym} -400 480 0 0 {name=p3 lab=D1}
-C {iopin.sym} -400 520 0 0 {name=p4 lab=D2}
-C {iopin.sym} -400 560 0 0 {name=p5 lab=B}
+C {iopin.sym} -400 520 0 0 {name=p4 lab=B}

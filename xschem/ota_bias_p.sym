@@ -8,25 +8,22 @@ template="name=X1"
 V {}
 S {}
 E {}
-T {ota_bias_p.sym  generated from yc_ota.spice} -60 -160 0 0 0.3 0.3 {hide=true}
-L 4 -60 -100 60 -100 {}
-L 4 60 -100 60 100 {}
-L 4 -60 100 60 100 {}
-L 4 -60 -100 -60 100 {}
-L 4 -80 -80 -60 -80 {}
-B 5 -82.5 -82.5 -77.5 -77.5 {name=G dir=inout}
-T {G} -55 -86 0 0 0.2 0.2 {}
-L 4 -80 -40 -60 -40 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=S dir=inout}
-T {S} -55 -46 0 0 0.2 0.2 {}
-L 4 -80 0 -60 0 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=D1 dir=inout}
-T {D1} -55 -6 0 0 0.2 0.2 {}
-L 4 -80 40 -60 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=D2 dir=inout}
-T {D2} -55 34 0 0 0.2 0.2 {}
-L 4 -80 80 -60 80 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=B dir=inout}
-T {B} -55 74 0 0 0.2 0.2 {}
-T {@symname} 0 -116 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 104 0 0 0.2 0.2 {hcenter=true}
+T {ota_bias_p.sym  generated from yc_ota.spice} -60 -140 0 0 0.3 0.3 {hide=true}
+L 4 -60 -80 60 -80 {}
+L 4 60 -80 60 80 {}
+L 4 -60 80 60 80 {}
+L 4 -60 -80 -60 80 {}
+L 4 -80 -60 -60 -60 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=G dir=inout}
+T {G} -55 -66 0 0 0.2 0.2 {}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=S dir=inout}
+T {S} -55 -26 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=D1 dir=inout}
+T {D1} -55 14 0 0 0.2 0.2 {}
+L 4 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=B dir=inout}
+T {B} -55 54 0 0 0.2 0.2 {}
+T {@symname} 0 -96 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 84 0 0 0.2 0.2 {hcenter=true}

@@ -13,7 +13,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1
 w=8.0u
 l=1.0u
 ng=1
-m=6
+m=8
 model=sg13_lv_pmos
 spiceprefix=X
 }

@@ -10,10 +10,10 @@ T {=============================================
 =============================================} -400 -400 0 0 0.3 0.3 {}
 T {Written by scripts/spice_xschem.tcl from yc_ota.spice, which is the source to edit.} -400 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
-w=6.4u
+w=3.0u
 l=0.5u
 ng=1
-m=2
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -22,10 +22,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=S}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2
-w=6.4u
+w=3.0u
 l=0.5u
 ng=1
-m=2
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }

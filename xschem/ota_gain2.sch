@@ -10,10 +10,10 @@ T {============================================
 ============================================} -400 -400 0 0 0.3 0.3 {}
 T {Written by scripts/spice_xschem.tcl from yc_ota.spice, which is the source to edit.} -400 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
-w=1.6u
+w=2.0u
 l=0.5u
 ng=1
-m=10
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -22,10 +22,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=S}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2
-w=1.6u
+w=2.0u
 l=0.5u
 ng=1
-m=10
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -34,10 +34,10 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=G2}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=S}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MC1
-w=4.0u
+w=5.0u
 l=0.3u
 ng=1
-m=10
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -46,10 +46,10 @@ C {lab_pin.sym} 580 0 0 0 {name=l10 lab=C}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=X1}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MC2
-w=4.0u
+w=5.0u
 l=0.3u
 ng=1
-m=10
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
