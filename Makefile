@@ -8,7 +8,7 @@ CELLS    := yc_capunit yc_caparray yc_diffpair_p yc_mirror_n yc_mirror_p \
             yc_stack_n yc_stack_p1 yc_stack_p2 yc_asm_demo yc_asm_mix \
             yc_guardring_p yc_guardring_n \
             yc_capunit_w12 yc_capunit_w26 yc_capunit_w30 yc_caparray_w12 \
-            yc_caparray_w30
+            yc_caparray_w30 yc_ota
 LIB      := $(wildcard lib/*.tcl) layout/build.tcl
 
 export PDK_ROOT

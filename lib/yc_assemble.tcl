@@ -12,6 +12,8 @@ source [file join [file dirname [info script]] yc_capunit.tcl]
 # ----------------------------------------------------------------------------
 # Jogs run on Metal4 and channel lines on Metal5, because the transistor
 # blocks keep their own straps on Metal3 and a Metal3 jog would cross them.
+# The first plate-exit jog sits 0.71 um above a capacitor's edge, so it keeps
+# the 0.6 um that M4.f asks beside the wide Metal4 floor.
 
 namespace eval yc::assemble {
     variable line          210
@@ -20,7 +22,7 @@ namespace eval yc::assemble {
     variable pitch         500
     variable channel_gap  1000
     variable landing       400
-    variable edge_first    500
+    variable edge_first    710
     variable abut_overlap  500
     variable min_line     1000
     variable families {yc_diffpair fet yc_mirror fet yc_stack fet yc_guardring fet yc_capunit capunit}

@@ -219,13 +219,13 @@ test assemble-exits-order "plate exits in both label orders" -body {
     set top {m3 {350 6000 850 6500}}
     set bottom {m3 {1550 6000 2050 6500}}
     list [exit_heights [dict create TOP $top BOT $bottom]] [exit_heights [dict create BOT $bottom TOP $top]]
-} -result {{BOT 7500 TOP 7000} {BOT 7500 TOP 7000}}
+} -result {{BOT 7710 TOP 7210} {BOT 7710 TOP 7210}}
 
 test assemble-exits-swapped "plate exits with the sides swapped" -body {
     set top {m3 {1550 6000 2050 6500}}
     set bottom {m3 {350 6000 850 6500}}
     exit_heights [dict create TOP $top BOT $bottom]
-} -result {BOT 7000 TOP 7500}
+} -result {BOT 7210 TOP 7710}
 
 # ----------------------------------------------------------------------------
 #  Routes
