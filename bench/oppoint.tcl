@@ -45,8 +45,8 @@ proc oppoint::devices {text cell tag} {
     return $devices
 }
 
-# Columns of "show n : vds vdss", DEVICE -> {vds V vdss V}
-proc oppoint::operating_points {text instance tag} {
+# Columns of "show n : ...", DEVICE -> {NAME value ...} for the rows in names
+proc oppoint::operating_points {text instance tag {names {vds vdss}}} {
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set points [dict create]
     set columns {}
@@ -67,7 +67,7 @@ proc oppoint::operating_points {text instance tag} {
                 dict set points $device {}
                 lappend columns $device
             }
-        } elseif {$keyword in {vds vdss}} {
+        } elseif {$keyword in $names} {
             set values [lrange $words 1 end]
             if {[llength $columns] == 0 || [llength $values] != [llength $columns]} {
                 error "$tag: line $line_number does not match its device line: [string trim $line]"

@@ -73,8 +73,8 @@ let vbias_p = v(vbp)
 let idd_ua = -i(vdd) * 1e6
 print vin_cm vo1_cm vrep vout_cm vcmfb vbias_p idd_ua
 
-* drain-source margins, read by bench/ota_post.tcl
-show n : vds vdss
+* margins for bench/ota_post.tcl, small-signal terms for the gain test
+show n : gm gds gmb vds vdss
 
 * ----------------------------------------------------------------------------
 *  Gain at 1 Hz with 0.4 pF loads

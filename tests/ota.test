@@ -174,3 +174,81 @@ test ota-command-no-input "the command fails with neither a log path nor SIGNOFF
 } -cleanup {
     array set ::env $saved
 } -result {1 {ota: neither OTA_LOG nor SIGNOFF_DIR is set}}
+
+# ----------------------------------------------------------------------------
+#  Bench on the extracted op-amp
+# ----------------------------------------------------------------------------
+
+proc otatest::sim {corner args} {
+    set folder [file join $::root build signoff mdac.sim.ota spec ota $corner]
+    catch {exec signoff sim [file join $::root signoff mdac.toml] ota --corner $corner {*}$args 2>@1} output
+    list $output $folder
+}
+
+# VCMI 0.2 V high moves the input common mode with it, and the post step must
+# void the run on its operating point.
+test ota-bench-vcmi "the bench fails with VCMI 0.2 V high" -body {
+    lassign [otatest::sim tt --at vcmi=0.6] output
+    list [string match "*not measured*" $output] \
+         [string match "*the input common mode is more than 10.0 mV from its target*" $output]
+} -result {1 1}
+
+# Gain from the extracted operating point: the pair into its cascoded NMOS
+# load, then the cascoded second stage, with each cascode's output
+# conductance gds gds_c / (gm_c + gmb_c).  Within 3 dB of the bench, which
+# catches a factor of 2 either way.
+proc otatest::role {nets} {
+    lassign $nets drain gate source
+    set ends [lsort [list $drain $source]]
+    switch -- $gate {
+        inp    { return [expr {"tail" in $ends && "x1" in $ends ? "pair" : ""}] }
+        cmc_in { return [expr {$ends eq {vss xload1_x1} ? "load1" : ""}] }
+        vcn    { return [expr {$ends eq {x1 xload1_x1} ? "load1c" : ""}] }
+        x1     { return [expr {$ends eq {vss xgain2_x1} ? "gain2" : ""}] }
+        vcn2   { return [expr {$ends eq {outp xgain2_x1} ? "gain2c" : ""}] }
+        cmfb   { return [expr {$ends eq {vdd xload2_x1} ? "load2" : ""}] }
+        vcp    { return [expr {$ends eq {outp xload2_x1} ? "load2c" : ""}] }
+    }
+    return ""
+}
+
+proc otatest::cascode_g {sums lower upper} {
+    set lower [dict get $sums $lower]
+    set upper [dict get $sums $upper]
+    expr {[dict get $lower gds] * [dict get $upper gds] / ([dict get $upper gm] + [dict get $upper gmb])}
+}
+
+proc otatest::hand_gain {log netlist} {
+    set devices [oppoint::devices $netlist yc_ota ota]
+    set points [oppoint::operating_points $log xota ota {gm gds gmb vds vdss}]
+    set sums [dict create]
+    dict for {device nets} $devices {
+        set role [otatest::role $nets]
+        if {$role eq ""} { continue }
+        foreach name {gm gds gmb} {
+            set value [dict get $points $device $name]
+            if {[dict exists $sums $role $name]} {
+                set value [expr {$value + [dict get $sums $role $name]}]
+            }
+            dict set sums $role $name $value
+        }
+    }
+    foreach role {pair load1 load1c gain2 gain2c load2 load2c} {
+        if {![dict exists $sums $role]} { error "ota: no device of role $role" }
+    }
+    set first [expr {[dict get $sums pair gm] / ([dict get $sums pair gds] + [otatest::cascode_g $sums load1 load1c])}]
+    set second [expr {[dict get $sums gain2 gm] / ([otatest::cascode_g $sums gain2 gain2c] + [otatest::cascode_g $sums load2 load2c])}]
+    list [expr {20 * log10($first)}] [expr {20 * log10($second)}]
+}
+
+test ota-bench-hand-gain "gain_db at tt against gm and gds of the two stages" -body {
+    lassign [otatest::sim tt] output folder
+    set log [read [open [file join $folder run.log]]]
+    set netlist [read [open [file join $folder cells.spice]]]
+    regexp -line {^gain_db = (\S+)} $log - bench
+    lassign [otatest::hand_gain $log $netlist] first second
+    set hand [expr {$first + $second}]
+    puts [format "ota hand gain at tt: first stage %.2f dB, second stage %.2f dB, sum %.2f dB, bench %.2f dB" \
+        $first $second $hand $bench]
+    expr {abs($hand - $bench) < 3.0}
+} -result 1
