@@ -13,7 +13,7 @@ LIB      := $(wildcard lib/*.tcl) layout/build.tcl
 
 export PDK_ROOT
 
-.PHONY: all layout netlist signoff test rings clean
+.PHONY: all layout netlist views signoff test rings clean
 
 all: signoff
 
@@ -31,6 +31,10 @@ build/gds/%.gds: layout/%.tcl $(LIB)
 
 netlist:
 	bash scripts/netlist.sh build/netlist $(CELLS)
+
+# xschem views of the op-amp, written from its design netlist and committed
+views:
+	tclsh scripts/spice_xschem.tcl design/yc_ota.spice yc_ota xschem
 
 # ----------------------------------------------------------------------------
 #  Signoff and tests

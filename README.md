@@ -14,7 +14,10 @@ The cells built so far are listed below.
 | `yc_caparray_w12`, `yc_caparray_w30` | the array with 6 columns (2 x 4 core, 4 x 6 positions) of 12.52 um x 11.8 um and of 30.0 um units | TOP_P1..P4, TOP_N1..N4, BOT_P1..P4, BOT_N1..N4, VCM, AGG |
 | `yc_diffpair_p` | PMOS input pair, 72 um / 0.5 um a side, common centroid over two rows, end dummies | G1, G2, D1, D2, S, B |
 | `yc_mirror_n`, `yc_mirror_p` | cascoded current mirrors, 1:5 NMOS and 1:10 PMOS, mirror and cascode rows | IN, OUT, CASC, S, B |
+| `yc_stack_n`, `yc_stack_p1`, `yc_stack_p2` | common-source stacks: NMOS two sides with a cascode row, a single PMOS device, PMOS split gates 4 + 12 fingers with cascodes | G or G1, G2, then C, S, D1, D2, B as drawn |
 | `yc_guardring_p`, `yc_guardring_n` | p-tap and n-tap guard rings, each around a MOS decoupling capacitor | C, VSS or VDD |
+| `yc_asm_demo`, `yc_asm_mix` | assembler test cells: a mirror, a load and a capacitor, and every generator over three columns | as in their schematics |
+| `yc_ota` | two-stage fully differential op-amp of the MDAC, 28 primitive groups assembled in one cell | INP, INN, OUTP, OUTN, CMFB, CMC_OUT, CMC_IN, VBP, IBIAS, VDD, VSS |
 
 Units P1 to P8 and N1 to N8 are the sampling units, and P9, P10, N9 and N10 form Cf. The cells with a size suffix hold the capacitor generators clean across their 5 um to 30 um range and take no part in the MDAC. Layouts are built into `build/` and never committed.
 
@@ -53,10 +56,11 @@ The files are laid out as below.
 | `lib/` | generator procedures |
 | `layout/` | one build script per signoff cell |
 | `xschem/` | symbols, schematics and `xschemrc` |
-| `scripts/` | netlisting |
+| `scripts/` | netlisting, and the xschem views written from `design/yc_ota.spice` |
 | `bench/` | ngspice decks and their Tcl post-processing |
 | `checks/` | the guard-ring check, run in Magic (`make rings`) |
 | `hand/` | hand analysis of the stage equations (package `yucap_hand`) and its ideal ngspice stage |
+| `design/` | schematic-level design netlists (`yc_ota.spice`) and their design decks |
 | `signoff/` | `mdac.toml`, the locked limits files and `pending` |
 | `doc/` | layout notes, hand analysis, bench reports and the design review table |
 | `tests/` | tcltest suites, `cases/` and `faults/` (deliberate test bugs applied by signoff) |
