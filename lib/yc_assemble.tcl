@@ -495,15 +495,6 @@ proc yc_assemble_shapes {args} {
     yc::assemble::build {*}$args
 }
 
-# Ports become ports in list order; text entries are plain labels
 proc yc_assemble {args} {
-    set shapes [yc_assemble_shapes {*}$args]
-    yc::paint_shapes $shapes
-    foreach entry $shapes {
-        if {[lindex $entry 0] ne "text"} { continue }
-        lassign $entry - name layer rect
-        lassign $rect x0 y0 x1 y1
-        box values [yc::um $x0] [yc::um $y0] [yc::um $x1] [yc::um $y1]
-        label $name c $layer
-    }
+    yc::paint_shapes [yc_assemble_shapes {*}$args]
 }

@@ -163,14 +163,16 @@ proc yc::place {rect cx cy fx fy} {
 # ----------------------------------------------------------------------------
 #  Shape lists
 # ----------------------------------------------------------------------------
-# A shape list holds {layer rect} pairs and {label name layer rect} entries.
+# A shape list holds {layer rect} pairs, {label name layer rect} entries for
+# ports and {text name layer rect} entries for plain labels.
 
 proc yc::um {nm} {
     format %.3fum [expr {$nm / 1000.0}]
 }
 
 # Paints a shape list into the edit cell.  Metal goes first so that every
-# contact lands on existing metal, and labels become ports in list order.
+# contact lands on existing metal, labels become ports in list order, and
+# text entries stay plain labels.
 proc yc::paint_shapes {shapes} {
     set order {nwell pdiff ndiff psd nsd poly pdc ndc psc nsc pc
                m1 m2 m3 m4 m5 m6 m7 mimcap mimcc via1 via2 via3 via4 via5 via6}
@@ -193,5 +195,12 @@ proc yc::paint_shapes {shapes} {
         select area label
         port make [incr index]
         select clear
+    }
+    foreach entry $shapes {
+        if {[lindex $entry 0] ne "text"} { continue }
+        lassign $entry - name layer rect
+        lassign $rect x0 y0 x1 y1
+        box values [yc::um $x0] [yc::um $y0] [yc::um $x1] [yc::um $y1]
+        label $name c $layer
     }
 }
