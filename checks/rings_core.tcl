@@ -46,11 +46,89 @@ proc rings::intersect {a b} {
     list $x0 $y0 $x1 $y1
 }
 
+proc rings::check_rects {rects} {
+    foreach rect $rects {
+        if {[llength $rect] != 4} { error "rectangle '$rect' is not {x0 y0 x1 y1}" }
+        foreach value $rect {
+            if {![string is integer -strict $value]} { error "rectangle '$rect' is not {x0 y0 x1 y1}" }
+        }
+        lassign $rect x0 y0 x1 y1
+        if {$x0 >= $x1 || $y0 >= $y1} { error "rectangle '$rect' has no area" }
+    }
+}
+
 # ----------------------------------------------------------------------------
-#  Compressed grid
+#  Connected groups of rectangles
 # ----------------------------------------------------------------------------
-# Every edge of every rectangle of interest becomes a grid line, so a gap of a
-# single database unit still shows as a column of empty cells.
+# Rectangles join when they overlap or share an edge of positive length, as
+# cells of a grid join their four neighbours; corners alone do not join.
+# Each group is a list of indices, ascending, and the groups are ordered by
+# their least index.
+
+proc rings::find {parents index} {
+    while {[lindex $parents $index] != $index} { set index [lindex $parents $index] }
+    return $index
+}
+
+proc rings::groups {rects} {
+    rings::check_rects $rects
+    set count [llength $rects]
+    set parents {}
+    for {set index 0} {$index < $count} {incr index} { lappend parents $index }
+
+    # sweep by left edge
+    set order [lsort -integer -index 0 -indices $rects]
+    for {set a 0} {$a < $count} {incr a} {
+        set first [lindex $order $a]
+        lassign [lindex $rects $first] ax0 ay0 ax1 ay1
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            set second [lindex $order $b]
+            lassign [lindex $rects $second] bx0 by0 bx1 by1
+            if {$bx0 > $ax1} { break }
+            set dx [expr {min($ax1, $bx1) - $bx0}]
+            set dy [expr {min($ay1, $by1) - max($ay0, $by0)}]
+            if {$dy < 0 || ($dx == 0 && $dy == 0)} { continue }
+            set root_a [rings::find $parents $first]
+            set root_b [rings::find $parents $second]
+            if {$root_a != $root_b} { lset parents [expr {max($root_a, $root_b)}] [expr {min($root_a, $root_b)}] }
+        }
+    }
+
+    set groups [dict create]
+    for {set index 0} {$index < $count} {incr index} {
+        dict lappend groups [rings::find $parents $index] $index
+    }
+    dict values $groups
+}
+
+# 1 when the union of the cover rectangles holds every point of every one of
+# the rectangles
+proc rings::covered {rects cover} {
+    if {[llength $rects] == 0} { error "no rectangles to cover" }
+    rings::check_rects [concat $rects $cover]
+    foreach rect $rects {
+        set parts {}
+        foreach piece $cover {
+            set part [rings::intersect $rect $piece]
+            if {$part ne ""} { lappend parts $part }
+        }
+        set grid [rings::grid [list [list $rect] $parts]]
+        lassign $rect x0 y0 x1 y1
+        set xi [dict get $grid xi]
+        set yi [dict get $grid yi]
+        set cells [expr {([dict get $xi $x1] - [dict get $xi $x0]) * ([dict get $yi $y1] - [dict get $yi $y0])}]
+        if {[dict size [rings::cover $grid $parts]] != $cells} { return 0 }
+    }
+    return 1
+}
+
+# ----------------------------------------------------------------------------
+#  Compressed grid of one ring
+# ----------------------------------------------------------------------------
+# Every edge of every piece of the ring becomes a grid line, so a gap of a
+# single database unit still shows as a column of empty cells.  Nothing else
+# needs a line, because a device is placed by one point and a contact is
+# matched to the pieces directly.
 
 proc rings::grid {rect_lists} {
     set xs {}
@@ -93,89 +171,95 @@ proc rings::cover {grid rects} {
     return $cells
 }
 
-# Connected groups of covered cells, four-neighbour
-proc rings::components {cells} {
-    set seen [dict create]
-    set groups {}
-    dict for {start -} $cells {
-        if {[dict exists $seen $start]} { continue }
-        set group [dict create]
-        set stack [list $start]
-        dict set seen $start 1
-        while {[llength $stack]} {
-            set cell [lindex $stack end]
-            set stack [lrange $stack 0 end-1]
-            dict set group $cell 1
-            lassign [split $cell ,] i j
-            foreach next [list [expr {$i + 1}],$j [expr {$i - 1}],$j $i,[expr {$j + 1}] $i,[expr {$j - 1}]] {
-                if {[dict exists $cells $next] && ![dict exists $seen $next]} {
-                    dict set seen $next 1
-                    lappend stack $next
-                }
-            }
-        }
-        lappend groups $group
-    }
-    return $groups
-}
-
 # Cells that the outside reaches without crossing the wall
 proc rings::outside {grid wall} {
     set nx [dict get $grid nx]
     set ny [dict get $grid ny]
     set reached [dict create 0,0 1]
-    set stack [list 0,0]
-    while {[llength $stack]} {
-        set cell [lindex $stack end]
-        set stack [lrange $stack 0 end-1]
-        lassign [split $cell ,] i j
+    set queue [list 0 0]
+    for {set next 0} {$next < [llength $queue]} {incr next 2} {
+        set i [lindex $queue $next]
+        set j [lindex $queue $next+1]
         foreach {a b} [list [expr {$i + 1}] $j [expr {$i - 1}] $j $i [expr {$j + 1}] $i [expr {$j - 1}]] {
             if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} { continue }
-            set next $a,$b
-            if {[dict exists $reached $next] || [dict exists $wall $next]} { continue }
-            dict set reached $next 1
-            lappend stack $next
+            if {[dict exists $reached $a,$b] || [dict exists $wall $a,$b]} { continue }
+            dict set reached $a,$b 1
+            lappend queue $a $b
         }
     }
     return $reached
 }
 
+# The cell whose lower-left corner is at or below and left of the point, or
+# an empty string for a point beyond the grid
 proc rings::cell_of {grid x y} {
-    set i [expr {[lsearch -integer -sorted -bisect [dict get $grid xs] $x]}]
-    set j [expr {[lsearch -integer -sorted -bisect [dict get $grid ys] $y]}]
+    set i [lsearch -integer -sorted -bisect [dict get $grid xs] $x]
+    set j [lsearch -integer -sorted -bisect [dict get $grid ys] $y]
+    if {$i < 0 || $j < 0 || $i >= [dict get $grid nx] || $j >= [dict get $grid ny]} { return "" }
     return $i,$j
+}
+
+# Grid, wall and outside of one ring, or an empty string when its pieces
+# wall off nothing
+proc rings::enclosure {pieces} {
+    set grid [rings::grid [list $pieces]]
+    set wall [rings::cover $grid $pieces]
+    set reached [rings::outside $grid $wall]
+    set inside [expr {[dict get $grid nx] * [dict get $grid ny] - [dict size $reached] - [dict size $wall]}]
+    if {$inside <= 0} { return "" }
+    dict create grid $grid wall $wall reached $reached
+}
+
+# 1 when the cell at the point's upper right is walled off by the ring
+proc rings::encloses {enclosure x y} {
+    set cell [rings::cell_of [dict get $enclosure grid] $x $y]
+    expr {$cell ne "" && ![dict exists [dict get $enclosure wall] $cell]
+        && ![dict exists [dict get $enclosure reached] $cell]}
 }
 
 # ----------------------------------------------------------------------------
 #  Analysis
 # ----------------------------------------------------------------------------
+
+# Parts of the taps of one kind that Metal1 covers, tap by tap and for each
+# tap in the order of the Metal1 types.  A part of the first tap type under
+# plain metal1 can name the ring, and is marked.
+proc rings::pieces {layout kind} {
+    variable tap_types
+    variable metal1_types
+    set metals {}
+    foreach type $metal1_types {
+        foreach rect [rings::rects $layout $type] { lappend metals [list {*}$rect [expr {$type eq "metal1"}]] }
+    }
+    set first [lindex [dict get $tap_types $kind] 0]
+    set pieces {}
+    foreach type [dict get $tap_types $kind] {
+        foreach tap [rings::rects $layout $type] {
+            lassign $tap tx0 ty0 tx1 ty1
+            foreach metal $metals {
+                lassign $metal mx0 my0 mx1 my1 plain
+                if {$mx0 >= $tx1 || $mx1 <= $tx0 || $my0 >= $ty1 || $my1 <= $ty0} { continue }
+                set x0 [expr {max($tx0, $mx0)}]
+                set x1 [expr {min($tx1, $mx1)}]
+                if {$x0 >= $x1} { continue }
+                set y0 [expr {max($ty0, $my0)}]
+                set y1 [expr {min($ty1, $my1)}]
+                if {$y0 >= $y1} { continue }
+                lappend pieces [list [list $x0 $y0 $x1 $y1] [expr {$plain && $type eq $first}]]
+            }
+        }
+    }
+    return $pieces
+}
+
 # Returns a dict: rings (list of {kind point has_contact}), devices (list of
 # {type rect enclosing_ring_indices}) and unknown (list of {type first_rect}).
-
 proc rings::analyse {layout} {
     variable tap_types
     variable tap_contacts
     variable metal1_types
     variable device_rings
     variable ringless_types
-    set metal1 [rings::rects $layout $metal1_types]
-    set pure_metal1 [rings::rects $layout metal1]
-    set wells [rings::rects $layout nwell]
-
-    set walls [dict create]
-    set contacts [dict create]
-    set points [dict create]
-    foreach kind {ptap ntap} {
-        set pieces {}
-        foreach tap [rings::rects $layout [dict get $tap_types $kind]] {
-            foreach metal $metal1 {
-                set piece [rings::intersect $tap $metal]
-                if {$piece ne ""} { lappend pieces $piece }
-            }
-        }
-        dict set walls $kind $pieces
-        dict set contacts $kind [rings::rects $layout [dict get $tap_contacts $kind]]
-    }
 
     # types without a rule
     set known [concat [dict keys $device_rings] $ringless_types $metal1_types {*}[dict values $tap_types]]
@@ -186,80 +270,90 @@ proc rings::analyse {layout} {
         }
     }
 
-    set devices {}
-    foreach type [dict keys $device_rings] {
-        foreach rect [rings::rects $layout $type] { lappend devices [list $type $rect] }
+    # n-well groups
+    set wells [lmap well [rings::rects $layout nwell] {
+        lassign $well x0 y0 x1 y1
+        if {$x0 >= $x1 || $y0 >= $y1} { continue }
+        set well
+    }]
+    set well_of [dict create]
+    set well_rects [dict create]
+    set index 0
+    foreach group [rings::groups $wells] {
+        foreach member $group {
+            dict set well_of $member $index
+            dict lappend well_rects $index [lindex $wells $member]
+        }
+        incr index
     }
-    set everything [list $wells {*}[dict values $walls] {*}[dict values $contacts]]
-    foreach device $devices { lappend everything [list [lindex $device 1]] }
-    if {[llength [concat {*}$everything]] == 0} {
-        return [dict create rings {} devices {} unknown $unknown]
-    }
-    set grid [rings::grid $everything]
-    set well_groups [rings::components [rings::cover $grid $wells]]
 
     # closed rings
     set rings {}
     foreach kind {ptap ntap} {
-        set contact_cells [rings::cover $grid [dict get $contacts $kind]]
-        foreach group [rings::components [rings::cover $grid [dict get $walls $kind]]] {
-            set reached [rings::outside $grid $group]
-            set inside [expr {[dict get $grid nx] * [dict get $grid ny] - [dict size $reached] - [dict size $group]}]
-            if {$inside <= 0} { continue }
-            set has_contact 0
-            dict for {cell -} $group {
-                if {[dict exists $contact_cells $cell]} { set has_contact 1; break }
-            }
-            # a Metal1 point on the ring, for the net name
+        set pieces [rings::pieces $layout $kind]
+        set contacts [rings::rects $layout [dict get $tap_contacts $kind]]
+        foreach group [rings::groups [lmap piece $pieces {lindex $piece 0}]] {
+            set members {}
             set point {}
-            foreach tap [rings::rects $layout [lindex [dict get $tap_types $kind] 0]] {
-                foreach metal $pure_metal1 {
-                    set piece [rings::intersect $tap $metal]
-                    if {$piece eq ""} { continue }
-                    lassign $piece x0 y0 x1 y1
-                    set cell [rings::cell_of $grid $x0 $y0]
-                    if {[dict exists $group $cell]} {
-                        set point [list $x0 $y0 [expr {min($x1, $x0 + 1)}] [expr {min($y1, $y0 + 1)}]]
-                        break
-                    }
+            foreach member $group {
+                lassign [lindex $pieces $member] rect plain
+                lappend members $rect
+                if {$plain && $point eq ""} {
+                    lassign $rect x0 y0 x1 y1
+                    set point [list $x0 $y0 [expr {min($x1, $x0 + 1)}] [expr {min($y1, $y0 + 1)}]]
                 }
-                if {$point ne ""} { break }
             }
-            lappend rings [list $kind $group $reached $point $has_contact]
+            set enclosure [rings::enclosure $members]
+            if {$enclosure eq ""} { continue }
+            set has_contact 0
+            foreach contact $contacts {
+                foreach rect $members {
+                    if {[rings::intersect $contact $rect] ne ""} { set has_contact 1; break }
+                }
+                if {$has_contact} { break }
+            }
+            lappend rings [list $kind $members $enclosure $point $has_contact]
         }
     }
 
     # devices and the rings around them
     set result_devices {}
-    foreach device $devices {
-        lassign $device type rect
-        lassign $rect x0 y0
-        set cell [rings::cell_of $grid $x0 $y0]
-        set well_group {}
-        foreach group $well_groups {
-            if {[dict exists $group $cell]} { set well_group $group; break }
-        }
-        set around {}
-        set index 0
-        foreach ring $rings {
-            lassign $ring kind group reached point has_contact
-            set wanted [dict get $device_rings $type]
-            if {$kind eq $wanted && $has_contact && ![dict exists $reached $cell] && ![dict exists $group $cell]} {
-                set in_well 1
-                if {$wanted eq "ntap"} {
-                    dict for {ring_cell -} $group {
-                        if {$well_group eq "" || ![dict exists $well_group $ring_cell]} { set in_well 0; break }
-                    }
-                }
-                if {$in_well} { lappend around $index }
+    set well_covers [dict create]
+    foreach type [dict keys $device_rings] {
+        set wanted [dict get $device_rings $type]
+        foreach rect [rings::rects $layout $type] {
+            lassign $rect x0 y0
+            set well {}
+            set index 0
+            foreach area $wells {
+                lassign $area wx0 wy0 wx1 wy1
+                if {$wx0 <= $x0 && $x0 < $wx1 && $wy0 <= $y0 && $y0 < $wy1} { set well [dict get $well_of $index]; break }
+                incr index
             }
-            incr index
+            set around {}
+            set index 0
+            foreach ring $rings {
+                lassign $ring kind members enclosure point has_contact
+                if {$kind eq $wanted && $has_contact && [rings::encloses $enclosure $x0 $y0]} {
+                    set in_well 1
+                    if {$wanted eq "ntap" && $well eq ""} {
+                        set in_well 0
+                    } elseif {$wanted eq "ntap"} {
+                        if {![dict exists $well_covers $index,$well]} {
+                            dict set well_covers $index,$well [rings::covered $members [dict get $well_rects $well]]
+                        }
+                        set in_well [dict get $well_covers $index,$well]
+                    }
+                    if {$in_well} { lappend around $index }
+                }
+                incr index
+            }
+            lappend result_devices [list $type $rect $around]
         }
-        lappend result_devices [list $type $rect $around]
     }
     set summary {}
     foreach ring $rings {
-        lassign $ring kind group reached point has_contact
+        lassign $ring kind members enclosure point has_contact
         lappend summary [list $kind $point $has_contact]
     }
     dict create rings $summary devices $result_devices unknown $unknown

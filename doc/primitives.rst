@@ -86,7 +86,7 @@ B        body and guard ring                     always
 4 Ring check
 ============
 
-``checks/rings.tcl`` runs in Magic on a built ``.mag`` and the ``.rings`` file that its build script writes, a list of ``{kind net count}``. It flattens the cell and takes a ring to be the tap diffusion that Metal1 also covers. On a grid whose lines are the edges of every ring, contact, n-well and gate rectangle, a ring is closed when it walls off cells that the outside cannot reach, so a gap of one database unit opens it. Every closed ring with a contact is named by Magic's ``getnode`` at a point of its Metal1.
+``checks/rings.tcl`` runs in Magic on a built ``.mag`` and the ``.rings`` file that its build script writes, a list of ``{kind net count}``. It flattens the cell and takes a ring to be the tap diffusion that Metal1 also covers, joining pieces that overlap or share an edge. Each ring is laid on its own grid, whose lines are the edges of that ring's pieces only, and it is closed when it walls off cells that the outside cannot reach, so a gap of one database unit opens it. A gate is placed by its lower-left corner on the grid of each ring, and a contact counts when it overlaps a piece of the ring. Every closed ring with a contact is named by Magic's ``getnode`` at a point of its Metal1.
 
 The check fails on any of the cases below.
 

@@ -176,6 +176,136 @@ test rings-declaration "a garbled declaration fails" -body {
     judged [dict create metal1 {{0 0 5 5}}] {{ptap VSS one}} {}
 } -result {{declaration 'ptap VSS one' is not {ptap|ntap NET COUNT}}}
 
+# contacts, corners and wells measured on the rectangles themselves
+
+test rings-foreign-contact "an n-tap contact on a p-tap ring is no contact" -body {
+    set layout [square_ring psubdiff nsubdiffcont]
+    dict set layout nmos {{4 4 6 6}}
+    judged $layout {{ptap VSS 1}} VSS
+} -result {{ptap ring on VSS has no contact} {ptap ring on VSS: declared 1, found 0} {nmos at (4.000, 4.000) um lies in no closed p-tap ring}}
+
+test rings-corner-only "two halves that meet only at corners are no ring" -body {
+    set layout [dict create psubdiff {{0 0 5 1} {0 1 1 5} {5 1 10 2} {9 2 10 10} {1 9 10 10} {1 5 2 9}} \
+        metal1 {{0 0 10 10}} psubdiffcont {{0 4 1 5}} nmos {{4 4 6 6}}]
+    judged $layout {{ptap VSS 1}} {}
+} -result {{ptap ring on VSS: declared 1, found 0} {nmos at (4.000, 4.000) um lies in no closed p-tap ring}}
+
+test rings-beyond "devices left of, below and far above the ring's box" -body {
+    set layout [square_ring psubdiff psubdiffcont]
+    dict set layout nmos {{-5 4 -4 5} {4 -5 5 -4} {4 40 5 41} {4 4 6 6}}
+    judged $layout {{ptap VSS 1}} VSS
+} -result {{nmos at (-5.000, 4.000) um lies in no closed p-tap ring} {nmos at (4.000, -5.000) um lies in no closed p-tap ring} {nmos at (4.000, 40.000) um lies in no closed p-tap ring}}
+
+test rings-on-wall "a gate whose corner lies on the ring is not inside it" -body {
+    set layout [square_ring psubdiff psubdiffcont]
+    dict set layout nmos {{9 4 11 6}}
+    judged $layout {{ptap VSS 1}} VSS
+} -result {{nmos at (9.000, 4.000) um lies in no closed p-tap ring}}
+
+test rings-nested "gates inside the inner ring and between two rings" -body {
+    set layout [dict create psubdiff {{0 0 30 1} {0 29 30 30} {0 1 1 29} {29 1 30 29}
+        {10 10 20 11} {10 19 20 20} {10 11 11 19} {19 11 20 19}} \
+        metal1 {{0 0 30 30}} psubdiffcont {{0 4 1 5} {10 14 11 15}} nmos {{14 14 16 16} {4 4 6 6}}]
+    set analysis [rings::analyse $layout]
+    list [lmap device [dict get $analysis devices] {lindex $device 2}] [judged $layout {{ptap VSS 2}} {VSS VSS}]
+} -result {{{0 1} 0} {}}
+
+test rings-well-pieces "an n-well in two abutting pieces holds the ring" -body {
+    set layout [square_ring nsubdiff nsubdiffcont]
+    dict set layout pmos {{4 4 6 6}}
+    dict set layout nwell {{-1 -1 11 5} {-1 5 11 11}}
+    judged $layout {{ntap VDD 1}} VDD
+} -result {}
+
+test rings-well-slot "a one-unit slot through the n-well under the ring" -body {
+    set layout [square_ring nsubdiff nsubdiffcont]
+    dict set layout pmos {{4 4 6 6}}
+    dict set layout nwell {{-1 -1 11 5} {-1 6 11 11} {2 5 8 6}}
+    judged $layout {{ntap VDD 1}} VDD
+} -result {{pmos at (4.000, 4.000) um lies in no closed n-tap in its own n-well ring}}
+
+test rings-well-island "a PMOS on an n-well island apart from the ring's n-well" -body {
+    set layout [square_ring nsubdiff nsubdiffcont]
+    dict set layout pmos {{4 4 6 6}}
+    dict set layout nwell {{-1 -1 11 2} {-1 8 11 11} {-1 2 2 8} {8 2 11 8} {3 3 7 7}}
+    set island [judged $layout {{ntap VDD 1}} VDD]
+    dict lappend layout nwell {2 4 3 5}
+    list $island [judged $layout {{ntap VDD 1}} VDD]
+} -result {{{pmos at (4.000, 4.000) um lies in no closed n-tap in its own n-well ring}} {}}
+
+# the Metal1 point that names a ring: the first plain Metal1 part of the first tap type
+
+test rings-name-point "the naming point follows the order of the Metal1 rectangles" -body {
+    set layout [square_ring psubdiff psubdiffcont]
+    dict set layout metal1 {{5 0 10 10} {0 0 5 10}}
+    set forward [lindex [dict get [rings::analyse $layout] rings] 0 1]
+    dict set layout metal1 {{0 0 5 10} {5 0 10 10}}
+    list $forward [lindex [dict get [rings::analyse $layout] rings] 0 1]
+} -result {{5 0 6 1} {0 0 1 1}}
+
+test rings-name-via "Via1 and the contact never name a ring" -body {
+    set layout [square_ring psubdiff psubdiffcont]
+    dict set layout via1 {{0 0 10 10}}
+    dict set layout metal1 {{9 6 10 8}}
+    lindex [dict get [rings::analyse $layout] rings] 0
+} -result {ptap {9 6 10 7} 1}
+
+# ----------------------------------------------------------------------------
+#  Rectangle helpers
+# ----------------------------------------------------------------------------
+
+test rings-groups-edges "shared edges join, corners and one-unit gaps do not" -body {
+    list [rings::groups {{0 0 2 2} {2 1 4 3} {4 3 6 5} {7 3 9 5} {0 2 1 4}}] \
+        [rings::groups {{0 2 1 4} {7 3 9 5} {4 3 6 5} {2 1 4 3} {0 0 2 2}}]
+} -result {{{0 1 4} 2 3} {{0 3 4} 1 2}}
+
+test rings-groups-chain "a chain found from either end is one group" -body {
+    set chain {{0 0 2 1} {1 1 3 2} {2 2 4 3} {3 3 5 4} {-6 0 -5 1}}
+    list [rings::groups $chain] [rings::groups [lreverse $chain]]
+} -result {{{0 1 2 3} 4} {0 {1 2 3 4}}}
+
+test rings-groups-wide "a long rectangle joins one that starts far to its right" -body {
+    list [rings::groups {{0 0 100 1} {50 5 51 6} {90 1 91 2}}] [rings::groups {{90 1 91 2} {50 5 51 6} {0 0 100 1}}]
+} -result {{{0 2} 1} {{0 2} 1}}
+
+test rings-groups-empty "no rectangles, no groups" -body {
+    rings::groups {}
+} -result {}
+
+test rings-groups-garbled "a garbled or missing rectangle list fails" -body {
+    list [catch {rings::groups {{0 0 2}}}] [catch {rings::groups {{0 0 2 x}}}] \
+        [catch {rings::groups {{0 0 0 2}}}] [catch {rings::groups {{2 0 0 2}}}] [catch {rings::groups}]
+} -result {1 1 1 1 1}
+
+test rings-covered "rectangles covered by abutting pieces, in either order" -body {
+    list [rings::covered {{0 0 10 4}} {{-1 -1 5 5} {5 0 11 4}}] [rings::covered {{0 0 10 4}} {{5 0 11 4} {-1 -1 5 5}}] \
+        [rings::covered {{0 0 10 4} {2 4 3 5}} {{0 0 10 4} {2 4 3 5}}]
+} -result {1 1 1}
+
+test rings-covered-gap "a one-unit gap or a short piece leaves it uncovered, in either order" -body {
+    list [rings::covered {{0 0 10 4}} {{0 0 5 4} {6 0 10 4}}] [rings::covered {{0 0 10 4}} {{6 0 10 4} {0 0 5 4}}] \
+        [rings::covered {{0 0 10 4}} {{0 0 10 3}}] [rings::covered {{0 0 10 4}} {}] \
+        [rings::covered {{0 0 10 4} {0 4 1 5}} {{0 0 10 4}}] [rings::covered {{0 4 1 5} {0 0 10 4}} {{0 0 10 4}}]
+} -result {0 0 0 0 0 0}
+
+test rings-covered-garbled "a garbled or missing rectangle fails" -body {
+    list [catch {rings::covered {{0 0 10}} {{0 0 10 4}}}] [catch {rings::covered {{0 0 10 4}} {{0 0 a 4}}}] \
+        [catch {rings::covered {{0 0 10 4}}}] [catch {rings::covered {} {{0 0 10 4}}}] \
+        [catch {rings::covered {{0 4 10 4}} {{0 0 10 4}}}]
+} -result {1 1 1 1 1}
+
+test rings-encloses "points inside, on and beyond one ring" -body {
+    set ring [rings::enclosure {{0 0 10 1} {0 9 10 10} {0 1 1 9} {9 1 10 9}}]
+    lmap point {{1 1} {8 8} {0 5} {9 5} {5 9} {-1 5} {-100 -100} {10 5} {5 10} {100 100}} {
+        rings::encloses $ring {*}$point
+    }
+} -result {1 1 0 0 0 0 0 0 0 0}
+
+test rings-enclosure-open "an open ring has no enclosure" -body {
+    list [rings::enclosure {{0 0 10 1} {0 9 10 10} {0 1 1 9} {9 1 10 4} {9 5 10 9}}] \
+        [rings::enclosure {{0 0 10 1}}]
+} -result {{} {}}
+
 # ----------------------------------------------------------------------------
 #  Magic on drawn cases
 # ----------------------------------------------------------------------------
@@ -225,3 +355,11 @@ test rings-built "every built cell passes" -body {
     puts $output
     set status
 } -result 0
+
+test rings-built-ota "the op-amp and the NMOS mirror pass, the op-amp with 15 p-tap and 11 n-tap rings" -body {
+    set handle [open [file join $root build mag yc_ota.rings] r]
+    set declared [string trim [read $handle]]
+    close $handle
+    set status [catch {exec bash [file join $root scripts rings.sh] yc_ota yc_mirror_n} output]
+    list $declared $status [lsort [split $output \n]]
+} -result {{{ptap VSS 15} {ntap VDD 11}} 0 {{rings: yc_mirror_n: pass} {rings: yc_ota: pass}}}
