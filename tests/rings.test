@@ -363,3 +363,13 @@ test rings-built-ota "the op-amp and the NMOS mirror pass, the op-amp with 15 p-
     set status [catch {exec bash [file join $root scripts rings.sh] yc_ota yc_mirror_n} output]
     list $declared $status [lsort [split $output \n]]
 } -result {{{ptap VSS 15} {ntap VDD 11}} 0 {{rings: yc_mirror_n: pass} {rings: yc_ota: pass}}}
+
+test rings-ota-slot "a one-unit slot through one p-tap ring of the op-amp opens it" -body {
+    set folder [file join $root build test_rings]
+    exec env RINGS_CASES=$folder RINGS_SOURCE=[file join $root build mag yc_ota.mag] magic -dnull -noconsole \
+        -rcfile $magic_rc [file join $root tests cases rings_ota_slot.tcl] </dev/null >/dev/null 2>@1
+    lassign [ring_check [file join $folder ota_slot.mag] [file join $folder ota_slot.rings]] status lines
+    list $status [lsearch -inline -glob $lines {*ptap ring on VSS*}] \
+        [expr {[lsearch -glob $lines {rings: ota_slot: FAIL: nmos at (*) um lies in no closed p-tap ring}] >= 0}] \
+        [lsearch -all -inline -glob $lines {*n-tap*}]
+} -result {1 {rings: ota_slot: FAIL: ptap ring on VSS: declared 15, found 14} 1 {}}
