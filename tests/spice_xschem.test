@@ -123,5 +123,6 @@ test sx-round-trip "xschem netlist of yc_ota against the design netlist" -body {
     }
     set expected [sx_devices $design]
     set got [sx_devices [join $cleaned \n]]
-    list [llength $expected] [expr {$expected eq $got}]
-} -result {65 1}
+    set cards [llength [regexp -all -inline -line {^X\S*} $design]]
+    list [expr {[llength $expected] == $cards && $cards > 0}] [expr {$expected eq $got}]
+} -result {1 1}
