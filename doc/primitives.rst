@@ -128,7 +128,7 @@ space between blocks, default          2.00 um
 space between blocks, least (NW.b1)    1.80 um
 =====================================  ==========
 
-The call takes name value pairs: ``blocks``, ``ports`` and ``gap`` (the space between blocks, and between columns and trunks, in um). Each entry of ``blocks`` is ``{name {generator args...} placement map}``. The generator is one of ``yc_diffpair``, ``yc_mirror``, ``yc_stack``, ``yc_guardring`` and ``yc_capunit``, with its own parameters. The placement is ``auto`` (above the block before, in its column, column 0 at first), ``{column K}`` (above the last block of column K) or ``{column K Y}`` (in column K with its lower edge at Y um). The map is a list of port and net pairs and must name every port of the block exactly once. Two ports of one block may share a net (a PMOS load with S and B on VDD), and the assembly joins them. ``ports`` lists the top-level nets that become ports, in order. Every other net is labelled as well, without being a port, so a bench can probe it. A routed net is labelled on its first jog, between channel and column, and a net with one port on that port's own label.
+The call takes name value pairs: ``blocks``, ``ports``, ``gap`` (the space between blocks, and between columns and trunks, in um) and ``shield``. Each entry of ``blocks`` is ``{name {generator args...} placement map}``. The generator is one of ``yc_diffpair``, ``yc_mirror``, ``yc_stack``, ``yc_guardring`` and ``yc_capunit``, with its own parameters. The placement is ``auto`` (above the block before, in its column, column 0 at first), ``{column K}`` (above the last block of column K) or ``{column K Y}`` (in column K with its lower edge at Y um). The map is a list of port and net pairs and must name every port of the block exactly once. Two ports of one block may share a net (a PMOS load with S and B on VDD), and the assembly joins them. ``ports`` lists the top-level nets that become ports, in order. Every other net is labelled as well, without being a port, so a bench can probe it. A routed net is labelled on its first jog, between channel and column, and a net with one port on that port's own label.
 
 An example is given below. It is the build of ``yc_asm_demo``.
 
@@ -144,7 +144,9 @@ An example is given below. It is the build of ``yc_asm_demo``.
    }
    yc_assemble blocks $blocks ports {IN CASC VBP OUT VDD VSS}
 
-The assembly stops with an error naming the block for an unknown port, a port mapped twice, an unmapped port, an empty map, a shape list without ports, a name used twice, a generator without access rules, a malformed placement, two blocks of one column closer than the gap, and a top-level port that is empty, repeated or used by no block. Before it returns, it checks every route shape against the route shapes of other nets on the same layer, and against the blocks' own metal, for the 0.21 um space. A route may meet only the block metal that it is drawn to join, the exit route of a capacitor or the floor that a shield jog lands on.
+With ``shield NET`` set, a line of NET is placed on both sides of every channel line and every trunk, so that two routed nets are never neighbours. The shield lines run the full height of their channel and down to the lowest trunk row, and the shield trunks span every channel with a Via4 on each shield line they cross. NET itself gets no line or trunk of its own, and its ports are jogged to the shield line next to their column. The channels and the trunk rows are twice as wide, since the pitch between two signal lines becomes 1.00 um. NET must be a net of the cell.
+
+The assembly stops with an error naming the block for an unknown port, a port mapped twice, an unmapped port, an empty map, a shape list without ports, a name used twice, a generator without access rules, a malformed placement, two blocks of one column closer than the gap, and a top-level port that is empty, repeated or used by no block, and a shield net that no block uses. Before it returns, it checks every route shape against the route shapes of other nets on the same layer, and against the blocks' own metal, for the 0.21 um space. A route may meet only the block metal that it is drawn to join, the exit route of a capacitor or the floor that a shield jog lands on.
 
 Two signoff cells are built with it. ``yc_asm_demo`` is an NMOS mirror (the ``yc_mirror_n`` sizes) driving a single PMOS load (``yc_stack_p1``) and one unit capacitor from OUT to VSS, in two columns. ``yc_asm_mix`` places every generator over three columns at the sizes of the signoff cells. It is a wiring exercise, not a circuit. The schematics of both are built from the symbols of the concrete cells.
 

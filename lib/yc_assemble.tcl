@@ -278,6 +278,19 @@ proc yc::assemble::stack {names placements heights gap} {
 # ports: the top-level nets that become ports, in order.  Every other net
 # gets a plain label.
 
+# Slots of a channel or of the trunk rows, left to right or top down.  With
+# a shield net, its line sits on both sides of every signal line.
+proc yc::assemble::slots {nets shield} {
+    if {$shield eq ""} {
+        return $nets
+    }
+    set result [list $shield]
+    foreach net $nets {
+        lappend result $net $shield
+    }
+    return $result
+}
+
 proc yc::assemble::line_x {channel_x index} {
     variable pitch
     variable line
@@ -292,8 +305,12 @@ proc yc::assemble::build {args} {
     variable channel_gap
     variable min_line
     set cell yc_assemble
-    set params [yc::parse_args $cell {blocks {} ports {} gap 2.0} $args]
+    set params [yc::parse_args $cell {blocks {} ports {} gap 2.0 shield {}} $args]
     set gap [yc::check_length $cell gap [dict get $params gap] 1.8 50.0]
+    set shield [dict get $params shield]
+    if {$shield ne ""} {
+        yc::check_net $cell shield $shield
+    }
     set half [expr {$line / 2}]
     if {[llength [dict get $params blocks]] == 0} {
         yc::fail $cell "parameter blocks is empty"
@@ -348,14 +365,20 @@ proc yc::assemble::build {args} {
     }
     set ports [dict get $params ports]
     yc::assemble::check_ports $ports $nets
+    if {$shield ne "" && $shield ni $nets} {
+        yc::fail $cell "parameter shield names $shield, which no block map uses"
+    }
 
     # columns
     set columns {}
-    foreach name $names spot [yc::assemble::stack $names $placements $heights $gap] {
+    foreach name $names height $heights spot [yc::assemble::stack $names $placements $heights $gap] {
         lassign $spot column y
         if {$column ni $columns} { lappend columns $column }
         dict set block($name) column $column
         dict set block($name) y $y
+        if {![info exists column_top($column)] || $column_top($column) < $y + $height} {
+            set column_top($column) [expr {$y + $height}]
+        }
     }
     set columns [lsort -integer $columns]
     set by_net [dict create]
@@ -367,13 +390,15 @@ proc yc::assemble::build {args} {
         }
     }
 
-    # a net with two or more accesses gets a line in each column holding one
+    # a net with two or more accesses gets a line in each column holding one.
+    # The shield net is always routed, on the shield lines of every channel.
     set routed {}
     dict for {net items} $by_net {
-        if {[llength $items] > 1} { lappend routed $net }
+        if {[llength $items] > 1 || $net eq $shield} { lappend routed $net }
     }
     foreach c $columns { set lines($c) {} }
     foreach net $routed {
+        if {$net eq $shield} { continue }
         foreach item [dict get $by_net $net] {
             set c [dict get $block([dict get $item block]) column]
             if {$net ni $lines($c)} { lappend lines($c) $net }
@@ -381,8 +406,9 @@ proc yc::assemble::build {args} {
     }
     set x 0
     foreach c $columns {
+        set slots($c) [yc::assemble::slots $lines($c) $shield]
         set channel_x($c) $x
-        set left($c) [expr {$x + [llength $lines($c)] * $pitch + $channel_gap}]
+        set left($c) [expr {$x + [llength $slots($c)] * $pitch + $channel_gap}]
         set width 0
         foreach name $names {
             if {[dict get $block($name) column] == $c} {
@@ -417,8 +443,9 @@ proc yc::assemble::build {args} {
         foreach c $columns { if {$net in $lines($c)} { incr span } }
         if {$span > 1} { lappend trunks $net }
     }
+    set trunk_slots [yc::assemble::slots $trunks $shield]
 
-    # routes
+    # routes; a shield port joins the shield line next to its column
     set routes {}
     set vias {}
     foreach net $routed {
@@ -427,7 +454,7 @@ proc yc::assemble::build {args} {
             set name [dict get $item block]
             lassign [dict get $block($name) shift] dx dy
             set c [dict get $block($name) column]
-            set lx [yc::assemble::line_x $channel_x($c) [lsearch -exact $lines($c) $net]]
+            set lx [yc::assemble::line_x $channel_x($c) [lindex [lsearch -exact -all $slots($c) $net] end]]
             set y [expr {[dict get $item y] + $dy}]
             set stub_touch [expr {[dict get $item stub_touch] ? $name : ""}]
             foreach local [dict get $item shapes] {
@@ -445,7 +472,8 @@ proc yc::assemble::build {args} {
             lappend vias [list via4 [yc::centred $lx $y $line $line]]
             dict lappend line_ends $lx $y
         }
-        set trunk [lsearch -exact $trunks $net]
+        if {$net eq $shield} { continue }
+        set trunk [lsearch -exact $trunk_slots $net]
         if {$trunk >= 0} {
             set ty [expr {$bottom - $gap - $trunk * $pitch}]
             set xs [dict keys $line_ends]
@@ -463,6 +491,12 @@ proc yc::assemble::build {args} {
             lappend routes [list $net m5 [list [expr {$lx - $half}] [expr {$low - $half - $endcap}] \
                                                [expr {$lx + $half}] [expr {$high + $half + $endcap}]] ""]
         }
+    }
+    if {$shield ne ""} {
+        lassign [yc::assemble::shield_grid $shield $columns [array get channel_x] [array get slots] \
+                     [array get column_top] $trunk_slots [expr {$bottom - $gap}]] grid grid_vias
+        lappend routes {*}$grid
+        lappend vias {*}$grid_vias
     }
     yc::assemble::check_routes $routes $placed
     foreach route $routes { lappend shapes [lrange $route 1 2] }
@@ -489,6 +523,44 @@ proc yc::assemble::build {args} {
         }
     }
     return $shapes
+}
+
+# Shield lines run from the lowest shield trunk to the top of their column,
+# and every shield trunk spans all channels with a Via4 on each shield line.
+# Returns {routes vias}.
+proc yc::assemble::shield_grid {shield columns channel_x slots column_top trunk_slots trunk_top} {
+    variable line
+    variable endcap
+    variable pitch
+    set half [expr {$line / 2}]
+    set xs {}
+    foreach c $columns {
+        foreach index [lsearch -exact -all [dict get $slots $c] $shield] {
+            lappend xs [list $c [yc::assemble::line_x [dict get $channel_x $c] $index]]
+        }
+    }
+    set ys {}
+    foreach index [lsearch -exact -all $trunk_slots $shield] {
+        lappend ys [expr {$trunk_top - $index * $pitch}]
+    }
+    set low [tcl::mathfunc::min {*}$ys]
+    set routes {}
+    set vias {}
+    foreach spot $xs {
+        lassign $spot c lx
+        lappend routes [list $shield m5 [list [expr {$lx - $half}] [expr {$low - $half - $endcap}] \
+                                              [expr {$lx + $half}] [dict get $column_top $c]] ""]
+        foreach ty $ys {
+            lappend vias [list via4 [yc::centred $lx $ty $line $line]]
+        }
+    }
+    set x_low [tcl::mathfunc::min {*}[lmap spot $xs { lindex $spot 1 }]]
+    set x_high [tcl::mathfunc::max {*}[lmap spot $xs { lindex $spot 1 }]]
+    foreach ty $ys {
+        lappend routes [list $shield m4 [list [expr {$x_low - $half - $endcap}] [expr {$ty - $half}] \
+                                              [expr {$x_high + $half + $endcap}] [expr {$ty + $half}]] ""]
+    }
+    list $routes $vias
 }
 
 proc yc_assemble_shapes {args} {

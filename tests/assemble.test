@@ -318,3 +318,110 @@ test assemble-labels-shield "a net first met at a shield is labelled on TopMetal
     set shapes [yc_assemble_shapes blocks $blocks ports {VSHIELD}]
     lrange [lindex [entries $shapes label] 0] 0 2
 } -result {label VSHIELD m7}
+
+# ----------------------------------------------------------------------------
+#  Shield
+# ----------------------------------------------------------------------------
+
+# Route shapes of one assembly, as {net layer rect touch}, taken from the call
+# to the spacing check
+proc shield_routes {blocks ports args} {
+    rename yc::assemble::check_routes yc::assemble::check_routes_kept
+    proc yc::assemble::check_routes {routes blocks} {
+        set ::captured $routes
+        yc::assemble::check_routes_kept $routes $blocks
+    }
+    set failed [catch {yc_assemble_shapes blocks $blocks ports $ports {*}$args} message]
+    rename yc::assemble::check_routes {}
+    rename yc::assemble::check_routes_kept yc::assemble::check_routes
+    if {$failed} { error $message }
+    return $::captured
+}
+
+# Pairs of signal lines, or of trunks, within 1 um of each other that have
+# no shield route between them over their common length.  Trunks are the
+# Metal4 below y = 0, where the demonstrator's blocks start.
+proc unshielded {routes shield} {
+    set result {}
+    foreach layer {m5 m4} axis {0 1} {
+        set signal {}
+        set guard {}
+        foreach route $routes {
+            lassign $route net route_layer rect
+            if {$route_layer ne $layer || ($layer eq "m4" && [lindex $rect 3] >= 0)} { continue }
+            if {$net eq $shield} { lappend guard $rect } else { lappend signal [list $net $rect] }
+        }
+        foreach a $signal {
+            foreach b $signal {
+                lassign $a net_a rect_a
+                lassign $b net_b rect_b
+                if {$net_a eq $net_b} { continue }
+                set lo_a [lindex $rect_a $axis]
+                set lo_b [lindex $rect_b $axis]
+                if {$lo_a >= $lo_b || $lo_b - $lo_a > 1000} { continue }
+                set run_lo [expr {max([lindex $rect_a [expr {1 - $axis}]], [lindex $rect_b [expr {1 - $axis}]])}]
+                set run_hi [expr {min([lindex $rect_a [expr {3 - $axis}]], [lindex $rect_b [expr {3 - $axis}]])}]
+                if {$run_hi - $run_lo < 1000} { continue }
+                set covered 0
+                foreach rect $guard {
+                    set lo [lindex $rect $axis]
+                    if {$lo > $lo_a && $lo < $lo_b
+                        && [lindex $rect [expr {1 - $axis}]] <= $run_lo && [lindex $rect [expr {3 - $axis}]] >= $run_hi} {
+                        set covered 1
+                        break
+                    }
+                }
+                if {!$covered} { lappend result "$net_a $net_b $layer" }
+            }
+        }
+    }
+    return $result
+}
+
+test assemble-shield-slots "a shield slot on both sides of every line, in both net orders" -body {
+    list [yc::assemble::slots {A B} VSS] [yc::assemble::slots {B A} VSS] [yc::assemble::slots {A B} {}] [yc::assemble::slots {} VSS]
+} -result {{VSS A VSS B VSS} {VSS B VSS A VSS} {A B} VSS}
+
+test assemble-shield-between "no two signal lines or trunks are neighbours, in both column orders" -body {
+    set other [demo_blocks order {load mirror cap} mirror_place {column 1} cap_place auto load_place auto]
+    list [unshielded [shield_routes [demo_blocks] $demo_ports] {}] \
+         [unshielded [shield_routes [demo_blocks] $demo_ports shield VSS] VSS] \
+         [unshielded [shield_routes $other $demo_ports shield VSS] VSS]
+} -match regexp -result {^\{.+\} \{\} \{\}$}
+
+test assemble-shield-joined "with a shield every Via4 sits on Metal4 and Metal5, in both column orders" -body {
+    set other [demo_blocks order {load mirror cap} mirror_place {column 1} cap_place auto load_place auto]
+    list [loose_vias [yc_assemble_shapes blocks [demo_blocks] ports $demo_ports shield VSS]] \
+         [loose_vias [yc_assemble_shapes blocks $other ports $demo_ports shield VDD]]
+} -result {{} {}}
+
+test assemble-shield-unknown "a shield net that no block map uses fails" -body {
+    list [assemble_error {yc_assemble_shapes blocks [demo_blocks] ports $demo_ports shield VREF}] \
+         [assemble_error {yc_assemble_shapes blocks [demo_blocks] ports $demo_ports shield 1VSS}]
+} -result {{yc_assemble: parameter shield names VREF, which no block map uses} {yc_assemble: parameter shield = '1VSS' is not a plain net name (a letter, then letters, digits or _)}}
+
+test assemble-shield-space "a shield line moved 0.08 um toward a signal line passes, 0.085 um fails" -body {
+    set routes [shield_routes [demo_blocks] $demo_ports shield VSS]
+
+    # the first shield line with a signal line 0.5 um to its right
+    set index -1
+    foreach route $routes {
+        incr index
+        lassign $route net layer rect
+        if {$net ne "VSS" || $layer ne "m5"} { continue }
+        set found 0
+        foreach other $routes {
+            if {[lindex $other 0] ne "VSS" && [lindex $other 1] eq "m5" && [lindex $other 2 0] == [lindex $rect 0] + 500} {
+                set found 1
+            }
+        }
+        if {$found} { break }
+    }
+    if {!$found} { error "no shield line beside a signal line" }
+    set result {}
+    foreach step {80 85} {
+        set moved [lreplace $routes $index $index [list VSS m5 [yc::assemble::shift $rect $step 0] {}]]
+        lappend result [string map {"comes within" "within"} [assemble_error {yc::assemble::check_routes $moved {}}]]
+    }
+    set result
+} -match regexp -result {^accepted \{yc_assemble: route of .* within 0.21 um of .*\}$}
