@@ -139,7 +139,35 @@ The phase margin in unity feedback with 0.6 pF is 9 to 20 degrees. The amplifier
 
 VBP lies 6 to 9 mV above the CMFB voltage that the servo settles at. The replicas are simple diodes, because a cascoded diode at VREF or VBP has no room for both devices at ss_hot, so the replicas work at a larger Vds than the stages they copy. The second stage therefore runs at 155 to 161 uA a side rather than 150 uA, and the first-stage common mode sits 6 to 9 mV above VREF.
 
-5 Open items
+5 Layout
+========
+
+The layout is built by ``yc_assemble`` from the groups above in three columns: NMOS, PMOS and the two Miller capacitors. The signal-path groups (gain2, load1, the nulling devices and cmload, then load2, the pair and the CM pairs) sit at the foot of their columns next to the trunks, and the bias groups are stacked above them. All routing is shielded by VSS, so every channel line and trunk has a VSS line on each side. The cell measures 169.7 um by 180.3 um (30597 um2 in the signoff area figure).
+
+The coupling between the signal nets, summed over the C cards of the extracted netlist (``signoff extract signoff/mdac.toml yc_ota``), is given below against the unshielded layout with the bias groups at the foot of the columns.
+
+===============  ==============  ==============
+Net pair         unshielded      shielded
+===============  ==============  ==============
+OUTP, OUTN       78.1 fF         3.6 fF
+X1, X2           71.7 fF         18.5 fF
+OUTP, X2         57.5 fF         below 0.1 fF
+R1, R2           52.9 fF         below 0.1 fF
+CMD, X1          51.8 fF         1.4 fF
+===============  ==============  ==============
+
+About 11 fF of the X1 to X2 coupling that remains lies inside the input pair, whose interleaved drains carry both nets (a Magic extraction of the pair block alone), and most of the rest is between the parallel Metal4 jogs of the two nets. The figures below come from the design deck with ``@NETLIST@`` set to that extracted netlist.
+
+=============================  ==============  ==============  ==============
+Figure                         tt              ss_hot          ff_cold
+=============================  ==============  ==============  ==============
+gain_db                        85.7            81.4            88.0
+beta-loop crossover            48.2 MHz        37.1 MHz        60.7 MHz
+beta-loop phase margin         65.8 deg        71.3 deg        60.2 deg
+CM1 loop phase margin          74.6 deg        80.2 deg        70.0 deg
+=============================  ==============  ==============  ==============
+
+6 Open items
 ============
 
 The following was not done at this stage.
