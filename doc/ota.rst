@@ -5,11 +5,13 @@ yc_ota two-stage op-amp
 1 Design
 ========
 
-``yc_ota`` is the fully differential two-stage amplifier of the MDAC, given at schematic level in ``design/yc_ota.spice``. A PMOS input pair with one PMOS tail drives cascoded NMOS loads. The second stage is a cascoded NMOS common source on each side with cascoded PMOS loads, whose common gate is the CMFB port. Each output is compensated to its own first-stage node by a MIM unit in series with a triode NMOS whose gate is at VDD.
+``yc_ota`` is the fully differential two-stage amplifier of the MDAC. Its source is the SPICE netlist ``design/yc_ota.spice``, one subcircuit per primitive group, and ``scripts/spice_xschem.tcl`` writes the xschem views ``xschem/yc_ota.sch`` and ``xschem/ota_*.sch`` from it (``make views``). The layout is built by ``lib/yc_ota.tcl`` from the same groups with the block assembler.
 
-A continuous loop holds the first-stage common mode. Two PMOS pairs share one tail and compare X1 and X2 against VREF, which is the gate voltage of a diode-connected replica of the second-stage NMOS at one fifth of its width. The VREF devices drain into an NMOS diode at CMC_OUT, which is the same device as the first-stage loads at one fifth of their fingers. A rise of the first-stage common mode moves tail current to the VREF side, raises CMC_OUT and the load gates, and pulls X1 and X2 down, so the loop is negative. CMC_OUT and CMC_IN are joined outside the cell.
+A PMOS input pair with one PMOS tail drives cascoded NMOS loads. The second stage is a cascoded NMOS common source on each side with cascoded PMOS loads, whose common gate is the CMFB port. Each output is compensated to its own first-stage node by a 15 um x 15 um MIM unit in series with a triode NMOS whose gate is at VDD.
 
-Every bias comes from IBIAS. The 10 uA enters a stack of two NMOS diodes, so the pin sits at the cascode gate voltage of a classic cascoded NMOS mirror, and that mirror needs no start-up device. Its outputs set the PMOS bias VBT, from which the tail, the CM-loop tail, the VREF replica and the cascode-bias branches are mirrored, and feed the PMOS replica diode at VBP. The cascode gates come from diode branches at 10 uA: VCN (first-stage loads) from two stacked NMOS diodes of unequal density, VCN2 (second-stage NMOS cascodes) from two stacked equal diodes near their zero temperature coefficient, and VCP from one long PMOS diode.
+A continuous loop holds the first-stage common mode. Two PMOS pairs share one tail (CMT) and compare X1 and X2 against VREF, the gate voltage of a diode-connected replica of the second-stage NMOS at one quarter of its width. The VREF devices drain into an NMOS diode at CMC_OUT, which mirrors into the first-stage loads at CMC_IN. A rise of the first-stage common mode moves tail current to the VREF side, raises CMC_OUT and the load gates, and pulls X1 and X2 down, so the loop is negative. CMC_OUT and CMC_IN are joined outside the cell. The diode is drawn at 3.0 um per finger against 3.2 um in the loads, which sets the first-stage common mode within 4 mV of VREF at every corner (section 4).
+
+Every bias comes from IBIAS. The 10 uA enters a stack of two NMOS diodes, so the pin sits at the cascode gate voltage of a cascoded NMOS mirror, which needs no start-up device. Its outputs set the PMOS bias VBT, from which the tail, the CM-loop tail, the VREF replica and the cascode-bias branches are mirrored, and feed the PMOS replica diode at VBP. The cascode gates come from diode branches at 10 uA: VCN (first-stage loads) from two stacked NMOS diodes of unequal density, VCN2 (second-stage NMOS cascodes) from two stacked equal diodes, and VCP from one long PMOS diode. VBP is the PMOS load gate voltage at the design current, the reference that the switched-capacitor CMFB is to sample in PH1.
 
 The ports are listed below.
 
@@ -29,38 +31,37 @@ VDD, VSS   supply     1.2 V and ground
 2 Groups
 ========
 
-Each group is one subcircuit of ``design/yc_ota.spice`` and one primitive instance. The table gives the parameters with w per finger, l in um and fingers per side, the total W/L per side, and the drain current per side at tt from the schematic-level design deck ``design/ota_design.sp`` at tt (its ``@KIT@``, ``@MOS@``, ``@CAP@``, ``@TEMP@`` and ``@NETLIST@`` fields filled for the corner). All NMOS bodies are on VSS and all PMOS bodies on VDD.
+Each group is one subcircuit of ``design/yc_ota.spice`` and one primitive instance of the layout. The table gives w per finger and l in um and the fingers per side. Every NMOS body is on VSS and every PMOS body on VDD. ``yc_stack`` needs a multiple of four fingers when both sides are equal, so the groups were drawn at that count with the total width of the first sizing.
 
-=================  ===========  ===================================================  ===============  ==========
-Group              Primitive    Parameters                                           W/L per side     ID at tt
-=================  ===========  ===================================================  ===============  ==========
-ota_pair           yc_diffpair  pmos, w 5.0, l 0.5, fingers 24                       120 / 0.5        49.3 uA
-ota_tail           yc_stack     pmos, w 8.0, l 1.0, fingers1 20, fingers2 0          160 / 1.0        98.5 uA
-ota_load1          yc_stack     nmos, w 6.4, l 0.5, fingers 10 + 10, gates common,   64 / 0.5,        49.3 uA
-                                cascode_w 6.4, cascode_l 0.3                         64 / 0.3
-ota_cmpair (x2)    yc_diffpair  pmos, w 1.6, l 1.0, fingers 8                        12.8 / 1.0       4.6, 5.2 uA
-ota_cmload         yc_stack     nmos, w 6.4, l 0.5, fingers 2 + 2, gates split       12.8 / 0.5       10.4, 9.1 uA
-ota_gain2          yc_stack     nmos, w 1.6, l 0.5, fingers 10 + 10, gates split,    16 / 0.5,        158.7 uA
-                                cascode_w 4.0, cascode_l 0.3                         40 / 0.3
-ota_load2          yc_stack     pmos, w 4.2, l 0.5, fingers 30 + 30, gates common,   126 / 0.5,       158.7 uA
-                                cascode_w 4.2, cascode_l 0.3                         126 / 0.3
-ota_null (x2)      yc_stack     nmos, w 2.0, l 1.0, fingers1 2, fingers2 0           4 / 1.0          triode
-ota_cc (x2)        yc_capunit   w 15, l 15, one unit                                 340 fF typical
-ota_rep            yc_stack     nmos, w 1.6, l 0.5, fingers1 2, fingers2 0           3.2 / 0.5        30.7 uA
-ota_repp           yc_stack     pmos, w 4.2, l 0.5, fingers1 2, fingers2 0           8.4 / 0.5        10.0 uA
-ota_bias_nref      yc_stack     nmos, w 2.0, l 1.0, fingers1 2, fingers2 0           4 / 1.0          10.0 uA
-ota_bias_ncas      yc_stack     nmos, w 2.0, l 0.5, fingers1 2, fingers2 0           4 / 0.5          10.0 uA
-ota_bias_nsink     yc_stack     nmos, w 2.0, l 1.0, fingers 2 + 2, gates common,     4 / 1.0,         10.0 uA
-                                cascode_w 2.0, cascode_l 0.5                         4 / 0.5
-ota_bias_vcpsink   yc_stack     nmos, w 2.0, l 1.0, fingers1 2, fingers2 0           4 / 1.0          10.5 uA
-ota_bias_p         yc_stack     pmos, w 8.0, l 1.0, fingers 2 + 2, gates common      16 / 1.0         10.0 uA
-ota_bias_p2        yc_stack     pmos, w 8.0, l 1.0, fingers 6 + 4, gates common      48, 32 / 1.0     30.7, 19.5 uA
-ota_bias_p3        yc_stack     pmos, w 8.0, l 1.0, fingers1 2, fingers2 0           16 / 1.0         9.9 uA
-ota_vcna           yc_stack     nmos, w 5.0, l 1.0, fingers1 2, fingers2 0           10 / 1.0         10.2 uA
-ota_vcnb           yc_stack     nmos, w 16.0, l 0.3, fingers1 2, fingers2 0          32 / 0.3         10.2 uA
-ota_vcn2 (x2)      yc_stack     nmos, w 1.6, l 0.3, fingers1 2, fingers2 0           3.2 / 0.3        9.9 uA
-ota_vcp            yc_stack     pmos, w 1.6, l 2.0, fingers1 2, fingers2 0           3.2 / 2.0        10.5 uA
-=================  ===========  ===================================================  ===============  ==========
+=================  ===========  ===================================================  ===============
+Group              Primitive    Parameters                                           W/L per side
+=================  ===========  ===================================================  ===============
+ota_pair           yc_diffpair  pmos, w 5.0, l 0.5, fingers 24                       120 / 0.5
+ota_tail           yc_stack     pmos, w 8.0, l 1.0, fingers1 20                      160 / 1.0
+ota_load1          yc_stack     nmos, w 3.2, l 0.5, fingers 20 + 20, gates common,   64 / 0.5,
+                                cascode_w 5.0, cascode_l 0.3                         100 / 0.3
+ota_cmpair (x2)    yc_diffpair  pmos, w 1.6, l 1.0, fingers 8                        12.8 / 1.0
+ota_cmload         yc_stack     nmos, w 3.0, l 0.5, fingers 4 + 4, gates split       12 / 0.5
+ota_gain2          yc_stack     nmos, w 2.0, l 0.5, fingers 8 + 8, gates split,      16 / 0.5,
+                                cascode_w 5.0, cascode_l 0.3                         40 / 0.3
+ota_load2          yc_stack     pmos, w 4.5, l 0.5, fingers 28 + 28, gates common,   126 / 0.5,
+                                cascode_w 4.5, cascode_l 0.3                         126 / 0.3
+ota_null (x2)      yc_stack     nmos, w 2.0, l 1.0, fingers1 2                       4 / 1.0
+ota_cc (x2)        yc_capunit   w 15, l 15, shield VSS                               340 fF typical
+ota_rep            yc_stack     nmos, w 2.0, l 0.5, fingers1 2                       4 / 0.5
+ota_repp           yc_stack     pmos, w 4.5, l 0.5, fingers1 2                       9 / 0.5
+ota_bias_nref      yc_stack     nmos, w 2.0, l 1.0, fingers1 2                       4 / 1.0
+ota_bias_ncas      yc_stack     nmos, w 2.0, l 0.5, fingers1 2                       4 / 0.5
+ota_bias_nsink     yc_stack     nmos, w 2.0, l 1.0, fingers1 2, cascode_w 2.0,       4 / 1.0,
+(x2)                            cascode_l 0.5                                        4 / 0.5
+ota_bias_vcpsink   yc_stack     nmos, w 2.0, l 1.0, fingers1 2                       4 / 1.0
+ota_bias_p (x3)    yc_stack     pmos, w 8.0, l 1.0, fingers1 2                       16 / 1.0
+ota_bias_p2        yc_stack     pmos, w 8.0, l 1.0, fingers 8 + 4, gates common      64, 32 / 1.0
+ota_vcna           yc_stack     nmos, w 5.0, l 1.0, fingers1 2                       10 / 1.0
+ota_vcnb           yc_stack     nmos, w 16.0, l 0.3, fingers1 2                      32 / 0.3
+ota_vcn2 (x2)      yc_stack     nmos, w 1.6, l 0.3, fingers1 2                       3.2 / 0.3
+ota_vcp            yc_stack     pmos, w 1.6, l 2.0, fingers1 2                       3.2 / 2.0
+=================  ===========  ===================================================  ===============
 
 The connections of each group are given below. D1 is tied to G outside the primitive wherever a group is a diode.
 
@@ -80,71 +81,22 @@ ota_rep            G and D1 VREF, S VSS
 ota_repp           G and D1 VBP, S VDD
 ota_bias_nref      G and D1 NB, S VSS
 ota_bias_ncas      G and D1 IBIAS, S NB
-ota_bias_nsink     G NB, C IBIAS, S VSS, D1 VBT, D2 VBP
+ota_bias_nsink     G NB, C IBIAS, S VSS, D1 VBT (first) or VBP (second)
 ota_bias_vcpsink   G NB, S VSS, D1 VCP
-ota_bias_p         G VBT, S VDD, D1 VBT, D2 VCN
+ota_bias_p         G VBT, S VDD, D1 VBT, VCN or VCN2
 ota_bias_p2        G VBT, S VDD, D1 VREF, D2 CMT
-ota_bias_p3        G VBT, S VDD, D1 VCN2
 ota_vcna           G and D1 VCN, S VCNL
 ota_vcnb           G and D1 VCNL, S VSS
 ota_vcn2           upper G and D1 VCN2, S VCNM; lower G and D1 VCNM, S VSS
 ota_vcp            G and D1 VCP, S VDD
 =================  ========================================================================
 
-3 Hand figures
-==============
-
-The device figures below are the simulator's gm and gds at each corner from the design bench. The first-stage output conductance is gds1 + gds_load gds_casc / gm_casc, and the second stage's is the sum of the two cascoded conductances. The loop figure is beta gm1 / (2 pi Cc) with beta = 0.17 and Cc = 1.5 fF/um2 x 225 um2 + 0.04 fF/um x 60 um, scaled by the MIM corner.
-
-=======  ========  ========  ========  ========  ========  ========  ========  ==========
-Corner   gm1, uS   go1, uS   A1, dB    gm5, uS   go2, uS   A2, dB    Cc, fF    beta f_u
-=======  ========  ========  ========  ========  ========  ========  ========  ==========
-tt       950       13.63     36.9      1563      7.20      46.7      340       75.6 MHz
-ss_hot   768       13.00     35.4      1180      7.89      43.5      374       55.6 MHz
-ff_cold  1136      15.15     37.5      1896      7.05      48.6      306       100.5 MHz
-=======  ========  ========  ========  ========  ========  ========  ========  ==========
-
-The hand gain (83.6, 78.9 and 86.1 dB) lies 2 to 2.4 dB under the simulated gain, because body effect in the cascodes is left out. The nulling device has an on-resistance of 1.6 kohm at tt (2.9 kohm at ss_hot, 0.95 kohm at ff_cold) against 1/gm5 of 0.64, 0.85 and 0.53 kohm, so the Miller zero is in the left half plane at 490 MHz, 210 MHz and 1.2 GHz, each at least three times the loop crossover. The simulated crossover is about two thirds of the hand figure at every corner. The loop bench adds the input pair's own gate capacitance to the 190 fF of Cp, which lowers beta, and the second pole takes the rest.
-
-4 Results
-=========
-
-The figures below come from the same design deck at each corner. The deck: DC feedback through 1 GH and a VCMI - VCM source from each output to the opposite input, AC through 1 F, an ideal common-mode servo on CMFB (gain 1e4, clamped to the rails), CMC_OUT tied to CMC_IN through 0 V, and 10 uA into IBIAS. The gain is read at 1 Hz with 0.4 pF per output, f_u and the phase margin with 0.6 pF. The beta loop is broken at the far end of Cf (214 fF), with Cs 856 fF and Cp 190 fF on each summing node and Cf in series with Cs + Cp in place of the feedback on each output, beside 0.4 pF. The first-stage common-mode loop is read with a series voltage probe between CMC_OUT and CMC_IN. The least margin is Vds - Vdsat (PSP ``vds`` and ``vdss``) over every device except the two triode nulling devices.
-
-=============================  ==============  ==============  ==============
-Figure                         tt              ss_hot          ff_cold
-=============================  ==============  ==============  ==============
-gain_db                        85.6            81.3            87.9
-f_u with 0.6 pF                261 MHz         224 MHz         303 MHz
-phase margin with 0.6 pF       17.1 deg        20.2 deg        8.6 deg
-beta-loop crossover            49.8 MHz        37.8 MHz        63.5 MHz
-beta-loop phase margin         72.9 deg        78.1 deg        67.7 deg
-CM1 loop DC gain, sign         37.4 dB, neg.   36.5 dB, neg.   36.6 dB, neg.
-CM1 loop crossover, margin     46 MHz, 84 deg  36 MHz, 90 deg  57 MHz, 79 deg
-supply current, IBIAS removed  517 uA          510 uA          522 uA
-least Vds - Vdsat              81.3 mV         56.9 mV         72.4 mV
-device                         load2 x2        vcnb (diode)    load2 x2
-least of loads and cascodes    81.3 mV load2   58.5 mV load1   72.4 mV load2
-input common mode              0.4001 V        0.4001 V        0.4001 V
-first-stage common mode        0.462 V         0.488 V         0.430 V
-VREF                           0.454 V         0.479 V         0.424 V
-output common mode             0.6001 V        0.6001 V        0.6001 V
-CMFB from the servo            0.725 V         0.733 V         0.748 V
-VBP                            0.733 V         0.739 V         0.757 V
-=============================  ==============  ==============  ==============
-
-Every target of the design point is met at schematic level: 78 dB of gain, 36 MHz of beta-loop crossover at ss_hot, 60 degrees of loop margin, 50 mV of drain-source margin and about 0.5 mA. Two figures are close. The ss_hot crossover is 5 % over its target, and the first-stage load margin at ss_hot is 8.5 mV over its limit. Layout capacitance on X1, X2 and the outputs will lower the crossover, so Cc or the first-stage current may have to move after extraction.
-
-The phase margin in unity feedback with 0.6 pF is 9 to 20 degrees. The amplifier is compensated for beta = 0.17 and is not stable as a unity-gain buffer.
-
-VBP lies 6 to 9 mV above the CMFB voltage that the servo settles at. The replicas are simple diodes, because a cascoded diode at VREF or VBP has no room for both devices at ss_hot, so the replicas work at a larger Vds than the stages they copy. The second stage therefore runs at 155 to 161 uA a side rather than 150 uA, and the first-stage common mode sits 6 to 9 mV above VREF.
-
-5 Layout
+3 Layout
 ========
 
-The layout is built by ``yc_assemble`` from the groups above in three columns: NMOS, PMOS and the two Miller capacitors. The signal-path groups (gain2, load1, the nulling devices and cmload, then load2, the pair and the CM pairs) sit at the foot of their columns next to the trunks, and the bias groups are stacked above them. All routing is shielded by VSS, so every channel line and trunk has a VSS line on each side. The cell measures 169.7 um by 180.3 um (30597 um2 in the signoff area figure).
+``yc_assemble`` places the groups in three columns: NMOS, PMOS and the two Miller capacitors. The signal-path groups (gain2, load1, the nulling devices and cmload, then load2, the pair and the CM pairs) sit at the foot of their columns next to the trunks, and the bias groups are stacked above them. Routing runs on Metal4 jogs and Metal5 channel lines, with a VSS line on each side of every channel line and trunk (``shield VSS``). Every group has its own guard ring, which the build script declares as 15 p-tap rings on VSS and 11 n-tap rings on VDD, and ``checks/rings.tcl`` finds them. Every inner net carries a label. The cell measures 169.7 um by 180.3 um (30,597 um2 in the signoff area figure).
 
-The coupling between the signal nets, summed over the C cards of the extracted netlist (``signoff extract signoff/mdac.toml yc_ota``), is given below against the unshielded layout with the bias groups at the foot of the columns.
+The coupling between the signal nets, summed over the C cards of the extracted netlist, is given below for the unshielded first layout and for the layout as built.
 
 ===============  ==============  ==============
 Net pair         unshielded      shielded
@@ -156,7 +108,41 @@ R1, R2           52.9 fF         below 0.1 fF
 CMD, X1          51.8 fF         1.4 fF
 ===============  ==============  ==============
 
-About 11 fF of the X1 to X2 coupling that remains lies inside the input pair, whose interleaved drains carry both nets (a Magic extraction of the pair block alone), and most of the rest is between the parallel Metal4 jogs of the two nets. The figures below come from the design deck with ``@NETLIST@`` set to that extracted netlist.
+About 11 fF of the X1 to X2 coupling that remains lies inside the input pair, whose interleaved drains carry both nets, and most of the rest is between the parallel Metal4 jogs of the two nets. The cross-side pair OUTP and X2 is a positive Miller path, and in the unshielded layout it took the beta-loop phase margin at ff_cold to 50.7 degrees (section 4.2).
+
+4 Results
+=========
+
+4.1 Extracted op-amp
+--------------------
+
+The ota bench (``bench/ota.sp``, post step ``bench/ota_post.tcl``) runs on the extracted cell. Each output feeds the opposite input through 1 GH and a VCMI - VCM source, so the input common mode is VCMI (0.40 V). The AC drive comes through 1 F. CMC_OUT is joined to CMC_IN, and a servo of ideal bench elements trims CMFB from VBP until the output common mode is VCM. The gain is read at 1 Hz with 0.4 pF on each output, the unity-gain frequency and phase margin with 0.6 pF. The post step fails the run when the input, first-stage or output common mode is more than 10 mV from its target (VCMI, VREF and VCM), and prints the least Vds - Vdsat over every device but the dummies and the nulling devices at R1 and R2. The figures below come from ``signoff run signoff/mdac.toml`` on the layout described in section 3.
+
+=============================  ==============  ==============  ==============
+Figure                         tt              ss_hot          ff_cold
+=============================  ==============  ==============  ==============
+gain_db (row limit 66 dB)      85.7            81.4            88.0
+unity-gain frequency, 0.6 pF   209.8 MHz       176.6 MHz       244.7 MHz
+phase margin at unity gain     16.2 deg        18.5 deg        9.9 deg
+supply current, IBIAS removed  515.7 uA        510.9 uA        521.0 uA
+least Vds - Vdsat              84.4 mV         56.9 mV         75.3 mV
+device                         load2 lower     vcnb diode      load2 lower
+input common mode              0.4000 V        0.4000 V        0.4000 V
+first-stage common mode        0.4553 V        0.4802 V        0.4246 V
+VREF                           0.4580 V        0.4838 V        0.4274 V
+output common mode             0.6000 V        0.6000 V        0.6000 V
+CMFB from the servo            0.7274 V        0.7353 V        0.7505 V
+VBP                            0.7379 V        0.7445 V        0.7614 V
+=============================  ==============  ==============  ==============
+
+The amplifier is compensated for beta = 0.17, so it is not stable as a unity-gain buffer, and the unity-gain phase margin is printed for characterisation only.
+
+The gain at tt is held in ``make test`` (``ota-bench-hand-gain``) against a hand figure from the same extracted operating point: gm of the pair over its gds plus the cascoded load conductance gds gds_c / (gm_c + gmb_c), times gm of the second stage over its two cascoded conductances. The recorded run gave 37.17 dB and 47.79 dB, 84.96 dB in all, against 85.72 dB from the bench. ``ota-bench-vcmi`` runs the bench with VCMI 0.2 V high and requires the post step to void the run on the input common mode.
+
+4.2 Beta loop with the extracted netlist
+----------------------------------------
+
+The schematic-level design deck ``design/ota_design.sp`` closes a beta = 0.17 loop around ideal capacitors (Cs 856 fF, Cf 214 fF, Cp 190 fF on each summing node, 0.4 pF on each output) and reads the loop with a break at the far end of Cf. It also reads the first-stage common-mode loop with a series voltage probe between CMC_OUT and CMC_IN. Its fields ``@KIT@``, ``@MOS@``, ``@CAP@``, ``@TEMP@`` and ``@NETLIST@`` are filled for each corner, and ``@NETLIST@`` named the extracted netlist of the layout in section 3 for the figures below. The deck is a design record, run by hand and not by signoff or CI. The specification's loop rows are measured by the loop bench, which is not built yet.
 
 =============================  ==============  ==============  ==============
 Figure                         tt              ss_hot          ff_cold
@@ -167,12 +153,18 @@ beta-loop phase margin         65.8 deg        71.3 deg        60.2 deg
 CM1 loop phase margin          74.6 deg        80.2 deg        70.0 deg
 =============================  ==============  ==============  ==============
 
+The ss_hot crossover meets the 36 MHz of the design point with 3 % to spare, and ff_cold holds 60 degrees with 0.2 degrees to spare. With the schematic netlist the same deck gave 49.4, 37.5 and 62.9 MHz and 71.3, 76.3 and 66.2 degrees.
+
+5 Faults
+========
+
+The fault ``input_l_halved`` (``tests/faults/input_l_halved.patch``) draws and netlists the input pair at 0.25 um. The extracted op-amp then gives 82.5 dB at tt, 78.4 dB at ss_hot and 84.7 dB at ff_cold in ``signoff run``, so the gain row still holds and the fault survives. The shorter pair costs about 3 dB at each corner. The fault stays in the configuration and in ``signoff/pending`` with these figures, and the design is not weakened to catch it.
+
 6 Open items
 ============
 
-The following was not done at this stage.
+The following was not run for this cell.
 
-- No extraction, layout or xschem schematic.
-- The common-mode loop is probed with a series voltage source only. Its load side is the large gate capacitance of the loads, so the figure needs a Tian or Middlebrook probe to be exact.
-- No output swing, slew, noise, PSRR or Monte Carlo run. The gain at +/-0.25 V of output swing was not measured.
-- The bias branches were checked at the three corners only, not over supply.
+- The loop bench of the specification, with probes at the outputs and at CMC_OUT and CMC_IN. The first-stage common-mode margin above comes from a series voltage probe only.
+- Output swing, slew, noise, PSRR and Monte Carlo. The gain at +/-0.25 V of output swing was not measured.
+- Supply variation of the bias branches, which belongs to the crossing study.
