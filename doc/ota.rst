@@ -108,7 +108,7 @@ R1, R2           52.9 fF         below 0.1 fF
 CMD, X1          51.8 fF         1.4 fF
 ===============  ==============  ==============
 
-About 11 fF of the X1 to X2 coupling that remains lies inside the input pair, whose interleaved drains carry both nets, and most of the rest is between the parallel Metal4 jogs of the two nets. The cross-side pair OUTP and X2 is a positive Miller path, and in the unshielded layout it took the beta-loop phase margin at ff_cold to 50.7 degrees (section 4.2).
+About 11 fF of the X1 to X2 coupling that remains lies inside the input pair, whose interleaved drains carry both nets, and most of the rest is between the parallel Metal4 jogs of the two nets. The cross-side pair OUTP and X2 is a positive Miller path, and in the unshielded layout it took the beta-loop phase margin at ff_cold to 50.7 degrees (section 4.3).
 
 4 Results
 =========
@@ -139,7 +139,22 @@ The amplifier is compensated for beta = 0.17, so it is not stable as a unity-gai
 
 The gain at tt is held in ``make test`` (``ota-bench-hand-gain``) against a hand figure from the same extracted operating point: gm of the pair over its gds plus the cascoded load conductance gds gds_c / (gm_c + gmb_c), times gm of the second stage over its two cascoded conductances. The recorded run gave 37.17 dB and 47.79 dB, 84.96 dB in all, against 85.72 dB from the bench. ``ota-bench-vcmi`` runs the bench with VCMI 0.2 V high and requires the post step to void the run on the input common mode.
 
-4.2 Beta loop with the extracted netlist
+4.2 Hand figures
+----------------
+
+The hand figures below are formed from the gm, gds and gmb that the ota bench prints for every extracted finger in the same signoff run, summed over each group. The first-stage output conductance go1 is the pair's gds plus gds gds_c / (gm_c + gmb_c) of the cascoded loads, and go2 is the sum of the two cascoded conductances of the second stage. Cc is 1.5 fF/um2 x 225 um2 + 0.04 fF/um x 60 um, 340 fF at tt, scaled by the MIM corner, and the loop figure is beta gm1 / (2 pi Cc) with beta = 0.17.
+
+=======  ========  ========  ========  ========  ========  ========  ========  ========  ==========
+Corner   gm1, uS   go1, uS   A1, dB    gm2, uS   go2, uS   A2, dB    A, dB     bench     beta f_u
+=======  ========  ========  ========  ========  ========  ========  ========  ========  ==========
+tt       950       13.17     37.2      1534      6.26      47.8      85.0      85.7      75.6 MHz
+ss_hot   769       12.42     35.8      1162      6.82      44.6      80.5      81.4      55.6 MHz
+ff_cold  1137      14.71     37.8      1862      6.12      49.7      87.4      88.0      100.6 MHz
+=======  ========  ========  ========  ========  ========  ========  ========  ========  ==========
+
+The hand gain lies 0.6 to 0.9 dB under the bench. The beta-loop crossover of section 4.3 is about two thirds of the hand figure at every corner. In that deck the op-amp's own input capacitance adds to the 190 fF of Cp, which lowers beta, and the second pole takes the rest.
+
+4.3 Beta loop with the extracted netlist
 ----------------------------------------
 
 The schematic-level design deck ``design/ota_design.sp`` closes a beta = 0.17 loop around ideal capacitors (Cs 856 fF, Cf 214 fF, Cp 190 fF on each summing node, 0.4 pF on each output) and reads the loop with a break at the far end of Cf. It also reads the first-stage common-mode loop with a series voltage probe between CMC_OUT and CMC_IN. Its fields ``@KIT@``, ``@MOS@``, ``@CAP@``, ``@TEMP@`` and ``@NETLIST@`` are filled for each corner, and ``@NETLIST@`` named the extracted netlist of the layout in section 3 for the figures below. The deck is a design record, run by hand and not by signoff or CI. The specification's loop rows are measured by the loop bench, which is not built yet.
