@@ -152,7 +152,7 @@ ss_hot   769       12.42     35.8      1162      6.82      44.6      80.5      8
 ff_cold  1137      14.71     37.8      1862      6.12      49.7      87.4      88.0      100.6 MHz
 =======  ========  ========  ========  ========  ========  ========  ========  ========  ==========
 
-The hand gain lies 0.6 to 0.9 dB under the bench. The beta-loop crossover of section 4.3 is about two thirds of the hand figure at every corner. In that deck the op-amp's own input capacitance adds to the 190 fF of Cp, which lowers beta, and the second pole takes the rest.
+The hand gain lies 0.6 to 0.9 dB under the bench. The beta-loop crossover of section 4.3 is about two thirds of the hand figure at every corner. In that deck the op-amp's own input capacitance adds to the 190 fF of Cp, which lowers beta.
 
 4.3 Beta loop with the extracted netlist
 ----------------------------------------
