@@ -13,9 +13,9 @@ namespace eval ota {
 }
 
 # One "NAME = number" line for every name; none, two or a garbled one fails
-proc ota::figures {text} {
-    variable names
+proc ota::figures {text {names ""}} {
     variable number
+    if {$names eq ""} { set names $ota::names }
     set result [dict create]
     foreach name $names {
         set lines [regexp -all -inline -line "^\\s*$name\\s*=.*\$" $text]

@@ -1,0 +1,185 @@
+# ============================================================================
+#  loop.test  Loop-gain margins and the differential probe
+# ============================================================================
+
+source [file join $root bench loop_post.tcl]
+
+namespace eval looptest {
+    variable pi [expr {acos(-1)}]
+}
+
+# Sweep of T(f) = a0 / ((1 + j f/p1)(1 + j f/p2)(1 + j f/p3)), sign -1 for
+# a loop with positive feedback, in the form that the deck's wrdata writes
+proc looptest::curve {a0 p1 p2 {p3 1e30} {sign 1} {fmax 1e10}} {
+    set lines [list " frequency       re              im"]
+    for {set k 0} {$k <= 400} {incr k} {
+        set f [expr {1e3 * pow($fmax / 1e3, $k / 400.0)}]
+        set re [expr {$sign * $a0}]
+        set im 0.0
+        foreach p [list $p1 $p2 $p3] {
+            # divide by (1 + j f/p)
+            set x [expr {$f / $p}]
+            set d [expr {1 + $x * $x}]
+            set nre [expr {($re + $im * $x) / $d}]
+            set nim [expr {($im - $re * $x) / $d}]
+            set re $nre
+            set im $nim
+        }
+        lappend lines [format " %.8e %.8e %.8e" $f $re $im]
+    }
+    join $lines \n
+}
+
+# Crossover and phase margin of the same T by bisection on |T| = 1
+proc looptest::exact {a0 p1 p2 {p3 1e30}} {
+    set low 1e3
+    set high 1e12
+    for {set k 0} {$k < 200} {incr k} {
+        set f [expr {sqrt($low * $high)}]
+        set magnitude [expr {$a0 / sqrt((1 + pow($f / $p1, 2)) * (1 + pow($f / $p2, 2)) * (1 + pow($f / $p3, 2)))}]
+        if {$magnitude > 1} { set low $f } else { set high $f }
+    }
+    set phase [expr {-(atan($f / $p1) + atan($f / $p2) + atan($f / $p3)) * 180 / $looptest::pi}]
+    list $f [expr {180 + $phase}]
+}
+
+proc looptest::log {{changes {}}} {
+    set figures [dict merge {vin_cm 0.40 vo1_cm 0.457 vrep 0.458 vout_cm 0.60} $changes]
+    set lines {}
+    dict for {name value} $figures { lappend lines [format "%s = %.8e" $name $value] }
+    join $lines \n
+}
+
+proc looptest::report {dm cm cm1 {changes {}}} {
+    loop::report [looptest::log $changes] [list dm $dm cm $cm cm1 $cm1]
+}
+
+proc looptest::failure {args} {
+    if {![catch {looptest::report {*}$args} message]} { return passed }
+    lindex [split $message \n] end
+}
+
+proc looptest::figure {report name} {
+    if {![regexp -line "^$name = (\\S+)\$" $report - value]} { return none }
+    return $value
+}
+
+# ----------------------------------------------------------------------------
+#  Margins against the exact two-pole figures
+# ----------------------------------------------------------------------------
+
+test loop-two-pole "crossover and margin of a two-pole loop" -body {
+    set curve [looptest::curve 1000 1e5 5e7]
+    lassign [looptest::exact 1000 1e5 5e7] fc pm
+    set report [looptest::report $curve $curve $curve]
+    list [expr {abs([looptest::figure $report ugf_mhz] - $fc / 1e6) / ($fc / 1e6) < 0.01}] \
+         [expr {abs([looptest::figure $report pm_deg] - $pm) < 0.2}] [looptest::figure $report gm_db]
+} -result {1 1 none}
+
+test loop-three-pole "a third pole gives a gain margin" -body {
+    set curve [looptest::curve 1000 1e5 5e7 3e8]
+    lassign [looptest::exact 1000 1e5 5e7 3e8] fc pm
+    set report [looptest::report $curve $curve $curve]
+    list [expr {abs([looptest::figure $report pm_deg] - $pm) < 0.2}] [expr {[looptest::figure $report gm_db] > 0}]
+} -result {1 1}
+
+test loop-cm-order "the smaller common-mode margin, either loop" -body {
+    set wide [looptest::curve 1000 1e5 2e8]
+    set narrow [looptest::curve 1000 1e5 3e7]
+    set first [looptest::report $wide $wide $narrow]
+    set second [looptest::report $wide $narrow $wide]
+    list [regexp {smaller common-mode margin: cm1 loop} $first] [regexp {smaller common-mode margin: cm loop} $second] \
+         [expr {[looptest::figure $first cm_pm_deg] == [looptest::figure $second cm_pm_deg]}] \
+         [expr {[looptest::figure $first cm_pm_deg] < [looptest::figure $first pm_deg]}]
+} -result {1 1 1 1}
+
+test loop-cm-tie "equal common-mode margins name the output loop" -body {
+    set curve [looptest::curve 1000 1e5 5e7]
+    regexp {smaller common-mode margin: (\S+) loop} [looptest::report $curve $curve $curve] - which
+    set which
+} -result cm
+
+# ----------------------------------------------------------------------------
+#  Curves that give no margin
+# ----------------------------------------------------------------------------
+
+test loop-never-crosses "a loop gain that never crosses 0 dB fails" -body {
+    looptest::failure [looptest::curve 1e6 1e12 1e13] [looptest::curve 1000 1e5 5e7] [looptest::curve 1000 1e5 5e7]
+} -result {loop: the dm loop gain never falls through 0 dB up to 1e+10 Hz}
+
+test loop-starts-low "a loop gain under 0 dB at the first point fails" -body {
+    looptest::failure [looptest::curve 1000 1e5 5e7] [looptest::curve 0.5 1e5 5e7] [looptest::curve 1000 1e5 5e7]
+} -result {loop: the cm loop starts at -6.02 dB, so it has no crossover}
+
+test loop-positive "a loop with positive feedback fails on its sign" -body {
+    looptest::failure [looptest::curve 1000 1e5 5e7] [looptest::curve 1000 1e5 5e7] [looptest::curve 100 1e5 5e7 1e30 -1]
+} -result {loop: the cm1 loop has 179.4 deg at 1000 Hz, so its feedback is positive}
+
+# ----------------------------------------------------------------------------
+#  Operating point and broken files
+# ----------------------------------------------------------------------------
+
+set looptest::good [looptest::curve 1000 1e5 5e7]
+
+test loop-cm-inside "summing-node common mode 9.9 mV low passes" -body {
+    looptest::failure $looptest::good $looptest::good $looptest::good {vin_cm 0.3901}
+} -result passed
+
+test loop-cm-past "summing-node common mode 10.1 mV low fails" -body {
+    looptest::failure $looptest::good $looptest::good $looptest::good {vin_cm 0.3899}
+} -result {loop: the input common mode is more than 10.0 mV from its target}
+
+test loop-missing-figure "a log without vrep fails" -body {
+    catch {loop::report "vin_cm = 0.4\nvo1_cm = 0.45\nvout_cm = 0.6" [list dm $looptest::good cm $looptest::good cm1 $looptest::good]} message
+    set message
+} -result {ota: the log has no vrep line}
+
+test loop-header "a curve without its header fails" -body {
+    looptest::failure [string map {frequency freq} $looptest::good] $looptest::good $looptest::good
+} -result {loop: dm does not start with the header 'frequency re im'}
+
+test loop-garbled "a garbled point fails" -body {
+    set lines [split $looptest::good \n]
+    lset lines 5 " 1.2e+03 4.0#e+02 -2.0e+00"
+    string match "loop: cm line 6 is not three numbers: *" \
+        [looptest::failure $looptest::good [join $lines \n] $looptest::good]
+} -result 1
+
+test loop-order "a sweep that does not rise in frequency fails" -body {
+    set lines [split $looptest::good \n]
+    set swapped [lreplace $lines 3 4 [lindex $lines 4] [lindex $lines 3]]
+    looptest::failure [join $swapped \n] $looptest::good $looptest::good
+} -result {loop: dm line 5 does not rise in frequency}
+
+test loop-short "a curve with one point fails" -body {
+    set lines [lrange [split $looptest::good \n] 0 1]
+    looptest::failure $looptest::good $looptest::good [join $lines \n]
+} -result {loop: cm1 holds 1 points, too few for a sweep}
+
+test loop-command-missing "the command fails on a folder without curves" -body {
+    set folder [file join $root build loop_test]
+    file mkdir $folder
+    set handle [open [file join $folder run.log] w]
+    puts $handle [looptest::log]
+    close $handle
+    file delete -force [file join $folder loop_dm.txt]
+    list [catch {exec tclsh [file join $root bench loop_post.tcl] $folder} message] [string match "*loop_dm.txt*" $message]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
+#  Differential probe against an exact break
+# ----------------------------------------------------------------------------
+# tests/cases/loop_probe.sp reads a fully differential toy loop with the
+# bench's voltage and current injection at the outputs, and again with an
+# exact break at its ideal transconductor's input.  Both margins must agree.
+
+test loop-probe "the output probe against an exact break" -body {
+    set output [exec ngspice -b [file join $root tests cases loop_probe.sp] 2>@1]
+    foreach name {probe_pm exact_pm probe_fc exact_fc} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output - value($name)]} { error "no $name in the ngspice output" }
+    }
+    puts [format "loop probe check: probe %.3f deg at %.3f MHz, exact break %.3f deg at %.3f MHz" \
+        $value(probe_pm) [expr {$value(probe_fc) / 1e6}] $value(exact_pm) [expr {$value(exact_fc) / 1e6}]]
+    list [expr {abs($value(probe_pm) - $value(exact_pm)) < 0.1}] \
+         [expr {abs($value(probe_fc) - $value(exact_fc)) / $value(exact_fc) < 0.001}]
+} -result {1 1}
