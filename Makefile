@@ -8,7 +8,9 @@ CELLS    := yc_capunit yc_caparray yc_diffpair_p yc_mirror_n yc_mirror_p \
             yc_stack_n yc_stack_p1 yc_stack_p2 yc_asm_demo yc_asm_mix \
             yc_guardring_p yc_guardring_n \
             yc_capunit_w12 yc_capunit_w26 yc_capunit_w30 yc_caparray_w12 \
-            yc_caparray_w30 yc_ota
+            yc_caparray_w30 yc_ota \
+            yc_switch_tg yc_switch_n yc_switch_ntop yc_switch_p yc_switch_cm \
+            yc_gate_inv yc_gate_nand2 yc_gate_nor2
 LIB      := $(wildcard lib/*.tcl) layout/build.tcl
 
 export PDK_ROOT
@@ -32,9 +34,11 @@ build/gds/%.gds: layout/%.tcl $(LIB)
 netlist:
 	bash scripts/netlist.sh build/netlist $(CELLS)
 
-# xschem views of the op-amp, written from its design netlist and committed
+# xschem views of the op-amp and the switch cells, written from their design
+# netlists and committed
 views:
 	tclsh scripts/spice_xschem.tcl design/yc_ota.spice yc_ota xschem
+	tclsh scripts/spice_xschem.tcl design/yc_switch.spice yc_switch_tg xschem
 
 # ----------------------------------------------------------------------------
 #  Signoff and tests

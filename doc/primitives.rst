@@ -128,7 +128,7 @@ space between blocks, default          2.00 um
 space between blocks, least (NW.b1)    1.80 um
 =====================================  ==========
 
-The call takes name value pairs: ``blocks``, ``ports``, ``gap`` (the space between blocks, and between columns and trunks, in um) and ``shield``. Each entry of ``blocks`` is ``{name {generator args...} placement map}``. The generator is one of ``yc_diffpair``, ``yc_mirror``, ``yc_stack``, ``yc_guardring`` and ``yc_capunit``, with its own parameters. The placement is ``auto`` (above the block before, in its column, column 0 at first), ``{column K}`` (above the last block of column K) or ``{column K Y}`` (in column K with its lower edge at Y um). The map is a list of port and net pairs and must name every port of the block exactly once. Two ports of one block may share a net (a PMOS load with S and B on VDD), and the assembly joins them. ``ports`` lists the top-level nets that become ports, in order. Every other net is labelled as well, without being a port, so a bench can probe it. A routed net is labelled on its first jog, between channel and column, and a net with one port on that port's own label.
+The call takes name value pairs: ``blocks``, ``ports``, ``gap`` (the space between blocks, and between columns and trunks, in um) and ``shield``. Each entry of ``blocks`` is ``{name {generator args...} placement map}``. The generator is one of ``yc_diffpair``, ``yc_mirror``, ``yc_stack``, ``yc_guardring``, ``yc_capunit`` and ``yc_fetrows`` (section 7.4), with its own parameters. The placement is ``auto`` (above the block before, in its column, column 0 at first), ``{column K}`` (above the last block of column K) or ``{column K Y}`` (in column K with its lower edge at Y um). The map is a list of port and net pairs and must name every port of the block exactly once. Two ports of one block may share a net (a PMOS load with S and B on VDD), and the assembly joins them. ``ports`` lists the top-level nets that become ports, in order. Every other net is labelled as well, without being a port, so a bench can probe it. A routed net is labelled on its first jog, between channel and column, and a net with one port on that port's own label.
 
 An example is given below. It is the build of ``yc_asm_demo``.
 
@@ -161,3 +161,103 @@ Rule                               Mend
 M2.c1, M3.c1, V1.c1, V2.c1         Metal2 lines, Metal3 straps and gate buses run 0.05 um past their last via, and the first track sits 0.05 um inside the Metal1 strip end
 M2.d                               the Metal2 landing of the decap's ring tie is 0.40 um square, above the 0.144 um2 minimum area
 =================================  ==================================================================================
+
+7 Switches and control gates
+============================
+
+``yc_switch`` (``lib/yc_switch.tcl``) and ``yc_gate`` (``lib/yc_gate.tcl``) are CMOS cells of two halves. The NMOS rows sit in a p-tap ring on VSS and the PMOS rows are placed above them in an n-tap ring on VDD. The assembler of section 5 joins every net that both halves use, on Metal4 jogs and Metal5 channel lines. Every row is gated from above, and the driver rows lie at the foot of each half because their sources sit on the ring net. Every device body is on its ring, so NMOS bodies are on VSS and PMOS bodies on VDD.
+
+7.1 Switch
+----------
+
+Each switch contains its own driver, so the block needs only the true clock EN. Every kind is closed while EN is high. The kinds are listed below.
+
+=====  =============================  ===============================================================
+Kind   Switch devices                 Gate drive
+=====  =============================  ===============================================================
+tg     NMOS and PMOS in parallel      NMOS gate on EN, PMOS gate on ENB from one inverter
+n      NMOS                           EN through two inverters (ENB, then ENBUF)
+p      PMOS                           ENB from one inverter
+=====  =============================  ===============================================================
+
+The n switch is driven through a buffer, so that EN sees only the small first inverter for every kind. ENB and ENBUF are labelled in the layout but are not ports. The driver devices are drawn at 0.3 um and share one size in each inverter.
+
+The parameters are listed below. A length lies on the 5 nm grid.
+
+===============  ====================  ===============================================
+Parameter        Range                 Note
+===============  ====================  ===============================================
+kind             tg, n or p
+wn               1.16 um to 20.0 um    NMOS finger width, read for tg and n
+fingers_n        2 to 64, even         NMOS fingers, read for tg and n
+wp               1.16 um to 20.0 um    PMOS finger width, read for tg and p
+fingers_p        2 to 64, even         PMOS fingers, read for tg and p
+l                0.3 um to 10.0 um     length of the switch devices
+driver_wn        1.16 um to 20.0 um    NMOS finger width of each inverter
+driver_wp        1.16 um to 20.0 um    PMOS finger width of each inverter
+driver_fingers   2 to 16, even         fingers of each inverter device
+ring             0.5 um to 2.0 um
+===============  ====================  ===============================================
+
+The ports are given in the table below, in their order.
+
+=======  ===============================================
+Port     Function
+=======  ===============================================
+A, B     switch terminals, A on the outer regions
+EN       clock, switch closed while high
+VDD      supply, PMOS bodies and n-tap ring
+VSS      ground, NMOS bodies and p-tap ring
+=======  ===============================================
+
+7.2 Gates
+---------
+
+``yc_gate`` draws an inverter, a NAND2 or a NOR2 with one input per row. The series devices of NAND2 (NMOS) and NOR2 (PMOS) take the inner node X as their middle region, so X carries the least diffusion. The parameters are listed below.
+
+=========  ====================  ===============================
+Parameter  Range                 Note
+=========  ====================  ===============================
+function   inv, nand2 or nor2
+wn         1.16 um to 20.0 um    NMOS finger width
+wp         1.16 um to 20.0 um    PMOS finger width
+l          0.3 um to 10.0 um
+fingers    2 to 16, even         fingers of every device
+ring       0.5 um to 2.0 um
+=========  ====================  ===============================
+
+The ports are ``A Y VDD VSS`` for the inverter and ``A B Y VDD VSS`` for NAND2 and NOR2.
+
+7.3 Cells and on-resistance
+---------------------------
+
+Each bottom-plate switch drives one 8 um MIM unit of about 100 fF, and its on-resistance must stay at or under 500 ohm over its signal range at ss and 125 C with VDD at 1.2 V. The top-plate VCMI switch drives a whole side of about 1 pF and is held to about 200 ohm, so it is a separate cell. Every device is drawn at 0.3 um, the least length of the row generator (``yc::fet::min_l``). The gate contact is placed on the poly stripe itself, and at the kit's 0.13 um Magic's DRC reports the 0.07 um poly enclosure of that contact as broken on a trial row, so the rows do not support shorter gates.
+
+The cells are listed below with their on-resistance, from ``ngspice -b bench/switch_ron.sp`` on the xschem netlists (``mos_ss``, 125 C, B held 5 mV below A, EN at VDD). Every driver is 2 x 2.0 um NMOS and 2 x 4.0 um PMOS.
+
+==================  =====  ====================================  ======================  ====================================
+Cell                Kind   Switch devices                        Signal range            Largest Ron
+==================  =====  ====================================  ======================  ====================================
+``yc_switch_tg``    tg     NMOS 4 x 3.0 um, PMOS 8 x 4.0 um      0.35 V to 0.85 V        411 ohm at 0.70 V
+``yc_switch_n``     n      NMOS 4 x 2.0 um                       0.35 V (VREFN, VCMI)    366 ohm
+``yc_switch_ntop``  n      NMOS 8 x 2.5 um                       0.40 V (VCMI, top)      164 ohm
+``yc_switch_p``     p      PMOS 8 x 4.0 um                       0.85 V (VREFP)          352 ohm
+``yc_switch_cm``    tg     NMOS 2 x 2.0 um, PMOS 2 x 2.0 um      0.60 V to 0.75 V        2.48 kohm at 0.75 V
+==================  =====  ====================================  ======================  ====================================
+
+The transmission gate stays between 237 ohm (0.35 V) and 411 ohm over its range. The CMFB switch is kept small because it loads only the small CMFB capacitors. The gate cells are sized as below, all with 2 fingers per device at 0.3 um.
+
+===================  ========  ========
+Cell                 wn        wp
+===================  ========  ========
+``yc_gate_inv``      2.0 um    4.0 um
+``yc_gate_nand2``    3.0 um    3.0 um
+``yc_gate_nor2``     2.0 um    6.0 um
+===================  ========  ========
+
+The schematics are written by ``make views`` from ``design/yc_switch.spice``, which lists the dummy pair of every row with all its terminals on the outer net of that row. Every cell declares one p-tap ring on VSS and one n-tap ring on VDD.
+
+7.4 Free rows
+-------------
+
+``yc_fetrows`` (``lib/yc_fetrows.tcl``) is the half of both cells. It takes rows as ``{l w units}`` in um, each unit as in section 1 (``{gate outer middle top|bottom}``), and draws them in one ring on ``net``. Every net of the rows becomes a port. A row needs w of at least 0.58 um plus 0.42 um for each of its source and drain nets. The strap of the ring net drops to the ring 0.6 um below its lowest Metal2 link, so when the ring net is a source or drain the first row must open with it as the outer net and be gated on top. Otherwise the drop would meet another net's Metal2.

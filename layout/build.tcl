@@ -3,7 +3,7 @@
 # ============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach generator {yc_caparray yc_diffpair yc_mirror yc_guardring yc_stack yc_assemble yc_ota} {
+foreach generator {yc_caparray yc_diffpair yc_mirror yc_guardring yc_stack yc_assemble yc_ota yc_switch} {
     source [file join $root lib $generator.tcl]
 }
 

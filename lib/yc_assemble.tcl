@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] yc_diffpair.tcl]
 source [file join [file dirname [info script]] yc_stack.tcl]
 source [file join [file dirname [info script]] yc_guardring.tcl]
 source [file join [file dirname [info script]] yc_capunit.tcl]
+source [file join [file dirname [info script]] yc_fetrows.tcl]
 
 # ----------------------------------------------------------------------------
 #  Rules and spacing, nm
@@ -25,7 +26,8 @@ namespace eval yc::assemble {
     variable edge_first    710
     variable abut_overlap  500
     variable min_line     1000
-    variable families {yc_diffpair fet yc_mirror fet yc_stack fet yc_guardring fet yc_capunit capunit}
+    variable families {yc_diffpair fet yc_mirror fet yc_stack fet yc_guardring fet yc_capunit capunit
+                       yc_fetrows fet}
 }
 
 # ----------------------------------------------------------------------------

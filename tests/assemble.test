@@ -133,7 +133,7 @@ test assemble-name-twice "two blocks of one name" -body {
 
 test assemble-generator "a generator the assembly has no access rules for" -body {
     assemble_error {yc_assemble_shapes blocks [list [list array {yc_caparray} auto {VCM VCM}]] ports {VCM}}
-} -result "yc_assemble: block array: generator 'yc_caparray' is not one of yc_diffpair, yc_mirror, yc_stack, yc_guardring, yc_capunit"
+} -result "yc_assemble: block array: generator 'yc_caparray' is not one of yc_diffpair, yc_mirror, yc_stack, yc_guardring, yc_capunit, yc_fetrows"
 
 test assemble-generator-error "a generator error names the block" -body {
     assemble_error {yc_assemble_shapes blocks [list [list load {yc_stack fingers1 3 fingers2 0} auto {G G S S D1 D B B}]] ports {G}}

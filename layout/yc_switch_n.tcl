@@ -1,0 +1,7 @@
+# ============================================================================
+#  yc_switch_n.tcl  Build of the VREFN and VCMI bottom-plate switch
+# ============================================================================
+
+source [file join [file dirname [info script]] build.tcl]
+yc_build yc_switch_n yc_switch {{ptap VSS 1} {ntap VDD 1}} kind n wn 2.0 fingers_n 4 l 0.3 driver_wn 2.0 driver_wp 4.0 driver_fingers 2
+quit -noprompt
