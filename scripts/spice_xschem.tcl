@@ -1,7 +1,7 @@
 # ============================================================================
 #  spice_xschem.tcl  xschem views of a hierarchical SPICE design netlist
 # ============================================================================
-# Usage: tclsh scripts/spice_xschem.tcl NETLIST TOP OUTDIR
+# Usage: tclsh scripts/spice_xschem.tcl NETLIST TOP OUTDIR [SYMBOLS]
 # Every .subckt of NETLIST becomes OUTDIR/NAME.sch and NAME.sym.  Devices are
 # kit MOS and MIM symbols, and every pin is joined by a label at its place,
 # so the drawing is a grid without wires.
@@ -103,9 +103,25 @@ proc sx::banner {name text} {
     format "T {%s\n%s\n%s} -400 -400 0 0 0.3 0.3 {}" $rule $title $rule
 }
 
-# Schematic of one subcircuit.  Kit devices take their own symbols, other
-# masters the symbol that this script writes for them.
-proc sx::schematic {design name source} {
+# Pins {name x y} of an xschem symbol, in its pin order
+proc sx::symbol_pins {path} {
+    if {[catch {open $path r} handle]} { sx::fail "no symbol $path" }
+    set text [read $handle]
+    close $handle
+    set pins {}
+    foreach line [split $text \n] {
+        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+)} $line - x0 y0 x1 y1 pin]} {
+            lappend pins [list $pin [expr {round(($x0 + $x1) / 2.0)}] [expr {round(($y0 + $y1) / 2.0)}]]
+        }
+    }
+    if {[llength $pins] == 0} { sx::fail "symbol $path has no pins" }
+    return $pins
+}
+
+# Schematic of one subcircuit.  Kit devices take their own symbols, masters
+# of this netlist the symbol that this script writes for them, and any other
+# master the symbol of that name in the folder symbols.
+proc sx::schematic {design name source {symbols ""}} {
     set ports [dict get $design $name ports]
     set lines [list [sx::banner $name.sch "generated from $source"]]
     lappend lines "T {Written by scripts/spice_xschem.tcl from $source, which is the source to edit.} -400 -300 0 0 0.25 0.25 {}"
@@ -130,19 +146,24 @@ proc sx::schematic {design name source} {
             append attributes "\nmodel=$master\nspiceprefix=X"
             lappend lines [format "C {sg13g2_pr/%s.sym} %d %d 0 0 {%s\n}" $master $x $y $attributes]
         } else {
-            if {![dict exists $design $master]} {
+            if {[dict size $params] > 0} { sx::fail "$instance in $name passes parameters to $master" }
+            set pins {}
+            if {[dict exists $design $master]} {
+                set sub_ports [dict get $design $master ports]
+                set index 0
+                foreach port $sub_ports {
+                    lappend pins [list -80 [expr {-20 * ([llength $sub_ports] - 1) + 40 * $index}]]
+                    incr index
+                }
+            } elseif {$symbols ne "" && [file exists [file join $symbols $master.sym]]} {
+                foreach pin [sx::symbol_pins [file join $symbols $master.sym]] {
+                    lappend pins [lrange $pin 1 2]
+                }
+            } else {
                 sx::fail "$instance in $name uses $master, which is neither a kit device nor a subcircuit here"
             }
-            if {[dict size $params] > 0} { sx::fail "$instance in $name passes parameters to $master" }
-            set sub_ports [dict get $design $master ports]
-            if {[llength $nets] != [llength $sub_ports]} {
-                sx::fail "$instance in $name has [llength $nets] nets, $master has [llength $sub_ports] ports"
-            }
-            set pins {}
-            set index 0
-            foreach port $sub_ports {
-                lappend pins [list -80 [expr {-20 * ([llength $sub_ports] - 1) + 40 * $index}]]
-                incr index
+            if {[llength $nets] != [llength $pins]} {
+                sx::fail "$instance in $name has [llength $nets] nets, $master has [llength $pins] ports"
             }
             lappend lines [format "C {%s.sym} %d %d 0 0 {name=%s}" $master $x $y $instance]
         }
@@ -191,7 +212,7 @@ proc sx::write {path text} {
     close $handle
 }
 
-proc sx::run {netlist top outdir} {
+proc sx::run {netlist top outdir {symbols ""}} {
     set handle [open $netlist r]
     set text [read $handle]
     close $handle
@@ -201,7 +222,7 @@ proc sx::run {netlist top outdir} {
     variable header
     set written {}
     foreach name [dict keys $design] {
-        sx::write [file join $outdir $name.sch] "$header[join [sx::schematic $design $name $source] \n]\n"
+        sx::write [file join $outdir $name.sch] "$header[join [sx::schematic $design $name $source $symbols] \n]\n"
         set symbol [string map {"K {}\nV {}\nS {}\nE {}\n" ""} $header]
         sx::write [file join $outdir $name.sym] "$symbol[join [sx::symbol $design $name $source] \n]\n"
         lappend written $name
@@ -210,8 +231,8 @@ proc sx::run {netlist top outdir} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: spice_xschem.tcl NETLIST TOP OUTDIR"
+    if {[llength $argv] ni {3 4}} {
+        puts stderr "usage: spice_xschem.tcl NETLIST TOP OUTDIR \[SYMBOLS\]"
         exit 1
     }
     if {[catch {sx::run {*}$argv} message]} {

@@ -126,3 +126,32 @@ test sx-round-trip "xschem netlist of yc_ota against the design netlist" -body {
     set cards [llength [regexp -all -inline -line {^X\S*} $design]]
     list [expr {[llength $expected] == $cards && $cards > 0}] [expr {$expected eq $got}]
 } -result {1 1}
+
+# ----------------------------------------------------------------------------
+#  Masters drawn elsewhere
+# ----------------------------------------------------------------------------
+
+test sx-external "a master from the symbol folder gets labels on its pins" -body {
+    set design [sx::parse ".subckt top a b\nX1 a b sx_leaf\n.ends"]
+    set lines [sx::schematic $design top test [file join $root tests cases sx_symbols]]
+    list [lsearch -inline -glob $lines "C {sx_leaf.sym}*"] \
+         [lsearch -all -inline -glob $lines "C {lab_pin.sym}*"]
+} -result {{C {sx_leaf.sym} 0 0 0 0 {name=X1}} {{C {lab_pin.sym} -40 -20 0 0 {name=l1 lab=a}} {C {lab_pin.sym} 40 20 0 0 {name=l2 lab=b}}}}
+
+test sx-external-count "a wrong net count against a drawn symbol fails" -body {
+    set design [sx::parse ".subckt top a\nX1 a sx_leaf\n.ends"]
+    catch {sx::schematic $design top test [file join $root tests cases sx_symbols]} message
+    set message
+} -result {spice_xschem: X1 in top has 1 nets, sx_leaf has 2 ports}
+
+test sx-external-empty "a drawn symbol without pins fails" -body {
+    set design [sx::parse ".subckt top a\nX1 a sx_empty\n.ends"]
+    catch {sx::schematic $design top test [file join $root tests cases sx_symbols]} message
+    string match "spice_xschem: symbol */sx_empty.sym has no pins" $message
+} -result 1
+
+test sx-external-missing "a master with no symbol in the folder fails" -body {
+    set design [sx::parse ".subckt top a\nX1 a sx_none\n.ends"]
+    catch {sx::schematic $design top test [file join $root tests cases sx_symbols]} message
+    set message
+} -result {spice_xschem: X1 in top uses sx_none, which is neither a kit device nor a subcircuit here}
