@@ -175,11 +175,12 @@ test loop-command-missing "the command fails on a folder without curves" -body {
 
 test loop-probe "the output probe against an exact break" -body {
     set output [exec ngspice -b [file join $root tests cases loop_probe.sp] 2>@1]
+    array unset probe_figure
     foreach name {probe_pm exact_pm probe_fc exact_fc} {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output - value($name)]} { error "no $name in the ngspice output" }
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output - probe_figure($name)]} { error "no $name in the ngspice output" }
     }
     puts [format "loop probe check: probe %.3f deg at %.3f MHz, exact break %.3f deg at %.3f MHz" \
-        $value(probe_pm) [expr {$value(probe_fc) / 1e6}] $value(exact_pm) [expr {$value(exact_fc) / 1e6}]]
-    list [expr {abs($value(probe_pm) - $value(exact_pm)) < 0.1}] \
-         [expr {abs($value(probe_fc) - $value(exact_fc)) / $value(exact_fc) < 0.001}]
+        $probe_figure(probe_pm) [expr {$probe_figure(probe_fc) / 1e6}] $probe_figure(exact_pm) [expr {$probe_figure(exact_fc) / 1e6}]]
+    list [expr {abs($probe_figure(probe_pm) - $probe_figure(exact_pm)) < 0.1}] \
+         [expr {abs($probe_figure(probe_fc) - $probe_figure(exact_fc)) / $probe_figure(exact_fc) < 0.001}]
 } -result {1 1}
