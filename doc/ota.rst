@@ -11,7 +11,7 @@ A PMOS input pair with one PMOS tail drives cascoded NMOS loads. The second stag
 
 A continuous loop holds the first-stage common mode. Two PMOS pairs share one tail (CMT) and compare X1 and X2 against VREF, the gate voltage of a diode-connected replica of the second-stage NMOS at one quarter of its width. The VREF devices drain into an NMOS diode at CMC_OUT, which mirrors into the first-stage loads at CMC_IN. A rise of the first-stage common mode moves tail current to the VREF side, raises CMC_OUT and the load gates, and pulls X1 and X2 down, so the loop is negative. CMC_OUT and CMC_IN are joined outside the cell. The diode is drawn at 3.0 um per finger against 3.2 um in the loads, which sets the first-stage common mode within 4 mV of VREF at every corner (section 4).
 
-Every bias comes from IBIAS. The 10 uA enters a stack of two NMOS diodes, so the pin sits at the cascode gate voltage of a cascoded NMOS mirror, which needs no start-up device. Its outputs set the PMOS bias VBT, from which the tail, the CM-loop tail, the VREF replica and the cascode-bias branches are mirrored, and feed the PMOS replica diode at VBP. The cascode gates come from diode branches at 10 uA: VCN (first-stage loads) from two stacked NMOS diodes of unequal density, VCN2 (second-stage NMOS cascodes) from two stacked equal diodes, and VCP from one long PMOS diode. VBP is the PMOS load gate voltage at the design current, the reference that the switched-capacitor CMFB is to sample in PH1.
+Every bias comes from IBIAS. The 10 uA enters a stack of two NMOS diodes, so the pin sits at the cascode gate voltage of a cascoded NMOS mirror, which needs no start-up device. Its outputs set the PMOS bias VBT, from which the tail, the CM-loop tail, the VREF replica and the cascode-bias branches are mirrored, and feed the PMOS replica diode at VBP. The cascode gates come from diode branches at 10 uA: VCN (first-stage loads) from two stacked NMOS diodes of unequal density, VCN2 (second-stage NMOS cascodes) from two stacked equal diodes, and VCP from one long PMOS diode. VBP is the PMOS load gate voltage at the design current, the reference that the switched-capacitor CMFB samples in PH1. The replica diode works at a larger Vds than the cascoded loads, so it is drawn at 3.94 um per finger against 4.5 um in the loads, which puts VBP within 4 mV of the gate voltage the loads need (section 4.1).
 
 The ports are listed below.
 
@@ -49,7 +49,7 @@ ota_load2          yc_stack     pmos, w 4.5, l 0.5, fingers 28 + 28, gates commo
 ota_null (x2)      yc_stack     nmos, w 2.0, l 1.0, fingers1 2                       4 / 1.0
 ota_cc (x2)        yc_capunit   w 15, l 15, shield VSS                               340 fF typical
 ota_rep            yc_stack     nmos, w 2.0, l 0.5, fingers1 2                       4 / 0.5
-ota_repp           yc_stack     pmos, w 4.5, l 0.5, fingers1 2                       9 / 0.5
+ota_repp           yc_stack     pmos, w 3.94, l 0.5, fingers1 2                      7.88 / 0.5
 ota_bias_nref      yc_stack     nmos, w 2.0, l 1.0, fingers1 2                       4 / 1.0
 ota_bias_ncas      yc_stack     nmos, w 2.0, l 0.5, fingers1 2                       4 / 0.5
 ota_bias_nsink     yc_stack     nmos, w 2.0, l 1.0, fingers1 2, cascode_w 2.0,       4 / 1.0,
@@ -116,7 +116,7 @@ About 11 fF of the X1 to X2 coupling that remains lies inside the input pair, wh
 4.1 Extracted op-amp
 --------------------
 
-The ota bench (``bench/ota.sp``, post step ``bench/ota_post.tcl``) runs on the extracted cell. Each output feeds the opposite input through 1 GH and a VCMI - VCM source, so the input common mode is VCMI (0.40 V). The AC drive comes through 1 F. CMC_OUT is joined to CMC_IN, and a servo of ideal bench elements trims CMFB from VBP until the output common mode is VCM. The gain is read at 1 Hz with 0.4 pF on each output, the unity-gain frequency and phase margin with 0.6 pF. The post step fails the run when the input, first-stage or output common mode is more than 10 mV from its target (VCMI, VREF and VCM), and prints the least Vds - Vdsat over every device but the dummies and the nulling devices at R1 and R2. The figures below come from ``signoff run signoff/mdac.toml`` on the layout described in section 3.
+The ota bench (``bench/ota.sp``, post step ``bench/ota_post.tcl``) runs on the extracted cell. Each output feeds the opposite input through 1 GH and a VCMI - VCM source, so the input common mode is VCMI (0.40 V). The AC drive comes through 1 F. CMC_OUT is joined to CMC_IN, and a servo of ideal bench elements trims CMFB from VBP until the output common mode is VCM. The gain is read at 1 Hz with 0.4 pF on each output, the unity-gain frequency and phase margin with 0.6 pF. The post step fails the run when the input, first-stage or output common mode is more than 10 mV from its target (VCMI, VREF and VCM), and prints the least Vds - Vdsat over every device but the dummies and the nulling devices at R1 and R2. The figures below come from ``signoff run signoff/mdac.toml`` on the layout described in section 3, and the VBP row from ``signoff sim signoff/mdac.toml ota`` after the replica was narrowed to 3.94 um.
 
 =============================  ==============  ==============  ==============
 Figure                         tt              ss_hot          ff_cold
@@ -132,7 +132,7 @@ first-stage common mode        0.4553 V        0.4802 V        0.4246 V
 VREF                           0.4580 V        0.4838 V        0.4274 V
 output common mode             0.6000 V        0.6000 V        0.6000 V
 CMFB from the servo            0.7274 V        0.7353 V        0.7505 V
-VBP                            0.7379 V        0.7445 V        0.7614 V
+VBP                            0.7287 V        0.7334 V        0.7537 V
 =============================  ==============  ==============  ==============
 
 The amplifier is compensated for beta = 0.17, so it is not stable as a unity-gain buffer, and the unity-gain phase margin is printed for characterisation only.
