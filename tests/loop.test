@@ -184,3 +184,96 @@ test loop-probe "the output probe against an exact break" -body {
     list [expr {abs($probe_figure(probe_pm) - $probe_figure(exact_pm)) < 0.1}] \
          [expr {abs($probe_figure(probe_fc) - $probe_figure(exact_fc)) / $probe_figure(exact_fc) < 0.001}]
 } -result {1 1}
+
+# ----------------------------------------------------------------------------
+#  Margin against the step response of the same assembly
+# ----------------------------------------------------------------------------
+# The loop bench's own deck, with its control block replaced by a transient:
+# unit 1 of each side steps its reference by +2 mV and -2 mV.  For a loop of
+# second order the phase margin sets the overshoot and, with the crossover,
+# the 10 to 90 % rise time.  The margin from the overshoot must lie within
+# 10 deg of the probe's and the rise time within 30 % of the crossover's
+# figure, which catches a swapped sign or a factor of 2 in the crossover.
+
+proc looptest::second_order {pm_deg fc_hz} {
+    # damping from the margin by bisection on the textbook relation
+    set low 0.05
+    set high 2.0
+    for {set k 0} {$k < 100} {incr k} {
+        set zeta [expr {($low + $high) / 2}]
+        set root [expr {sqrt(sqrt(1 + 4 * pow($zeta, 4)) - 2 * $zeta * $zeta)}]
+        set pm [expr {atan(2 * $zeta / $root) * 180 / $looptest::pi}]
+        if {$pm < $pm_deg} { set low $zeta } else { set high $zeta }
+    }
+    set wn [expr {2 * $looptest::pi * $fc_hz / $root}]
+    set overshoot [expr {$zeta < 1 ? exp(-$looptest::pi * $zeta / sqrt(1 - $zeta * $zeta)) : 0.0}]
+    set rise [expr {(1 - 0.4167 * $zeta + 2.917 * $zeta * $zeta) / $wn}]
+    list $zeta $overshoot $rise
+}
+
+proc looptest::margin_from_overshoot {overshoot} {
+    set log [expr {log($overshoot)}]
+    set zeta [expr {-$log / sqrt($looptest::pi * $looptest::pi + $log * $log)}]
+    set root [expr {sqrt(sqrt(1 + 4 * pow($zeta, 4)) - 2 * $zeta * $zeta)}]
+    expr {atan(2 * $zeta / $root) * 180 / $looptest::pi}
+}
+
+test loop-second-order "the textbook relation at 60 deg" -body {
+    lassign [looptest::second_order 60.0 1e6] zeta overshoot rise
+    list [format %.3f $zeta] [format %.3f $overshoot] [format %.3f [looptest::margin_from_overshoot $overshoot]]
+} -result {0.612 0.088 60.000}
+
+test loop-step "phase margin against the step response at tt" -body {
+    set folder [file join $root build signoff mdac.sim.loop spec loop tt]
+    exec signoff sim [file join $root signoff mdac.toml] loop --corner tt
+    set post [read [open [file join $folder post.log]]]
+    regexp -line {^pm_deg = (\S+)} $post - pm
+    regexp -line {^ugf_mhz = (\S+)} $post - fc
+    set deck [read [open [file join $folder run.sp]]]
+    set deck [string range $deck 0 [expr {[string first ".control" $deck] - 1}]]
+    set deck [string map {"Xsp1p  botp1 vrefp" "Xsp1p  botp1 stepp" "Xsn1n  botn1 vrefn" "Xsn1n  botn1 stepn"} $deck]
+    append deck "Vstepp stepp vrefp pulse(0 2m 2n 10p 10p 1 2)\n"
+    append deck "Vstepn stepn vrefn pulse(0 -2m 2n 10p 10p 1 2)\n"
+    append deck ".control\npre_osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]\n"
+    append deck "set num_threads = 1\ntran 10p 25n\nlet out = v(bp) - v(bn)\n"
+    append deck "set wr_singlescale\nset wr_vecnames\nwrdata step.txt out\n.endc\n.end\n"
+    set handle [open [file join $folder step.sp] w]
+    puts $handle $deck
+    close $handle
+    exec sh -c "cd [file join $folder] && ngspice -b step.sp > step.log 2>&1"
+
+    set times {}
+    set values {}
+    foreach line [lrange [split [read [open [file join $folder step.txt]]] \n] 1 end] {
+        if {[llength $line] != 2} { continue }
+        lappend times [lindex $line 0]
+        lappend values [lindex $line 1]
+    }
+    set before {}
+    set after {}
+    foreach t $times v $values {
+        if {$t < 1.9e-9} { lappend before $v }
+        if {$t > 22e-9} { lappend after $v }
+    }
+    set start [expr {[tcl::mathop::+ {*}$before] / [llength $before]}]
+    set final [expr {[tcl::mathop::+ {*}$after] / [llength $after]}]
+    set step [expr {$final - $start}]
+    set peak 0.0
+    set t10 ""
+    set t90 ""
+    foreach t $times v $values {
+        if {$t < 2e-9} { continue }
+        set share [expr {($v - $start) / $step}]
+        set peak [expr {max($peak, $share)}]
+        if {$t10 eq "" && $share >= 0.1} { set t10 $t }
+        if {$t90 eq "" && $share >= 0.9} { set t90 $t }
+    }
+    set overshoot [expr {$peak - 1}]
+    lassign [looptest::second_order $pm [expr {$fc * 1e6}]] zeta predicted rise
+    set pm_step [looptest::margin_from_overshoot $overshoot]
+    set measured_rise [expr {$t90 - $t10}]
+    puts [format "loop step check at tt: probe %.2f deg at %.2f MHz; step %.2f mV, overshoot %.2f %% (%.2f %% predicted) gives %.2f deg; rise %.3f ns against %.3f ns" \
+        $pm $fc [expr {$step * 1e3}] [expr {$overshoot * 100}] [expr {$predicted * 100}] $pm_step \
+        [expr {$measured_rise * 1e9}] [expr {$rise * 1e9}]]
+    list [expr {abs($pm_step - $pm) < 10.0}] [expr {abs($measured_rise / $rise - 1) < 0.3}]
+} -result {1 1}
