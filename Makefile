@@ -10,7 +10,7 @@ CELLS    := yc_capunit yc_caparray yc_diffpair_p yc_mirror_n yc_mirror_p \
             yc_capunit_w12 yc_capunit_w26 yc_capunit_w30 yc_caparray_w12 \
             yc_caparray_w30 yc_ota \
             yc_switch_tg yc_switch_n yc_switch_ntop yc_switch_p yc_switch_cm \
-            yc_gate_inv yc_gate_nand2 yc_gate_nor2
+            yc_gate_inv yc_gate_nand2 yc_gate_nor2 yc_cmfb
 LIB      := $(wildcard lib/*.tcl) layout/build.tcl
 
 export PDK_ROOT
@@ -34,11 +34,13 @@ build/gds/%.gds: layout/%.tcl $(LIB)
 netlist:
 	bash scripts/netlist.sh build/netlist $(CELLS)
 
-# xschem views of the op-amp and the switch cells, written from their design
-# netlists and committed
+# xschem views of the op-amp, the switch cells and the CMFB, written from
+# their design netlists and committed.  The CMFB places the drawn
+# yc_switch_cm by its symbol, so it comes after the switch cells.
 views:
 	tclsh scripts/spice_xschem.tcl design/yc_ota.spice yc_ota xschem
 	tclsh scripts/spice_xschem.tcl design/yc_switch.spice yc_switch_tg xschem
+	tclsh scripts/spice_xschem.tcl design/yc_cmfb.spice yc_cmfb xschem xschem
 
 # ----------------------------------------------------------------------------
 #  Signoff and tests

@@ -2,20 +2,8 @@
 *  yc_cmfb.spice  Switched-capacitor CMFB of the op-amp
 * ============================================================================
 * One subcircuit per layout group.  Capacitor groups are yc_capunit cells
-* with the shield on VSS, as in yc_ota.spice.
-
-* ----------------------------------------------------------------------------
-*  Stand-in for the drawn yc_switch_cm
-* ----------------------------------------------------------------------------
-* Schematic stand-in only: a CMOS transmission gate with its own ENB
-* inverter.  Delete it once the drawn cell's netlist is included.
-
-.subckt yc_switch_cm A B EN VDD VSS
-XIN  ENB EN  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XIP  ENB EN  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XN   A   EN  B   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XP   A   ENB B   VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-.ends
+* with the shield on VSS, as in yc_ota.spice.  The switches are the drawn
+* yc_switch_cm, whose netlist is in yc_switch.spice.
 
 * ----------------------------------------------------------------------------
 *  Capacitors
@@ -28,7 +16,10 @@ XC1 TOP BOT cap_cmim w=5e-6 l=5e-6 m=1
 
 * yc_capunit w 5 l 5, four units, shield on VSS
 .subckt cmfb_c2 TOP BOT SHIELD
-XC1 TOP BOT cap_cmim w=5e-6 l=5e-6 m=4
+XC1 TOP BOT cap_cmim w=5e-6 l=5e-6 m=1
+XC2 TOP BOT cap_cmim w=5e-6 l=5e-6 m=1
+XC3 TOP BOT cap_cmim w=5e-6 l=5e-6 m=1
+XC4 TOP BOT cap_cmim w=5e-6 l=5e-6 m=1
 .ends
 
 * ----------------------------------------------------------------------------

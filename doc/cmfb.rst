@@ -45,7 +45,7 @@ s3      SENSEP to OUTP       PH2
 s4      GATEP to CMFB        PH2
 ======  ===================  =====
 
-The N side is the same with SENSEN, GATEN and OUTN. Until the drawn switch exists, the netlist carries a schematic stand-in under the same name: a transmission gate of a 0.5 / 0.13 um NMOS and a 1.0 / 0.13 um PMOS, with its own inverter (0.3 um NMOS and 0.6 um PMOS, both 0.13 um long) for the PMOS gate.
+The N side is the same with SENSEN, GATEN and OUTN. The switch is the drawn ``yc_switch_cm`` of ``doc/primitives.rst`` section 7.3, a transmission gate of 2 x 2.0 / 0.3 um NMOS and 2 x 2.0 / 0.3 um PMOS with its own inverter (2 x 2.0 um NMOS, 2 x 4.0 um PMOS) for the PMOS gate. Its netlist is the ``yc_switch_cm`` subcircuit of ``design/yc_switch.spice``, so a deck that includes ``design/yc_cmfb.spice`` must include that file as well.
 
 The CMFB net carries the gates of 56 PMOS fingers of 4.5 / 0.5 um in ``yc_ota``. A by-hand AC probe at CMFB, with both outputs held at 0.60 V and the inputs at 0.40 V, gave 1.15 pF at tt, so C1 and C2 divide the output common mode onto CMFB by 383 / (383 + 1150) = 0.25 in PH2. In PH2 each output carries 191.5 fF of the cell as extra load, which the differential loop figures of the op-amp do not include yet.
 
@@ -76,7 +76,7 @@ Meeting five conversions from this start takes C2 near 330 fF a side, which woul
 
 The recovery bench ``bench/cm_recover.sp`` holds the op-amp in its amplify-phase network: Cf = 214 fF from each output to the opposite input, Cs + Cp = 1046 fF from each input to VCMI (0.40 V), 1 Gohm to VCMI on each input, and 0.4 pF on each output. CMC_OUT is joined to CMC_IN, IBIAS is 10 uA, and PH1 and PH2 run at 10 MS/s with 1.5 ns of non-overlap and 0.2 ns edges. The outputs start at VDD and CMFB at VSS, the state that the op-amp latches into at power-up, and the summing nodes start where Cf leaves them at VCMI once the outputs reach VCM. The deck prints the output common mode 1.8 ns before each PH2 ends, for 15 conversions, and ``bench/cm_recover_post.tcl`` prints the first conversion after which it stays within 10 mV of VCM, or fails.
 
-The figures below come from schematic-level runs of ngspice 45 on that deck, with the kit's corner libraries, ``design/yc_ota.spice`` and ``design/yc_cmfb.spice`` placed after its title line and VDD at 1.2 V.
+The figures below come from schematic-level runs of ngspice 45 on that deck, with the kit's corner libraries, ``design/yc_ota.spice`` and ``design/yc_cmfb.spice`` placed after its title line and VDD at 1.2 V. They were run with the earlier schematic stand-in for the switch (0.5 / 0.13 um NMOS, 1.0 / 0.13 um PMOS, inverter of 0.3 um and 0.6 um at 0.13 um) and have not been rerun with the drawn ``yc_switch_cm``. The figures of section 4.2 were made the same way.
 
 ===========================================  ==============  ==============  ==============
 Figure                                       tt              ss_hot          ff_cold
@@ -109,12 +109,38 @@ phase margin                      78.2 deg        80.2 deg        80.0 deg
 
 In PH1 the loop runs on C1 alone, with a divider of 77 / (77 + 1150) = 0.06 against 0.25 in PH2. The PH1 loop was not probed.
 
-5 Open items
+5 Layout
+========
+
+``lib/yc_cmfb.tcl`` assembles the cell with ``yc_assemble`` in four columns, from left to right the P switches, the P capacitors, the N capacitors and the N switches, so that SENSEP and GATEP (and SENSEN and GATEN) run only between two neighbouring columns. Each capacitor column holds C1 at its foot, next to the trunks that carry OUTP, OUTN and CMFB, with the four C2 units stacked above it. Every unit is a 5 um x 5 um ``yc_capunit`` with its shield on VSS.
+
+The four switches of one side share one ``yc_fetrows`` block for their NMOS halves and one for their PMOS halves. Each switch keeps its own driver row and switch row at the ``yc_switch_cm`` sizes, with the driver rows first, so every row ends in the same dummies as the drawn switch and LVS compares against the ``yc_switch_cm`` schematic. The driver output of each switch is labelled ENB_S1P to ENB_S4P and ENB_S1N to ENB_S4N. Every routed net is shielded by VSS (``shield VSS``), so no clock or driver line runs beside CMFB or a gate-plate line.
+
+The build ``layout/yc_cmfb.tcl`` declares two p-tap rings on VSS and two n-tap rings on VDD. The figures below come from ``signoff run signoff/mdac.toml --only drc,lvs,pex`` and ``bash scripts/rings.sh yc_cmfb`` on this layout, with wiring capacitance summed per net from the extracted netlist.
+
+=====================================  ==================================================
+Item                                   Value
+=====================================  ==================================================
+size                                   93.1 um x 79.0 um, 7355 um2
+DRC, LVS (74 devices, 9 ports)         clean
+ring check                             pass
+wiring capacitance, whole cell         1121 fF
+SENSEP, SENSEN                         128 fF, 131 fF (101 fF, 106 fF to VSS)
+GATEP, GATEN                           99 fF, 103 fF (73 fF, 77 fF to VSS)
+CMFB                                   110 fF (95 fF to VSS)
+OUTP, OUTN                             58 fF, 61 fF (50 fF, 53 fF to VSS)
+CMFB to PH2, CMFB to PH1               0.73 fF, 0.13 fF
+GATEP to PH2, GATEN to PH2             0.60 fF, 0.59 fF
+=====================================  ==================================================
+
+Most of the load on the sense and gate nets is the plates' own capacitance to the shield. In PH2 each output therefore carries about 190 fF of sense-net and output wiring on top of the 191.5 fF of section 2.
+
+6 Open items
 ============
 
 The following was not run for this cell.
 
-- The drawn ``yc_switch_cm``, the layout of the cell and any extracted figure.
+- The recovery and loop figures of section 4 with the drawn switch, and any figure from the extracted cell.
 - The differential loop of the op-amp with the 191.5 fF per output that the cell adds in PH2.
 - A start from VSS, supply variation and Monte Carlo.
 - The output short to VCM in PH1 that the MDAC applies, which the bench leaves out.

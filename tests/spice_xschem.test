@@ -127,6 +127,42 @@ test sx-round-trip "xschem netlist of yc_ota against the design netlist" -body {
     list [expr {[llength $expected] == $cards && $cards > 0}] [expr {$expected eq $got}]
 } -result {1 1}
 
+# The CMFB places yc_switch_cm by its committed symbol, so the xschem netlist
+# carries that cell's devices from its own view, which must equal the
+# yc_switch_cm subcircuit of design/yc_switch.spice.
+
+test sx-views-current-cmfb "committed CMFB views equal a fresh run of the generator" -body {
+    set folder [file join $root build spice_xschem cmfb]
+    file delete -force $folder
+    file mkdir $folder
+    set names [sx::run [file join $root design yc_cmfb.spice] yc_cmfb $folder [file join $root xschem]]
+    set stale {}
+    foreach name $names {
+        foreach suffix {sch sym} {
+            set fresh [read [open [file join $folder $name.$suffix]]]
+            set path [file join $root xschem $name.$suffix]
+            if {![file exists $path] || [read [open $path]] ne $fresh} { lappend stale $name.$suffix }
+        }
+    }
+    list [lsort $names] $stale
+} -result {{cmfb_c1 cmfb_c2 yc_cmfb} {}}
+
+test sx-round-trip-cmfb "xschem netlist of yc_cmfb against the design netlists" -body {
+    exec bash [file join $root scripts netlist.sh] [file join $root build spice_xschem netlist] yc_cmfb
+    set design [read [open [file join $root design yc_cmfb.spice]]]
+    set switches [read [open [file join $root design yc_switch.spice]]]
+    set netlist [read [open [file join $root build spice_xschem netlist yc_cmfb.spice]]]
+    set cleaned {}
+    foreach line [split $netlist \n] {
+        if {[regexp {^\*|^\.PININFO|^\s*$} $line]} { continue }
+        lappend cleaned $line
+    }
+    set switch_cm [lsearch -all -inline -index 0 [sx_devices $switches] yc_switch_cm]
+    set expected [lsort [concat [sx_devices $design] $switch_cm]]
+    set got [sx_devices [join $cleaned \n]]
+    list [llength [lsearch -all -index 2 $expected yc_switch_cm]] [llength $switch_cm] [expr {$expected eq $got}]
+} -result {8 8 1}
+
 # ----------------------------------------------------------------------------
 #  Masters drawn elsewhere
 # ----------------------------------------------------------------------------

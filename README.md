@@ -18,6 +18,7 @@ The cells built so far are listed below.
 | `yc_guardring_p`, `yc_guardring_n` | p-tap and n-tap guard rings, each around a MOS decoupling capacitor | C, VSS or VDD |
 | `yc_asm_demo`, `yc_asm_mix` | assembler test cells: a mirror, a load and a capacitor, and every generator over three columns | as in their schematics |
 | `yc_ota` | two-stage fully differential op-amp of the MDAC, 28 primitive groups assembled in one cell | INP, INN, OUTP, OUTN, CMFB, CMC_OUT, CMC_IN, VBP, IBIAS, VDD, VSS |
+| `yc_cmfb` | switched-capacitor CMFB of the op-amp: 5 um x 5 um shielded units (C1 one, C2 four a side) and eight `yc_switch_cm` transmission gates, assembled in four columns | OUTP, OUTN, VCM, VBP, CMFB, PH1, PH2, VDD, VSS |
 
 Units P1 to P8 and N1 to N8 are the sampling units, and P9, P10, N9 and N10 form Cf. The cells with a size suffix hold the capacitor generators clean across their 5 um to 30 um range and take no part in the MDAC. Layouts are built into `build/` and never committed.
 
