@@ -133,15 +133,14 @@ proc loop::report {log curves} {
 
     foreach {key text} $curves {
         set margin($key) [loop::margins [loop::curve $text $key] $key]
-        dict with margin($key) {
-            lappend lines [format "%s loop: %.1f dB at DC, crossover %.3f MHz, phase margin %.2f deg" \
-                $key $dc_db [expr {$ugf_hz / 1e6}] $pm_deg]
-            if {[info exists gm_db]} {
-                lappend lines [format "%s loop: gain margin %.2f dB at %.3f MHz" $key $gm_db [expr {$gm_hz / 1e6}]]
-                unset gm_db gm_hz
-            } else {
-                lappend lines "$key loop: the phase stays above -180 deg over the sweep"
-            }
+        set figures $margin($key)
+        lappend lines [format "%s loop: %.1f dB at DC, crossover %.3f MHz, phase margin %.2f deg" $key \
+            [dict get $figures dc_db] [expr {[dict get $figures ugf_hz] / 1e6}] [dict get $figures pm_deg]]
+        if {[dict exists $figures gm_db]} {
+            lappend lines [format "%s loop: gain margin %.2f dB at %.3f MHz" $key \
+                [dict get $figures gm_db] [expr {[dict get $figures gm_hz] / 1e6}]]
+        } else {
+            lappend lines "$key loop: the phase stays above -180 deg over the sweep"
         }
     }
     lappend lines [format "pm_deg = %.3f" [dict get $margin(dm) pm_deg]]
