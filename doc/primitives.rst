@@ -233,19 +233,19 @@ The ports are ``A Y VDD VSS`` for the inverter and ``A B Y VDD VSS`` for NAND2 a
 
 Each bottom-plate switch drives one 8 um MIM unit of about 100 fF, and its on-resistance must stay at or under 500 ohm over its signal range at ss and 125 C with VDD at 1.2 V. The top-plate VCMI switch drives a whole side of about 1 pF and is held to about 200 ohm, so it is a separate cell. Every device is drawn at 0.3 um, the least length of the row generator (``yc::fet::min_l``). The gate contact is placed on the poly stripe itself, and at the kit's 0.13 um Magic's DRC reports the 0.07 um poly enclosure of that contact as broken on a trial row, so the rows do not support shorter gates.
 
-The cells are listed below with their on-resistance, from ``ngspice -b bench/switch_ron.sp`` on the xschem netlists (``mos_ss``, 125 C, B held 5 mV below A, EN at VDD). Every driver is 2 x 2.0 um NMOS and 2 x 4.0 um PMOS.
+The cells are listed below. Every driver is 2 x 2.0 um NMOS and 2 x 4.0 um PMOS. Their on-resistance and turn-off charge on the extracted netlists are given in ``doc/switch.rst``.
 
-==================  =====  ====================================  ======================  ====================================
-Cell                Kind   Switch devices                        Signal range            Largest Ron
-==================  =====  ====================================  ======================  ====================================
-``yc_switch_tg``    tg     NMOS 4 x 3.0 um, PMOS 8 x 4.0 um      0.35 V to 0.85 V        411 ohm at 0.70 V
-``yc_switch_n``     n      NMOS 4 x 2.0 um                       0.35 V (VREFN, VCMI)    366 ohm
-``yc_switch_ntop``  n      NMOS 8 x 2.5 um                       0.40 V (VCMI, top)      164 ohm
-``yc_switch_p``     p      PMOS 8 x 4.0 um                       0.85 V (VREFP)          352 ohm
-``yc_switch_cm``    tg     NMOS 2 x 2.0 um, PMOS 2 x 2.0 um      0.60 V to 0.75 V        2.48 kohm at 0.75 V
-==================  =====  ====================================  ======================  ====================================
+==================  =====  ====================================  ======================
+Cell                Kind   Switch devices                        Signal range
+==================  =====  ====================================  ======================
+``yc_switch_tg``    tg     NMOS 4 x 3.0 um, PMOS 8 x 4.0 um      0.35 V to 0.85 V
+``yc_switch_n``     n      NMOS 4 x 2.0 um                       0.35 V (VREFN, VCMI)
+``yc_switch_ntop``  n      NMOS 8 x 2.5 um                       0.40 V (VCMI, top)
+``yc_switch_p``     p      PMOS 8 x 4.0 um                       0.85 V (VREFP)
+``yc_switch_cm``    tg     NMOS 2 x 2.0 um, PMOS 2 x 2.0 um      0.60 V to 0.75 V
+==================  =====  ====================================  ======================
 
-The transmission gate stays between 237 ohm (0.35 V) and 411 ohm over its range. The CMFB switch is kept small because it loads only the small CMFB capacitors. The gate cells are sized as below, all with 2 fingers per device at 0.3 um.
+The CMFB switch is kept small because it loads only the small CMFB capacitors. The gate cells are sized as below, all with 2 fingers per device at 0.3 um.
 
 ===================  ========  ========
 Cell                 wn        wp
