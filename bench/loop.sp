@@ -7,7 +7,7 @@ Loop gains of the amplify phase, assembled from the extracted cells
 .param vcm   = 0.60
 .param vrefp = 0.85
 .param vrefn = 0.35
-.param kcm   = 1000
+.param kcm   = 10
 
 * ----------------------------------------------------------------------------
 *  Top-level wiring, an estimate until yc_mdac3 is laid out
@@ -116,8 +116,11 @@ Cln     bn      0       0.4p
 * ----------------------------------------------------------------------------
 *  Supplies, references and DC paths
 * ----------------------------------------------------------------------------
-* The 1 GH paths set the summing nodes to VCMI below the outputs and hold
-* CMFB where the output common mode is VCM, and open every loop at AC.
+* The 1 GH paths set the summing nodes to VCMI below the outputs and open
+* the loops at AC.  The servo holds CMFB where the output common mode is VCM
+* with a gain of only 10, so against the 1.3 pF of the CMFB node its own loop
+* gain is 0.2 at 1 kHz and falls as 1/f^2; with a gain of 1000 it reached 20
+* at 1 kHz.
 
 Vdd     vdd     0       dc {vdd}
 Vbsup   bsup    0       dc {vdd}
@@ -223,6 +226,60 @@ let t = (ac5.tv * ti - 1) / (ac5.tv + ti + 2)
 let re = real(t)
 let im = imag(t)
 wrdata loop_cm1.txt re im
+alter iic ac = 0
+
+* ----------------------------------------------------------------------------
+*  Loop gains at 1 mHz, for the sign of each loop
+* ----------------------------------------------------------------------------
+* The 1 GH paths close the bench's DC loops here, so a loop whose gain is
+* negative at this point is positive feedback around the operating point.
+* These sweeps fill the plots ac7 to ac12.
+
+alter vip ac = 0.5
+alter vin ac = -0.5
+ac lin 1 1m 1m
+let vb = v(bp) - v(bn)
+let tv = (1 - vb) / vb
+alter vip ac = 0
+alter vin ac = 0
+alter iip ac = 0.5
+alter iin ac = -0.5
+ac lin 1 1m 1m
+let ib = -(i(vip) - i(vin))
+let ti = -ib / (ib + 1)
+let dm_dc = real((ac7.tv * ti - 1) / (ac7.tv + ti + 2))
+print dm_dc
+alter iip ac = 0
+alter iin ac = 0
+
+alter vip ac = 0.5
+alter vin ac = 0.5
+ac lin 1 1m 1m
+let vb = v(bp) + v(bn)
+let tv = (1 - vb) / vb
+alter vip ac = 0
+alter vin ac = 0
+alter iip ac = 0.5
+alter iin ac = 0.5
+ac lin 1 1m 1m
+let ib = -(i(vip) + i(vin))
+let ti = -ib / (ib + 1)
+let cm_dc = real((ac9.tv * ti - 1) / (ac9.tv + ti + 2))
+print cm_dc
+alter iip ac = 0
+alter iin ac = 0
+
+alter vic ac = 1
+ac lin 1 1m 1m
+let vb = v(cmci)
+let tv = (1 - vb) / vb
+alter vic ac = 0
+alter iic ac = 1
+ac lin 1 1m 1m
+let ib = -i(vic)
+let ti = -ib / (ib + 1)
+let cm1_dc = real((ac11.tv * ti - 1) / (ac11.tv + ti + 2))
+print cm1_dc
 alter iic ac = 0
 
 .endc

@@ -97,9 +97,6 @@ proc loop::margins {rows name} {
     if {$db0 <= 0.0} {
         error "loop: the $name loop starts at [format %.2f $db0] dB, so it has no crossover"
     }
-    if {abs($phase0) > 90.0} {
-        error "loop: the $name loop has [format %.1f $phase0] deg at [format %g $f0] Hz, so its feedback is positive"
-    }
     set crossing [loop::falling $points 1 0.0]
     if {$crossing eq ""} {
         error "loop: the $name loop gain never falls through 0 dB up to [format %g [lindex $points end 0]] Hz"
@@ -122,7 +119,14 @@ proc loop::least {first_name first second_name second} {
 
 proc loop::report {log curves} {
     set lines {}
-    set figures [ota::figures $log $loop::names]
+    set figures [ota::figures $log [concat $loop::names [lmap {key -} $loop::loops {string cat $key _dc}]]]
+    foreach {key -} $loop::loops {
+        set value [dict get $figures ${key}_dc]
+        lappend lines [format "%s loop gain at 1 mHz %.4g" $key $value]
+        if {$value <= 0.0} {
+            error "loop: the $key loop gain at 1 mHz is [format %.4g $value], so its feedback is positive"
+        }
+    }
     set off {}
     foreach row [ota::common_modes $figures] {
         lassign $row label value target

@@ -44,7 +44,7 @@ proc looptest::exact {a0 p1 p2 {p3 1e30}} {
 }
 
 proc looptest::log {{changes {}}} {
-    set figures [dict merge {vin_cm 0.40 vo1_cm 0.457 vrep 0.458 vout_cm 0.60} $changes]
+    set figures [dict merge {vin_cm 0.40 vo1_cm 0.457 vrep 0.458 vout_cm 0.60 dm_dc 3000 cm_dc 50 cm1_dc 400} $changes]
     set lines {}
     dict for {name value} $figures { lappend lines [format "%s = %.8e" $name $value] }
     join $lines \n
@@ -99,6 +99,8 @@ test loop-cm-tie "equal common-mode margins name the output loop" -body {
     set which
 } -result cm
 
+set looptest::good [looptest::curve 1000 1e5 5e7]
+
 # ----------------------------------------------------------------------------
 #  Curves that give no margin
 # ----------------------------------------------------------------------------
@@ -111,15 +113,22 @@ test loop-starts-low "a loop gain under 0 dB at the first point fails" -body {
     looptest::failure [looptest::curve 1000 1e5 5e7] [looptest::curve 0.5 1e5 5e7] [looptest::curve 1000 1e5 5e7]
 } -result {loop: the cm loop starts at -6.02 dB, so it has no crossover}
 
-test loop-positive "a loop with positive feedback fails on its sign" -body {
-    looptest::failure [looptest::curve 1000 1e5 5e7] [looptest::curve 1000 1e5 5e7] [looptest::curve 100 1e5 5e7 1e30 -1]
-} -result {loop: the cm1 loop has 179.4 deg at 1000 Hz, so its feedback is positive}
+test loop-positive "a loop with positive feedback at 1 mHz fails on its sign" -body {
+    looptest::failure $looptest::good $looptest::good $looptest::good {cm1_dc -120}
+} -result {loop: the cm1 loop gain at 1 mHz is -120, so its feedback is positive}
+
+test loop-positive-zero "a loop gain of zero at 1 mHz fails too" -body {
+    looptest::failure $looptest::good $looptest::good $looptest::good {dm_dc 0}
+} -result {loop: the dm loop gain at 1 mHz is 0, so its feedback is positive}
+
+test loop-sign-missing "a log without a sign figure fails" -body {
+    catch {loop::report "vin_cm = 0.4\nvo1_cm = 0.45\nvrep = 0.45\nvout_cm = 0.6\ndm_dc = 1\ncm_dc = 1" [list dm $looptest::good cm $looptest::good cm1 $looptest::good]} message
+    set message
+} -result {ota: the log has no cm1_dc line}
 
 # ----------------------------------------------------------------------------
 #  Operating point and broken files
 # ----------------------------------------------------------------------------
-
-set looptest::good [looptest::curve 1000 1e5 5e7]
 
 test loop-cm-inside "summing-node common mode 9.9 mV low passes" -body {
     looptest::failure $looptest::good $looptest::good $looptest::good {vin_cm 0.3901}
@@ -130,7 +139,7 @@ test loop-cm-past "summing-node common mode 10.1 mV low fails" -body {
 } -result {loop: the input common mode is more than 10.0 mV from its target}
 
 test loop-missing-figure "a log without vrep fails" -body {
-    catch {loop::report "vin_cm = 0.4\nvo1_cm = 0.45\nvout_cm = 0.6" [list dm $looptest::good cm $looptest::good cm1 $looptest::good]} message
+    catch {loop::report "vin_cm = 0.4\nvo1_cm = 0.45\nvout_cm = 0.6\ndm_dc = 1\ncm_dc = 1\ncm1_dc = 1" [list dm $looptest::good cm $looptest::good cm1 $looptest::good]} message
     set message
 } -result {ota: the log has no vrep line}
 
