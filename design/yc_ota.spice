@@ -36,12 +36,12 @@ X1 D1 G1 S B sg13_lv_nmos w=3.0u l=0.5u ng=1 m=4
 X2 D2 G2 S B sg13_lv_nmos w=3.0u l=0.5u ng=1 m=4
 .ends
 
-* yc_stack type nmos w 2.0 l 0.5 fingers1 8 fingers2 8 gates split cascode_w 5.0 cascode_l 0.3
+* yc_stack type nmos w 2.0 l 0.5 fingers1 12 fingers2 12 gates split cascode_w 5.0 cascode_l 0.3
 .subckt ota_gain2 G1 G2 C S D1 D2 B
-X1 X1 G1 S B sg13_lv_nmos w=2.0u l=0.5u ng=1 m=8
-X2 X2 G2 S B sg13_lv_nmos w=2.0u l=0.5u ng=1 m=8
-XC1 D1 C X1 B sg13_lv_nmos w=5.0u l=0.3u ng=1 m=8
-XC2 D2 C X2 B sg13_lv_nmos w=5.0u l=0.3u ng=1 m=8
+X1 X1 G1 S B sg13_lv_nmos w=2.0u l=0.5u ng=1 m=12
+X2 X2 G2 S B sg13_lv_nmos w=2.0u l=0.5u ng=1 m=12
+XC1 D1 C X1 B sg13_lv_nmos w=5.0u l=0.3u ng=1 m=12
+XC2 D2 C X2 B sg13_lv_nmos w=5.0u l=0.3u ng=1 m=12
 .ends
 
 * yc_stack type nmos w 2.0 l 0.5 fingers1 2 fingers2 0
@@ -49,12 +49,12 @@ XC2 D2 C X2 B sg13_lv_nmos w=5.0u l=0.3u ng=1 m=8
 X1 D1 G S B sg13_lv_nmos w=2.0u l=0.5u ng=1 m=2
 .ends
 
-* yc_stack type pmos w 4.5 l 0.5 fingers1 28 fingers2 28 gates common cascode_w 4.5 cascode_l 0.3
+* yc_stack type pmos w 4.5 l 0.5 fingers1 44 fingers2 44 gates common cascode_w 4.5 cascode_l 0.3
 .subckt ota_load2 G C S D1 D2 B
-X1 X1 G S B sg13_lv_pmos w=4.5u l=0.5u ng=1 m=28
-X2 X2 G S B sg13_lv_pmos w=4.5u l=0.5u ng=1 m=28
-XC1 D1 C X1 B sg13_lv_pmos w=4.5u l=0.3u ng=1 m=28
-XC2 D2 C X2 B sg13_lv_pmos w=4.5u l=0.3u ng=1 m=28
+X1 X1 G S B sg13_lv_pmos w=4.5u l=0.5u ng=1 m=44
+X2 X2 G S B sg13_lv_pmos w=4.5u l=0.5u ng=1 m=44
+XC1 D1 C X1 B sg13_lv_pmos w=4.5u l=0.3u ng=1 m=44
+XC2 D2 C X2 B sg13_lv_pmos w=4.5u l=0.3u ng=1 m=44
 .ends
 
 * yc_stack type pmos w 3.94 l 0.5 fingers1 2 fingers2 0

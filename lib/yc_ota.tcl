@@ -22,7 +22,7 @@ namespace eval yc::ota {
 proc yc::ota::blocks {pair_l} {
     set single {fingers2 0}
     list \
-        [list gain2   {yc_stack type nmos w 2.0 l 0.5 fingers1 8 fingers2 8 gates split cascode_w 5.0 cascode_l 0.3} {column 0} \
+        [list gain2   {yc_stack type nmos w 2.0 l 0.5 fingers1 12 fingers2 12 gates split cascode_w 5.0 cascode_l 0.3} {column 0} \
                       {G1 X1 G2 X2 C VCN2 S VSS D1 OUTP D2 OUTN B VSS}] \
         [list load1   {yc_stack type nmos w 3.2 l 0.5 fingers1 20 fingers2 20 gates common cascode_w 5.0 cascode_l 0.3} auto \
                       {G CMC_IN C VCN S VSS D1 X1 D2 X2 B VSS}] \
@@ -52,7 +52,7 @@ proc yc::ota::blocks {pair_l} {
                       {G VCN2 S VCNM D1 VCN2 B VSS}] \
         [list vcn2b   [list yc_stack type nmos w 1.6 l 0.3 fingers1 2 {*}$single] auto \
                       {G VCNM S VSS D1 VCNM B VSS}] \
-        [list load2   {yc_stack type pmos w 4.5 l 0.5 fingers1 28 fingers2 28 gates common cascode_w 4.5 cascode_l 0.3} {column 1} \
+        [list load2   {yc_stack type pmos w 4.5 l 0.5 fingers1 44 fingers2 44 gates common cascode_w 4.5 cascode_l 0.3} {column 1} \
                       {G CMFB C VCP S VDD D1 OUTP D2 OUTN B VDD}] \
         [list pair    [list yc_diffpair type pmos w 5.0 l $pair_l fingers 24 pattern abba] auto \
                       {G1 INP G2 INN D1 X1 D2 X2 S TAIL B VDD}] \

@@ -13,7 +13,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 w=2.0u
 l=0.5u
 ng=1
-m=8
+m=12
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -25,7 +25,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2
 w=2.0u
 l=0.5u
 ng=1
-m=8
+m=12
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -37,7 +37,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MC1
 w=5.0u
 l=0.3u
 ng=1
-m=8
+m=12
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -49,7 +49,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MC2
 w=5.0u
 l=0.3u
 ng=1
-m=8
+m=12
 model=sg13_lv_nmos
 spiceprefix=X
 }
