@@ -109,6 +109,26 @@ phase margin                      78.2 deg        80.2 deg        80.0 deg
 
 In PH1 the loop runs on C1 alone, with a divider of 77 / (77 + 1150) = 0.06 against 0.25 in PH2. The PH1 loop was not probed.
 
+4.3 Extracted cells in signoff
+------------------------------
+
+``signoff run signoff/mdac.toml`` runs the recovery bench as ``cm_recover`` on the extracted ``yc_ota`` and ``yc_cmfb``, with the drawn switches and the op-amp's second stage at 12 + 12 and 44 + 44 fingers. The figures of that run are given below. The stretch row ``cm_recover`` carries the five warm-up conversions of the bench conditions.
+
+===========================================  ==============  ==============  ==============
+Figure                                       tt              ss_hot          ff_cold
+===========================================  ==============  ==============  ==============
+conversions (post step)                      10              none, fails     10
+output common mode, conversion 7             0.7940 V        0.7123 V        1.0104 V
+output common mode, conversion 8             0.6422 V        0.6312 V        0.7171 V
+output common mode, conversion 10            0.6083 V        0.6137 V        0.6082 V
+output common mode, conversion 15            0.6068 V        0.6130 V        0.6035 V
+CMFB at conversion 15                        0.7309 V        0.7395 V        0.7536 V
+VBP                                          0.7287 V        0.7333 V        0.7537 V
+input common mode at conversion 15           0.4006 V        0.4015 V        0.4002 V
+===========================================  ==============  ==============  ==============
+
+The row is missed at every corner and stands in ``signoff/pending`` as ``yucap:miss:cm_recover_five``. The loops leave the rail at every corner, but the wider second stage puts more gate capacitance on CMFB, so the charge that C2 brings each conversion moves it less. At ss_hot the output common mode settles 13 mV above VCM, where CMFB ends 6.2 mV above VBP. The rest of that offset was not traced. The recorded attempts are the C2 sizes of section 3, the VBP replica trim of ``doc/ota.rst``, and this run after the second stage was widened for the loop margin (``doc/loop.rst``).
+
 5 Layout
 ========
 
@@ -140,7 +160,6 @@ Most of the load on the sense and gate nets is the plates' own capacitance to th
 
 The following was not run for this cell.
 
-- The recovery and loop figures of section 4 with the drawn switch, and any figure from the extracted cell.
-- The differential loop of the op-amp with the 191.5 fF per output that the cell adds in PH2.
+- The PH2 common-mode loop of section 4.2 with the drawn switch; the loop bench of ``doc/loop.rst`` reads it on the extracted cells instead.
 - A start from VSS, supply variation and Monte Carlo.
 - The output short to VCM in PH1 that the MDAC applies, which the bench leaves out.

@@ -19,7 +19,7 @@ Each finding of the plan review is listed below with the case that fails, its fi
      - serious
      - one SC CMFB on the first-stage loads is positive feedback, and on the second stage alone leaves the first-stage common mode to two fixed currents
      - SC CMFB as cell ``yc_cmfb`` on the second-stage PMOS loads, plus a continuous first-stage loop
-     - the first-stage loop inside ``yc_ota`` (``doc/ota.rst``), its sign and margin read at schematic level by ``design/ota_design.sp``; loop bench common-mode probe and a settle run from a rail (not built yet)
+     - the loop bench's probes of both common-mode loops with their sign at 1 mHz (``doc/loop.rst``), and the recovery bench ``cm_recover`` from outputs at VDD (``doc/cmfb.rst``)
    * - DR2
      - serious
      - per-unit exits do not fit a 4 x 5 core, and the longer inner routes alone exceed the 0.1 % spread
@@ -49,7 +49,7 @@ Each finding of the plan review is listed below with the case that fails, its fi
      - serious
      - AC benches biased where the MDAC never runs (input common mode at 0.6 V, floating summing and CMFB nodes)
      - VCMI - VCM source in the DC feedback, CMFB node as a bench net, five warm-up conversions, operating point printed
-     - operating-point lines and the 10 mV common-mode check of the ota bench (``bench/ota_post.tcl``), and ``ota-bench-vcmi``, an ota run with VCMI 0.2 V high that must fail; the loop bench (not built yet)
+     - operating-point lines and the 10 mV common-mode check of the ota and loop benches (``bench/ota_post.tcl``, ``bench/loop_post.tcl``), and ``ota-bench-vcmi``, an ota run with VCMI 0.2 V high that must fail
    * - DR8
      - serious
      - code_error_match passes on a broken measurement at the 0.02 % weight spread
@@ -84,7 +84,7 @@ Each finding of the plan review is listed below with the case that fails, its fi
 2 Cases of the second review
 ============================
 
-The three cases below were read from the plan and the specification. Each holds for the plan as written, and each part is not built yet, so the rule below is what the part is built to, and the case stands in ``signoff/pending`` under the row of that part.
+The three cases below were read from the plan and the specification, and each held for the plan as written. The parts of cases 7.1 and 7.2 are not built yet, so the rule below is what each part is built to, and the case stands in ``signoff/pending`` under the row of that part. The part of case 7.3 is built.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ The three cases below were read from the plan and the specification. Each holds 
    * - 7.3
      - the first-stage common-mode loop stays closed inside ``yc_ota`` while the loop bench probes the outputs, so a poor margin there is never printed
      - bring both sides of a break in the first-stage load-gate control net out as ``yc_ota`` ports, joined in the MDAC, probe there too and print the smaller margin as ``cm_pm_deg``
-     - ``yucap:stretch:cm_loop_pm``; the ports CMC_OUT and CMC_IN of ``yc_ota`` exist
+     - none, built as the loop bench's probe between CMC_OUT and CMC_IN, with ``cm_pm_deg`` the smaller margin (``doc/loop.rst``)
 
 3 Review of the landed primitives
 =================================

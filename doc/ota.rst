@@ -9,9 +9,9 @@ yc_ota two-stage op-amp
 
 A PMOS input pair with one PMOS tail drives cascoded NMOS loads. The second stage is a cascoded NMOS common source on each side with cascoded PMOS loads, whose common gate is the CMFB port. Each output is compensated to its own first-stage node by a 15 um x 15 um MIM unit in series with a triode NMOS whose gate is at VDD.
 
-A continuous loop holds the first-stage common mode. Two PMOS pairs share one tail (CMT) and compare X1 and X2 against VREF, the gate voltage of a diode-connected replica of the second-stage NMOS at one quarter of its width. The VREF devices drain into an NMOS diode at CMC_OUT, which mirrors into the first-stage loads at CMC_IN. A rise of the first-stage common mode moves tail current to the VREF side, raises CMC_OUT and the load gates, and pulls X1 and X2 down, so the loop is negative. CMC_OUT and CMC_IN are joined outside the cell. The diode is drawn at 3.0 um per finger against 3.2 um in the loads, which sets the first-stage common mode within 4 mV of VREF at every corner (section 4).
+A continuous loop holds the first-stage common mode. Two PMOS pairs share one tail (CMT) and compare X1 and X2 against VREF, the gate voltage of a diode-connected replica of the second-stage NMOS at one sixth of its width. The VREF devices drain into an NMOS diode at CMC_OUT, which mirrors into the first-stage loads at CMC_IN. A rise of the first-stage common mode moves tail current to the VREF side, raises CMC_OUT and the load gates, and pulls X1 and X2 down, so the loop is negative. CMC_OUT and CMC_IN are joined outside the cell. The diode is drawn at 3.0 um per finger against 3.2 um in the loads, which sets the first-stage common mode within 4 mV of VREF at every corner (section 4).
 
-Every bias comes from IBIAS. The 10 uA enters a stack of two NMOS diodes, so the pin sits at the cascode gate voltage of a cascoded NMOS mirror, which needs no start-up device. Its outputs set the PMOS bias VBT, from which the tail, the CM-loop tail, the VREF replica and the cascode-bias branches are mirrored, and feed the PMOS replica diode at VBP. The cascode gates come from diode branches at 10 uA: VCN (first-stage loads) from two stacked NMOS diodes of unequal density, VCN2 (second-stage NMOS cascodes) from two stacked equal diodes, and VCP from one long PMOS diode. VBP is the PMOS load gate voltage at the design current, the reference that the switched-capacitor CMFB samples in PH1. The replica diode works at a larger Vds than the cascoded loads, so it is drawn at 3.94 um per finger against 4.5 um in the loads, which puts VBP within 4 mV of the gate voltage the loads need (section 4.1).
+Every bias comes from IBIAS. The 10 uA enters a stack of two NMOS diodes, so the pin sits at the cascode gate voltage of a cascoded NMOS mirror, which needs no start-up device. Its outputs set the PMOS bias VBT, from which the tail, the CM-loop tail, the VREF replica and the cascode-bias branches are mirrored, and feed the PMOS replica diode at VBP. The cascode gates come from diode branches at 10 uA: VCN (first-stage loads) from two stacked NMOS diodes of unequal density, VCN2 (second-stage NMOS cascodes) from two stacked equal diodes, and VCP from one long PMOS diode. VBP is the PMOS load gate voltage at the design current, the reference that the switched-capacitor CMFB samples in PH1. The replica diode works at a larger Vds than the cascoded loads, so it is drawn at 3.94 um per finger against 4.5 um in the loads, which puts VBP within 7 mV of the gate voltage the loads need (the servo and VBP rows of section 4.1).
 
 The ports are listed below.
 
@@ -42,10 +42,10 @@ ota_load1          yc_stack     nmos, w 3.2, l 0.5, fingers 20 + 20, gates commo
                                 cascode_w 5.0, cascode_l 0.3                         100 / 0.3
 ota_cmpair (x2)    yc_diffpair  pmos, w 1.6, l 1.0, fingers 8                        12.8 / 1.0
 ota_cmload         yc_stack     nmos, w 3.0, l 0.5, fingers 4 + 4, gates split       12 / 0.5
-ota_gain2          yc_stack     nmos, w 2.0, l 0.5, fingers 8 + 8, gates split,      16 / 0.5,
-                                cascode_w 5.0, cascode_l 0.3                         40 / 0.3
-ota_load2          yc_stack     pmos, w 4.5, l 0.5, fingers 28 + 28, gates common,   126 / 0.5,
-                                cascode_w 4.5, cascode_l 0.3                         126 / 0.3
+ota_gain2          yc_stack     nmos, w 2.0, l 0.5, fingers 12 + 12, gates split,    24 / 0.5,
+                                cascode_w 5.0, cascode_l 0.3                         60 / 0.3
+ota_load2          yc_stack     pmos, w 4.5, l 0.5, fingers 44 + 44, gates common,   198 / 0.5,
+                                cascode_w 4.5, cascode_l 0.3                         198 / 0.3
 ota_null (x2)      yc_stack     nmos, w 2.0, l 1.0, fingers1 2                       4 / 1.0
 ota_cc (x2)        yc_capunit   w 15, l 15, shield VSS                               340 fF typical
 ota_rep            yc_stack     nmos, w 2.0, l 0.5, fingers1 2                       4 / 0.5
@@ -94,9 +94,9 @@ ota_vcp            G and D1 VCP, S VDD
 3 Layout
 ========
 
-``yc_assemble`` places the groups in three columns: NMOS, PMOS and the two Miller capacitors. The signal-path groups (gain2, load1, the nulling devices and cmload, then load2, the pair and the CM pairs) sit at the foot of their columns next to the trunks, and the bias groups are stacked above them. Routing runs on Metal4 jogs and Metal5 channel lines, with a VSS line on each side of every channel line and trunk (``shield VSS``). Every group has its own guard ring, which the build script declares as 15 p-tap rings on VSS and 11 n-tap rings on VDD, and ``checks/rings.tcl`` finds them. Every inner net carries a label. The cell measures 169.7 um by 180.3 um (30,597 um2 in the signoff area figure).
+``yc_assemble`` places the groups in three columns: NMOS, PMOS and the two Miller capacitors. The signal-path groups (gain2, load1, the nulling devices and cmload, then load2, the pair and the CM pairs) sit at the foot of their columns next to the trunks, and the bias groups are stacked above them. Routing runs on Metal4 jogs and Metal5 channel lines, with a VSS line on each side of every channel line and trunk (``shield VSS``). Every group has its own guard ring, which the build script declares as 15 p-tap rings on VSS and 11 n-tap rings on VDD, and ``checks/rings.tcl`` finds them. Every inner net carries a label. The cell covers 35,674 um2 in the signoff area figure.
 
-The coupling between the signal nets, summed over the C cards of the extracted netlist, is given below for the unshielded first layout and for the layout as built.
+The coupling between the signal nets, summed over the C cards of the extracted netlist, is given below for the unshielded first layout and for the shielded layout, both with the second stage at 8 + 8 and 28 + 28 fingers.
 
 ===============  ==============  ==============
 Net pair         unshielded      shielded
@@ -116,28 +116,28 @@ About 11 fF of the X1 to X2 coupling that remains lies inside the input pair, wh
 4.1 Extracted op-amp
 --------------------
 
-The ota bench (``bench/ota.sp``, post step ``bench/ota_post.tcl``) runs on the extracted cell. Each output feeds the opposite input through 1 GH and a VCMI - VCM source, so the input common mode is VCMI (0.40 V). The AC drive comes through 1 F. CMC_OUT is joined to CMC_IN, and a servo of ideal bench elements trims CMFB from VBP until the output common mode is VCM. The gain is read at 1 Hz with 0.4 pF on each output, the unity-gain frequency and phase margin with 0.6 pF. The post step fails the run when the input, first-stage or output common mode is more than 10 mV from its target (VCMI, VREF and VCM), and prints the least Vds - Vdsat over every device but the dummies and the nulling devices at R1 and R2. The figures below come from ``signoff run signoff/mdac.toml`` on the layout described in section 3, and the VBP row from ``signoff sim signoff/mdac.toml ota`` after the replica was narrowed to 3.94 um.
+The ota bench (``bench/ota.sp``, post step ``bench/ota_post.tcl``) runs on the extracted cell. Each output feeds the opposite input through 1 GH and a VCMI - VCM source, so the input common mode is VCMI (0.40 V). The AC drive comes through 1 F. CMC_OUT is joined to CMC_IN, and a servo of ideal bench elements trims CMFB from VBP until the output common mode is VCM. The gain is read at 1 Hz with 0.4 pF on each output, the unity-gain frequency and phase margin with 0.6 pF. The post step fails the run when the input, first-stage or output common mode is more than 10 mV from its target (VCMI, VREF and VCM), and prints the least Vds - Vdsat over every device but the dummies and the nulling devices at R1 and R2. The figures below come from ``signoff run signoff/mdac.toml`` on the layout described in section 3, with the second stage at 12 + 12 and 44 + 44 fingers.
 
 =============================  ==============  ==============  ==============
 Figure                         tt              ss_hot          ff_cold
 =============================  ==============  ==============  ==============
-gain_db (row limit 66 dB)      85.7            81.4            88.0
-unity-gain frequency, 0.6 pF   209.8 MHz       176.6 MHz       244.7 MHz
-phase margin at unity gain     16.2 deg        18.5 deg        9.9 deg
-supply current, IBIAS removed  515.7 uA        510.9 uA        521.0 uA
-least Vds - Vdsat              84.4 mV         56.9 mV         75.3 mV
-device                         load2 lower     vcnb diode      load2 lower
+gain_db (row limit 66 dB)      85.8            81.5            88.1
+unity-gain frequency, 0.6 pF   260.1 MHz       221.4 MHz       293.8 MHz
+phase margin at unity gain     17.2 deg        14.6 deg        13.6 deg
+supply current, IBIAS removed  668.7 uA        661.6 uA        675.8 uA
+least Vds - Vdsat              85.5 mV         56.9 mV         79.0 mV
+device                         gain2 cascode   vcnb diode      load2 lower
 input common mode              0.4000 V        0.4000 V        0.4000 V
 first-stage common mode        0.4553 V        0.4802 V        0.4246 V
 VREF                           0.4580 V        0.4838 V        0.4274 V
 output common mode             0.6000 V        0.6000 V        0.6000 V
-CMFB from the servo            0.7274 V        0.7353 V        0.7505 V
+CMFB from the servo            0.7309 V        0.7396 V        0.7536 V
 VBP                            0.7287 V        0.7334 V        0.7537 V
 =============================  ==============  ==============  ==============
 
 The amplifier is compensated for beta = 0.17, so it is not stable as a unity-gain buffer, and the unity-gain phase margin is printed for characterisation only.
 
-The gain at tt is held in ``make test`` (``ota-bench-hand-gain``) against a hand figure from the same extracted operating point: gm of the pair over its gds plus the cascoded load conductance gds gds_c / (gm_c + gmb_c), times gm of the second stage over its two cascoded conductances. The recorded run gave 37.17 dB and 47.79 dB, 84.96 dB in all, against 85.72 dB from the bench. ``ota-bench-vcmi`` runs the bench with VCMI 0.2 V high and requires the post step to void the run on the input common mode.
+The gain at tt is held in ``make test`` (``ota-bench-hand-gain``) against a hand figure from the same extracted operating point: gm of the pair over its gds plus the cascoded load conductance gds gds_c / (gm_c + gmb_c), times gm of the second stage over its two cascoded conductances. The run recorded before the second stage was widened gave 37.17 dB and 47.79 dB, 84.96 dB in all, against 85.72 dB from the bench. ``ota-bench-vcmi`` runs the bench with VCMI 0.2 V high and requires the post step to void the run on the input common mode.
 
 4.2 Hand figures
 ----------------
@@ -147,17 +147,17 @@ The hand figures below are formed from the gm, gds and gmb that the ota bench pr
 =======  ========  ========  ========  ========  ========  ========  ========  ========  ==========
 Corner   gm1, uS   go1, uS   A1, dB    gm2, uS   go2, uS   A2, dB    A, dB     bench     beta f_u
 =======  ========  ========  ========  ========  ========  ========  ========  ========  ==========
-tt       950       13.17     37.2      1534      6.26      47.8      85.0      85.7      75.6 MHz
-ss_hot   769       12.42     35.8      1162      6.82      44.6      80.5      81.4      55.6 MHz
-ff_cold  1137      14.71     37.8      1862      6.12      49.7      87.4      88.0      100.6 MHz
+tt       950       13.17     37.2      2301      9.33      47.8      85.0      85.8      75.6 MHz
+ss_hot   769       12.42     35.8      1743      10.19     44.7      80.5      81.5      55.6 MHz
+ff_cold  1137      14.71     37.8      2793      9.12      49.7      87.5      88.1      100.6 MHz
 =======  ========  ========  ========  ========  ========  ========  ========  ========  ==========
 
-The hand gain lies 0.6 to 0.9 dB under the bench. The beta-loop crossover of section 4.3 is about two thirds of the hand figure at every corner. In that deck the op-amp's own input capacitance adds to the 190 fF of Cp, which lowers beta.
+The hand gain lies 0.6 to 1.0 dB under the bench. The beta-loop crossover of section 4.3 is about two thirds of the hand figure at every corner. In that deck the op-amp's own input capacitance adds to the 190 fF of Cp, which lowers beta.
 
 4.3 Beta loop with the extracted netlist
 ----------------------------------------
 
-The schematic-level design deck ``design/ota_design.sp`` closes a beta = 0.17 loop around ideal capacitors (Cs 856 fF, Cf 214 fF, Cp 190 fF on each summing node, 0.4 pF on each output) and reads the loop with a break at the far end of Cf. It also reads the first-stage common-mode loop with a series voltage probe between CMC_OUT and CMC_IN. Its fields ``@KIT@``, ``@MOS@``, ``@CAP@``, ``@TEMP@`` and ``@NETLIST@`` are filled for each corner, and ``@NETLIST@`` named the extracted netlist of the layout in section 3 for the figures below. The deck is a design record, run by hand and not by signoff or CI. The specification's loop rows are measured by the loop bench, which is not built yet.
+The schematic-level design deck ``design/ota_design.sp`` closes a beta = 0.17 loop around ideal capacitors (Cs 856 fF, Cf 214 fF, Cp 190 fF on each summing node, 0.4 pF on each output) and reads the loop with a break at the far end of Cf. It also reads the first-stage common-mode loop with a series voltage probe between CMC_OUT and CMC_IN. Its fields ``@KIT@``, ``@MOS@``, ``@CAP@``, ``@TEMP@`` and ``@NETLIST@`` are filled for each corner, and ``@NETLIST@`` named the extracted netlist of the shielded layout with the second stage at 8 + 8 and 28 + 28 fingers for the figures below. The deck is a design record, run by hand and not by signoff or CI. The specification's loop rows are measured by the loop bench, which is not built yet.
 
 =============================  ==============  ==============  ==============
 Figure                         tt              ss_hot          ff_cold
@@ -168,18 +168,17 @@ beta-loop phase margin         65.8 deg        71.3 deg        60.2 deg
 CM1 loop phase margin          74.6 deg        80.2 deg        70.0 deg
 =============================  ==============  ==============  ==============
 
-The ss_hot crossover meets the 36 MHz of the design point with 3 % to spare, and ff_cold holds 60 degrees with 0.2 degrees to spare. With the schematic netlist the same deck gave 49.4, 37.5 and 62.9 MHz and 71.3, 76.3 and 66.2 degrees.
+The ss_hot crossover met the 36 MHz of the design point with 3 % to spare, and ff_cold held 60 degrees with 0.2 degrees to spare. With the schematic netlist the same deck gave 49.4, 37.5 and 62.9 MHz and 71.3, 76.3 and 66.2 degrees. With the switches, the CMFB cell and the array in place, the loop bench found 51.9 deg at ff_cold, and the second stage was widened to 1.5 times for the figures of ``doc/loop.rst``.
 
 5 Faults
 ========
 
-The fault ``input_l_halved`` (``tests/faults/input_l_halved.patch``) draws and netlists the input pair at 0.25 um. The extracted op-amp then gives 82.5 dB at tt, 78.4 dB at ss_hot and 84.7 dB at ff_cold in ``signoff run``, so the gain row still holds and the fault survives. The shorter pair costs about 3 dB at each corner. The fault stays in the configuration and in ``signoff/pending`` with these figures, and the design is not weakened to catch it.
+The fault ``input_l_halved`` (``tests/faults/input_l_halved.patch``) draws and netlists the input pair at 0.25 um. The extracted op-amp then gives 82.5 dB at tt, 78.5 dB at ss_hot and 84.7 dB at ff_cold in ``signoff run``, so the gain row still holds and the fault survives. The shorter pair costs about 3 dB at each corner. The fault stays in the configuration and in ``signoff/pending`` with these figures, and the design is not weakened to catch it.
 
 6 Open items
 ============
 
 The following was not run for this cell.
 
-- The loop bench of the specification, with probes at the outputs and at CMC_OUT and CMC_IN. The first-stage common-mode margin above comes from a series voltage probe only.
 - Output swing, slew, noise, PSRR and Monte Carlo. The gain at +/-0.25 V of output swing was not measured.
 - Supply variation of the bias branches, which belongs to the crossing study.

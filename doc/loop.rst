@@ -1,0 +1,58 @@
+=================================
+Amplify-phase loop of the MDAC
+=================================
+
+1 Bench
+=======
+
+The loop bench (``bench/loop.sp``) assembles the extracted ``yc_ota``, ``yc_cmfb``, ``yc_caparray`` and switch cells in the state they hold in PH2, with the code N = 4. The P top plates are the summing node SUMP, which is INN of the op-amp, and the N top plates are SUMN, which is INP. Cf (units 9 and 10 of each side) reaches its output through a closed ``yc_switch_tg``. Every sampling unit sits on VREFP or VREFN through its closed reference switch, and its open input and second reference switch are present too. The open top-plate switches (``yc_switch_ntop``), the open Cf reset switches and the open output reset switches load their nodes as in the block. The CMFB cell runs with PH2 high. The references have 10 ohm and 100 pF, and each output carries 0.4 pF.
+
+The MDAC's top level is not laid out yet, so its wiring is a stated estimate of bench capacitors: 15 fF on each summing node (60 um of shielded TopMetal1 at 0.25 fF/um) and 50 fF on each output (100 um of Metal4 at 0.5 fF/um). The layout issue of the MDAC replaces these with extracted values.
+
+Each summing node is held at VCMI below its output by 1 GH and a VCMI - VCM source, and CMFB by 1 GH from a servo of ideal elements that trims it from VBP until the output common mode is VCM. The servo's gain is 10, so its own loop gain against the CMFB node is 0.2 at 1 kHz and falls as 1/f^2.
+
+Three loops are read with a voltage and a current injection each (Tian's method): the differential loop and the output common-mode loop at the op-amp outputs, and the first-stage common-mode loop between CMC_OUT and CMC_IN. The loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2). Each is swept from 1 kHz to 10 GHz and read again at 1 mHz, where the DC paths close the loop, so a negative gain there marks positive feedback. ``bench/loop_post.tcl`` prints the crossover and phase margin of each loop, ``pm_deg`` and ``ugf_mhz`` of the differential loop, its gain margin ``gm_db``, and ``cm_pm_deg``, the smaller of the two common-mode margins. It fails the run when a loop has positive feedback, never crosses 0 dB, starts below it, or when a common mode is more than 10 mV from its target.
+
+2 Checks
+========
+
+``make test`` holds the probe and the margins against independent figures, as listed below.
+
+====================  ====================================================================================
+Test                  Comparison
+====================  ====================================================================================
+``loop-probe``        a fully differential toy loop read by the same injection and by an exact break at its ideal transconductor: 41.484 deg at 41.991 MHz from both
+``loop-two-pole``     margins of a sampled two-pole curve against a bisection on the same function
+``loop-step``         the assembled bench at tt, with its control block replaced by a transient in which unit 1 of each side steps its reference by 2 mV: the phase margin from the overshoot must lie within 10 deg of the probe's, and the 10 to 90 % rise time within 30 % of the second-order figure from the crossover
+====================  ====================================================================================
+
+The recorded ``loop-step`` run gave 14.5 % of overshoot, which corresponds to 53.7 deg against 55.4 deg from the probe, and a rise time of 4.26 ns against 4.73 ns. That run was made before the second stage was widened (section 3).
+
+3 Results
+=========
+
+The figures below come from ``signoff run signoff/mdac.toml`` with the bench as described in section 1. The first attempts and the change between them are given after the table.
+
+=============================  ==============  ==============  ==============
+Figure                         tt              ss_hot          ff_cold
+=============================  ==============  ==============  ==============
+pm_deg (row limit 55 deg)      61.85 deg       66.15 deg       57.68 deg
+ugf_mhz                        46.25 MHz       36.68 MHz       56.07 MHz
+gm_db                          24.80 dB        24.08 dB        24.28 dB
+output common-mode margin      89.74 deg       91.34 deg       89.43 deg
+first-stage CM margin          78.56 deg       79.28 deg       77.54 deg
+cm_pm_deg (stretch, 45 deg)    78.56 deg       79.28 deg       77.54 deg
+=============================  ==============  ==============  ==============
+
+Every loop has a positive gain at 1 mHz at every corner, so all three are negative feedback.
+
+The attempts that led here are recorded below, each from the same bench at the named corner.
+
+===================================================  ==============  ==============  ==============
+Layout and sizes                                     tt              ss_hot          ff_cold
+===================================================  ==============  ==============  ==============
+second stage 155 uA a side (8 + 8 fingers)           55.4 deg        59.1 deg        51.9 deg
+second stage 1.5 times wider (12 + 12, 44 + 44)      61.9 deg        66.1 deg        57.7 deg
+===================================================  ==============  ==============  ==============
+
+The CMFB cell and the Cf switch add about 380 fF and a few hundred ohm to each output, against the ideal capacitors of the design deck in ``doc/ota.rst`` section 4.3, and took 8 deg from the margin at ff_cold. The wider second stage raises gm2 and the second pole, at about 150 uA of supply current.

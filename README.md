@@ -17,6 +17,8 @@ The cells built so far are listed below.
 | `yc_stack_n`, `yc_stack_p1`, `yc_stack_p2` | common-source stacks: NMOS two sides with a cascode row, a single PMOS device, PMOS split gates 4 + 12 fingers with cascodes | G or G1, G2, then C, S, D1, D2, B as drawn |
 | `yc_guardring_p`, `yc_guardring_n` | p-tap and n-tap guard rings, each around a MOS decoupling capacitor | C, VSS or VDD |
 | `yc_asm_demo`, `yc_asm_mix` | assembler test cells: a mirror, a load and a capacitor, and every generator over three columns | as in their schematics |
+| `yc_switch_tg`, `yc_switch_n`, `yc_switch_ntop`, `yc_switch_p`, `yc_switch_cm` | switches with their own drivers: input transmission gate, reference and top-plate NMOS, reference PMOS, CMFB transmission gate, closed when EN is high | A, B, EN, VDD, VSS |
+| `yc_gate_inv`, `yc_gate_nand2`, `yc_gate_nor2` | switch-control gates | A (and B), Y, VDD, VSS |
 | `yc_ota` | two-stage fully differential op-amp of the MDAC, 28 primitive groups assembled in one cell | INP, INN, OUTP, OUTN, CMFB, CMC_OUT, CMC_IN, VBP, IBIAS, VDD, VSS |
 | `yc_cmfb` | switched-capacitor CMFB of the op-amp: 5 um x 5 um shielded units (C1 one, C2 four a side) and eight `yc_switch_cm` transmission gates, assembled in four columns | OUTP, OUTN, VCM, VBP, CMFB, PH1, PH2, VDD, VSS |
 
