@@ -127,7 +127,7 @@ VBP                                          0.7287 V        0.7333 V        0.7
 input common mode at conversion 15           0.4006 V        0.4015 V        0.4002 V
 ===========================================  ==============  ==============  ==============
 
-The row is missed at every corner and stands in ``signoff/pending`` as ``yucap:miss:cm_recover_five``. The loops leave the rail at every corner, but the wider second stage puts more gate capacitance on CMFB, so the charge that C2 brings each conversion moves it less. At ss_hot the output common mode settles 13 mV above VCM, where CMFB ends 6.2 mV above VBP. The rest of that offset was not traced. The recorded attempts are the C2 sizes of section 3, the VBP replica trim of ``doc/ota.rst``, and this run after the second stage was widened for the loop margin (``doc/loop.rst``).
+The row is missed at every corner and stands in ``signoff/pending`` as ``yucap:miss:cm_recover_five``. The loops leave the rail at every corner. Before the second stage was widened, whose 44 + 44 load fingers add gate capacitance on CMFB, the same bench on the extracted cells took 7 conversions at tt (``signoff sim signoff/mdac.toml cm_recover --corner tt``). At ss_hot the output common mode settles 13 mV above VCM, where CMFB ends 6.2 mV above VBP. The rest of that offset was not traced. The recorded attempts are the C2 sizes of section 3, the VBP replica trim of ``doc/ota.rst``, and this run after the second stage was widened for the loop margin (``doc/loop.rst``).
 
 5 Layout
 ========
