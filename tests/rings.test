@@ -373,3 +373,15 @@ test rings-ota-slot "a one-unit slot through one p-tap ring of the op-amp opens 
         [expr {[lsearch -glob $lines {rings: ota_slot: FAIL: nmos at (*) um lies in no closed p-tap ring}] >= 0}] \
         [lsearch -all -inline -glob $lines {*n-tap*}]
 } -result {1 {rings: ota_slot: FAIL: ptap ring on VSS: declared 15, found 14} 1 {}}
+
+# Every cell that the Makefile builds, as make rings runs them
+test rings-all-cells "every built cell passes its ring check" -body {
+    set handle [open [file join $root Makefile] r]
+    set makefile [read $handle]
+    close $handle
+    if {![regexp {CELLS\s*:=((?:[^\n]*\\\n)*[^\n]*)} $makefile - list]} { error "the Makefile has no CELLS list" }
+    set cells [regexp -all -inline {\S+} [string map {\\ " "} $list]]
+    set status [catch {exec bash [file join $root scripts rings.sh] {*}$cells} output]
+    set passed [llength [regexp -all -inline -line {^rings: \S+: pass$} $output]]
+    list $status [expr {$passed == [llength $cells] && [llength $cells] > 20}]
+} -result {0 1}
