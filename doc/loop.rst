@@ -23,10 +23,10 @@ Test                  Comparison
 ====================  ====================================================================================
 ``loop-probe``        a fully differential toy loop read by the same injection and by an exact break at its ideal transconductor: 41.484 deg at 41.991 MHz from both
 ``loop-two-pole``     margins of a sampled two-pole curve against a bisection on the same function
-``loop-step``         the assembled bench at tt, with its control block replaced by a transient in which unit 1 of each side steps its reference by 2 mV: the phase margin from the overshoot must lie within 10 deg of the probe's, and the 10 to 90 % rise time within 30 % of the second-order figure from the crossover
+``loop-step``         the assembled bench at tt, with its control block replaced by a transient in which unit 1 of each side steps its reference by 2 mV and the DC paths are resistors: the phase margin from the overshoot must lie within 10 deg of the probe's, and the 10 to 90 % rise time within 30 % of the second-order figure from the crossover
 ====================  ====================================================================================
 
-The recorded ``loop-step`` run gave 14.5 % of overshoot, which corresponds to 53.7 deg against 55.4 deg from the probe, and a rise time of 4.26 ns against 4.73 ns. That run was made before the second stage was widened (section 3).
+The recorded ``loop-step`` run gave a step of 1.99 mV with 8.3 % of overshoot, which corresponds to 60.5 deg against 61.9 deg from the probe, and a rise time of 4.56 ns against 4.57 ns. In the transient the 1 GH DC paths are 1 Gohm resistors, which give the same operating point, because with the inductors ngspice failed at the first time step or started away from the operating point.
 
 3 Results
 =========

@@ -198,7 +198,8 @@ test loop-probe "the output probe against an exact break" -body {
 #  Margin against the step response of the same assembly
 # ----------------------------------------------------------------------------
 # The loop bench's own deck, with its control block replaced by a transient:
-# unit 1 of each side steps its reference by +2 mV and -2 mV.  For a loop of
+# unit 1 of each side steps its reference by +2 mV and -2 mV, and the 1 GH
+# DC paths become 1 Gohm.  For a loop of
 # second order the phase margin sets the overshoot and, with the crossover,
 # the 10 to 90 % rise time.  The margin from the overshoot must lie within
 # 10 deg of the probe's and the rise time within 30 % of the crossover's
@@ -241,6 +242,9 @@ test loop-step "phase margin against the step response at tt" -body {
     set deck [read [open [file join $folder run.sp]]]
     set deck [string range $deck 0 [expr {[string first ".control" $deck] - 1}]]
     set deck [string map {"Xsp1p  botp1 vrefp" "Xsp1p  botp1 stepp" "Xsn1n  botn1 vrefn" "Xsn1n  botn1 stepn"} $deck]
+    # The 1 GH DC paths carry no DC current, so 1 Gohm gives the same operating
+    # point, and the transient's first step fails on the inductors at times.
+    set deck [regsub -all -line {^L(\S+)(\s+\S+\s+\S+\s+)1G$} $deck {R\1\21G}]
     append deck "Vstepp stepp vrefp pulse(0 2m 2n 10p 10p 1 2)\n"
     append deck "Vstepn stepn vrefn pulse(0 -2m 2n 10p 10p 1 2)\n"
     append deck ".control\npre_osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]\n"
