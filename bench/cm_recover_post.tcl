@@ -2,26 +2,16 @@
 #  cm_recover_post.tcl  Conversions until the output common mode settles
 # ============================================================================
 
+source [file join [file dirname [info script]] oppoint.tcl]
+
 namespace eval cm_recover {
     variable vcm       0.60
     variable tolerance 0.010
-    variable number    {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
 # Value of the one "NAME = number" line; none, two or a garbled one fails
 proc cm_recover::figure {text name} {
-    variable number
-    set lines [regexp -all -inline -line "^\\s*$name\\s*=.*\$" $text]
-    if {[llength $lines] == 0} {
-        error "cm_recover: the log has no $name line"
-    }
-    if {[llength $lines] > 1} {
-        error "cm_recover: the log has $name [llength $lines] times"
-    }
-    if {![regexp "^\\s*$name\\s*=\\s*($number)\\s*\$" [lindex $lines 0] - value]} {
-        error "cm_recover: '[string trim [lindex $lines 0]]' is not '$name = number'"
-    }
-    return $value
+    oppoint::figure $text $name cm_recover
 }
 
 # Output common mode at the end of each PH2, conversions 1 to conversions_run

@@ -45,7 +45,8 @@ proc oppoint::devices {text cell tag} {
     return $devices
 }
 
-# Columns of "show n : ...", DEVICE -> {NAME value ...} for the rows in names
+# Columns of "show n : ...", DEVICE -> {NAME value ...} for the rows in names.
+# With instance "*" every instance is read, INSTANCE -> DEVICE -> {...}.
 proc oppoint::operating_points {text instance tag {names {vds vdss}}} {
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set points [dict create]
@@ -58,27 +59,54 @@ proc oppoint::operating_points {text instance tag {names {vds vdss}}} {
         if {$keyword eq "device"} {
             set columns {}
             foreach name [lrange $words 1 end] {
-                if {![regexp "^n\\.${instance}\\.(\[^.\]+)\\." $name - device]} {
-                    error "$tag: line $line_number names $name, which is not in $instance"
+                if {$instance eq "*"} {
+                    if {![regexp {^n\.([^.]+)\.([^.]+)\.} $name - owner device]} {
+                        error "$tag: line $line_number names $name, not INSTANCE.DEVICE"
+                    }
+                    set key [list $owner $device]
+                    set label $owner.$device
+                } else {
+                    if {![regexp "^n\\.${instance}\\.(\[^.\]+)\\." $name - device]} {
+                        error "$tag: line $line_number names $name, which is not in $instance"
+                    }
+                    set key [list $device]
+                    set label $device
                 }
-                if {[dict exists $points $device]} {
-                    error "$tag: line $line_number repeats device $device"
+                if {[dict exists $points {*}$key]} {
+                    error "$tag: line $line_number repeats [expr {$instance eq "*" ? $label : "device $label"}]"
                 }
-                dict set points $device {}
-                lappend columns $device
+                dict set points {*}$key {}
+                lappend columns [list $key $label]
             }
         } elseif {$keyword in $names} {
             set values [lrange $words 1 end]
             if {[llength $columns] == 0 || [llength $values] != [llength $columns]} {
                 error "$tag: line $line_number does not match its device line: [string trim $line]"
             }
-            foreach device $columns value $values {
+            foreach column $columns value $values {
+                lassign $column key label
                 if {![regexp "^$number\$" $value]} {
-                    error "$tag: line $line_number has $value for $keyword of $device"
+                    error "$tag: line $line_number has $value for $keyword of $label"
                 }
-                dict set points $device $keyword $value
+                dict set points {*}$key $keyword $value
             }
         }
     }
     return $points
+}
+
+# Value of the one "NAME = number" line of a log; none, two or a garbled one fails
+proc oppoint::figure {text name tag} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set lines [regexp -all -inline -line "^\\s*$name\\s*=.*\$" $text]
+    if {[llength $lines] == 0} {
+        error "$tag: the log has no $name line"
+    }
+    if {[llength $lines] > 1} {
+        error "$tag: the log has $name [llength $lines] times"
+    }
+    if {![regexp "^\\s*$name\\s*=\\s*($number)\\s*\$" [lindex $lines 0] - value]} {
+        error "$tag: '[string trim [lindex $lines 0]]' is not '$name = number'"
+    }
+    return $value
 }

@@ -9,26 +9,14 @@ namespace eval ota {
     variable vcm       0.60
     variable tolerance 0.010
     variable names     {vin_cm vo1_cm vrep vout_cm idd_ua gain_db ugf_mhz pm_deg}
-    variable number    {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
 # One "NAME = number" line for every name; none, two or a garbled one fails
 proc ota::figures {text {names ""}} {
-    variable number
     if {$names eq ""} { set names $ota::names }
     set result [dict create]
     foreach name $names {
-        set lines [regexp -all -inline -line "^\\s*$name\\s*=.*\$" $text]
-        if {[llength $lines] == 0} {
-            error "ota: the log has no $name line"
-        }
-        if {[llength $lines] > 1} {
-            error "ota: the log has $name [llength $lines] times"
-        }
-        if {![regexp "^\\s*$name\\s*=\\s*($number)\\s*\$" [lindex $lines 0] - value]} {
-            error "ota: '[string trim [lindex $lines 0]]' is not '$name = number'"
-        }
-        dict set result $name $value
+        dict set result $name [oppoint::figure $text $name ota]
     }
     return $result
 }

@@ -146,40 +146,7 @@ proc switches::channel_devices {text cell} {
 
 # Columns of "show n : ..." for every instance, INSTANCE -> DEVICE -> {NAME value}
 proc switches::operating_points {text names} {
-    variable number
-    set points [dict create]
-    set columns {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [lindex $words 0]
-        if {$keyword eq "device"} {
-            set columns {}
-            foreach name [lrange $words 1 end] {
-                if {![regexp {^n\.([^.]+)\.([^.]+)\.} $name - instance device]} {
-                    error "switch: line $line_number names $name, not INSTANCE.DEVICE"
-                }
-                if {[dict exists $points $instance $device]} {
-                    error "switch: line $line_number repeats $instance.$device"
-                }
-                dict set points $instance $device {}
-                lappend columns [list $instance $device]
-            }
-        } elseif {$keyword in $names} {
-            set values [lrange $words 1 end]
-            if {[llength $columns] == 0 || [llength $values] != [llength $columns]} {
-                error "switch: line $line_number does not match its device line: [string trim $line]"
-            }
-            foreach column $columns value $values {
-                if {![regexp "^$number\$" $value]} {
-                    error "switch: line $line_number has $value for $keyword of [join $column .]"
-                }
-                dict set points {*}$column $keyword $value
-            }
-        }
-    }
-    return $points
+    oppoint::operating_points $text * switch $names
 }
 
 # ----------------------------------------------------------------------------

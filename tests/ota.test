@@ -252,3 +252,30 @@ test ota-bench-hand-gain "gain_db at tt against gm and gds of the two stages" -b
         $first $second $hand $bench]
     expr {abs($hand - $bench) < 3.0}
 } -result 1
+
+# ----------------------------------------------------------------------------
+#  Shared operating-point reader
+# ----------------------------------------------------------------------------
+
+set otatest::show "device n.xa.x1.nsg13_lv_ n.xb.x1.nsg13_lv_\ngds 1e-6 2e-6\nvth 0.4 0.5"
+
+test oppoint-every-instance "every instance read, devices of the same name kept apart" -body {
+    oppoint::operating_points $otatest::show * tag {gds vth}
+} -result {xa {x1 {gds 1e-6 vth 0.4}} xb {x1 {gds 2e-6 vth 0.5}}}
+
+test oppoint-one-instance "one instance read, another one fails" -body {
+    catch {oppoint::operating_points $otatest::show xa tag {gds}} message
+    set message
+} -result {tag: line 1 names n.xb.x1.nsg13_lv_, which is not in xa}
+
+test oppoint-repeat "a device printed twice fails in both forms" -body {
+    set text "device n.xa.x1.nsg13_lv_ n.xa.x1.nsg13_lv_\ngds 1 2"
+    catch {oppoint::operating_points $text * tag {gds}} first
+    catch {oppoint::operating_points $text xa tag {gds}} second
+    list $first $second
+} -result {{tag: line 1 repeats xa.x1} {tag: line 1 repeats device x1}}
+
+test oppoint-bad-name "a device name without its instance fails" -body {
+    catch {oppoint::operating_points "device x1\ngds 1" * tag {gds}} message
+    set message
+} -result {tag: line 1 names x1, not INSTANCE.DEVICE}
