@@ -35,12 +35,13 @@ netlist:
 	bash scripts/netlist.sh build/netlist $(CELLS)
 
 # xschem views of the op-amp, the switch cells and the CMFB, written from
-# their design netlists and committed.  The CMFB places the drawn
-# yc_switch_cm by its symbol, so it comes after the switch cells.
+# their design netlists and committed.  The CMFB and the MDAC place drawn
+# cells by their symbols, so they come after the switch cells.
 views:
 	tclsh scripts/spice_xschem.tcl design/yc_ota.spice yc_ota xschem
 	tclsh scripts/spice_xschem.tcl design/yc_switch.spice yc_switch_tg xschem
 	tclsh scripts/spice_xschem.tcl design/yc_cmfb.spice yc_cmfb xschem xschem
+	tclsh scripts/spice_xschem.tcl design/yc_mdac3.spice yc_mdac3 xschem xschem
 
 # ----------------------------------------------------------------------------
 #  Signoff and tests

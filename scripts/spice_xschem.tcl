@@ -156,9 +156,22 @@ proc sx::schematic {design name source {symbols ""}} {
                     incr index
                 }
             } elseif {$symbols ne "" && [file exists [file join $symbols $master.sym]]} {
+                # a bus pin such as TOP_P1,TOP_P2 takes one net per name
+                set widths {}
                 foreach pin [sx::symbol_pins [file join $symbols $master.sym]] {
                     lappend pins [lrange $pin 1 2]
+                    lappend widths [llength [split [lindex $pin 0] ,]]
                 }
+                set port_count [tcl::mathop::+ {*}$widths]
+                if {[llength $nets] != $port_count} {
+                    sx::fail "$instance in $name has [llength $nets] nets, $master has $port_count ports"
+                }
+                set grouped {}
+                foreach width $widths {
+                    lappend grouped [join [lrange $nets 0 [expr {$width - 1}]] ,]
+                    set nets [lrange $nets $width end]
+                }
+                set nets $grouped
             } else {
                 sx::fail "$instance in $name uses $master, which is neither a kit device nor a subcircuit here"
             }

@@ -186,8 +186,54 @@ test sx-external-empty "a drawn symbol without pins fails" -body {
     string match "spice_xschem: symbol */sx_empty.sym has no pins" $message
 } -result 1
 
+test sx-external-bus "a bus pin of a drawn symbol takes one net per name" -body {
+    set design [sx::parse ".subckt top a b c\nX1 a a b c sx_bus\n.ends"]
+    set lines [sx::schematic $design top test [file join $root tests cases sx_symbols]]
+    lsearch -all -inline -glob $lines "C {lab_pin.sym}*"
+} -result {{C {lab_pin.sym} -40 -20 0 0 {name=l1 lab=a,a,b}} {C {lab_pin.sym} 40 20 0 0 {name=l2 lab=c}}}
+
+test sx-external-bus-count "a net too many for a bus pin fails" -body {
+    set design [sx::parse ".subckt top a\nX1 a a a a a sx_bus\n.ends"]
+    catch {sx::schematic $design top test [file join $root tests cases sx_symbols]} message
+    set message
+} -result {spice_xschem: X1 in top has 5 nets, sx_bus has 4 ports}
+
 test sx-external-missing "a master with no symbol in the folder fails" -body {
     set design [sx::parse ".subckt top a\nX1 a sx_none\n.ends"]
     catch {sx::schematic $design top test [file join $root tests cases sx_symbols]} message
     set message
 } -result {spice_xschem: X1 in top uses sx_none, which is neither a kit device nor a subcircuit here}
+
+# ----------------------------------------------------------------------------
+#  MDAC stage
+# ----------------------------------------------------------------------------
+# The stage places every cell by its committed symbol, the array by bus pins.
+
+test sx-views-current-mdac "committed MDAC views equal a fresh run of the generator" -body {
+    set folder [file join $root build spice_xschem mdac]
+    file delete -force $folder
+    file mkdir $folder
+    set names [sx::run [file join $root design yc_mdac3.spice] yc_mdac3 $folder [file join $root xschem]]
+    set stale {}
+    foreach name $names {
+        foreach suffix {sch sym} {
+            set fresh [read [open [file join $folder $name.$suffix]]]
+            set path [file join $root xschem $name.$suffix]
+            if {![file exists $path] || [read [open $path]] ne $fresh} { lappend stale $name.$suffix }
+        }
+    }
+    list $names $stale
+} -result {yc_mdac3 {}}
+
+test sx-round-trip-mdac "xschem netlist of yc_mdac3 keeps every instance and its nets" -body {
+    exec bash [file join $root scripts netlist.sh] [file join $root build spice_xschem netlist] yc_mdac3
+    set design [dict get [sx::parse [read [open [file join $root design yc_mdac3.spice]]]] yc_mdac3 elements]
+    set text [read [open [file join $root build spice_xschem netlist yc_mdac3.spice]]]
+    set body [string range $text [string first ".subckt yc_mdac3 " $text] end]
+    set body [string range $body 0 [expr {[string first ".ends" $body] - 1}]]
+    set got [dict get [sx::parse "$body\n.ends"] yc_mdac3 elements]
+    set expected [lsort [lmap element $design { lrange $element 0 2 }]]
+    set got [lsort [lmap element $got { lrange $element 0 2 }]]
+    list [llength $expected] [expr {$expected eq $got}]
+} -result {117 1}
+
