@@ -10,7 +10,7 @@ CELLS    := yc_capunit yc_caparray yc_diffpair_p yc_mirror_n yc_mirror_p \
             yc_capunit_w12 yc_capunit_w26 yc_capunit_w30 yc_caparray_w12 \
             yc_caparray_w30 yc_ota \
             yc_switch_tg yc_switch_n yc_switch_ntop yc_switch_p yc_switch_cm \
-            yc_gate_inv yc_gate_nand2 yc_gate_nor2 yc_cmfb
+            yc_gate_inv yc_gate_nand2 yc_gate_nor2 yc_cmfb yc_mdac3
 LIB      := $(wildcard lib/*.tcl) layout/build.tcl
 
 export PDK_ROOT
@@ -30,6 +30,9 @@ build/gds/%.gds: layout/%.tcl $(LIB)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >build/log/magic_$*.log 2>&1 \
 		|| { tail -5 build/log/magic_$*.log; exit 1; }
 	@test -s $@
+
+# the MDAC places the built array, op-amp and CMFB
+build/gds/yc_mdac3.gds: build/gds/yc_caparray.gds build/gds/yc_ota.gds build/gds/yc_cmfb.gds
 
 netlist:
 	bash scripts/netlist.sh build/netlist $(CELLS)

@@ -26,6 +26,8 @@ namespace eval yc::assemble {
     variable edge_first    710
     variable abut_overlap  500
     variable min_line     1000
+    variable pin_drop     1000
+    variable pin_space    1000
     variable families {yc_diffpair fet yc_mirror fet yc_stack fet yc_guardring fet yc_capunit capunit
                        yc_fetrows fet}
 }
@@ -281,14 +283,27 @@ proc yc::assemble::stack {names placements heights gap} {
 # gets a plain label.
 
 # Slots of a channel or of the trunk rows, left to right or top down.  With
-# a shield net, its line sits on both sides of every signal line.
-proc yc::assemble::slots {nets shield} {
+# a shield net, its line sits on both sides of every signal line, or of the
+# guarded lines only where a guard list is given.
+proc yc::assemble::slots {nets shield {guarded {}}} {
     if {$shield eq ""} {
         return $nets
     }
-    set result [list $shield]
+    if {[llength $guarded] == 0} {
+        set result [list $shield]
+        foreach net $nets {
+            lappend result $net $shield
+        }
+        return $result
+    }
+    set result {}
     foreach net $nets {
-        lappend result $net $shield
+        if {$net in $guarded} {
+            if {[lindex $result end] ne $shield} { lappend result $shield }
+            lappend result $net $shield
+        } else {
+            lappend result $net
+        }
     }
     return $result
 }
@@ -301,13 +316,14 @@ proc yc::assemble::line_x {channel_x index} {
 
 proc yc::assemble::build {args} {
     variable families
+    variable pin_drop
     variable line
     variable endcap
     variable pitch
     variable channel_gap
     variable min_line
     set cell yc_assemble
-    set params [yc::parse_args $cell {blocks {} ports {} gap 2.0 shield {}} $args]
+    set params [yc::parse_args $cell {blocks {} ports {} gap 2.0 shield {} guard {} pins {} trunks {}} $args]
     set gap [yc::check_length $cell gap [dict get $params gap] 1.8 50.0]
     set shield [dict get $params shield]
     if {$shield ne ""} {
@@ -370,6 +386,23 @@ proc yc::assemble::build {args} {
     if {$shield ne "" && $shield ni $nets} {
         yc::fail $cell "parameter shield names $shield, which no block map uses"
     }
+    set pins [yc::assemble::check_pins [dict get $params pins] $ports]
+    set guarded [dict get $params guard]
+    foreach net $guarded {
+        if {$shield eq ""} {
+            yc::fail $cell "parameter guard needs a shield net"
+        }
+        if {$net ni $nets || $net eq $shield} {
+            yc::fail $cell "parameter guard names $net, which is no signal net of a block map"
+        }
+    }
+    set pin_nets [lsort -unique [lmap pin $pins { lindex $pin 0 }]]
+    foreach net [dict get $params trunks] {
+        if {$net ni $ports} {
+            yc::fail $cell "parameter trunks names $net, which is not a port"
+        }
+        if {$net ni $pin_nets} { lappend pin_nets $net }
+    }
 
     # columns
     set columns {}
@@ -396,11 +429,13 @@ proc yc::assemble::build {args} {
     # The shield net is always routed, on the shield lines of every channel.
     set routed {}
     dict for {net items} $by_net {
-        if {[llength $items] > 1 || $net eq $shield} { lappend routed $net }
+        if {[llength $items] > 1 || $net eq $shield || $net in $pin_nets} { lappend routed $net }
     }
     foreach c $columns { set lines($c) {} }
     foreach net $routed {
-        if {$net eq $shield} { continue }
+        # with a guard list the shield net also takes a line of its own in
+        # every column that it reaches, since not every channel holds guards
+        if {$net eq $shield && [llength $guarded] == 0} { continue }
         foreach item [dict get $by_net $net] {
             set c [dict get $block([dict get $item block]) column]
             if {$net ni $lines($c)} { lappend lines($c) $net }
@@ -408,7 +443,7 @@ proc yc::assemble::build {args} {
     }
     set x 0
     foreach c $columns {
-        set slots($c) [yc::assemble::slots $lines($c) $shield]
+        set slots($c) [yc::assemble::slots $lines($c) $shield $guarded]
         set channel_x($c) $x
         set left($c) [expr {$x + [llength $slots($c)] * $pitch + $channel_gap}]
         set width 0
@@ -443,9 +478,10 @@ proc yc::assemble::build {args} {
     foreach net $routed {
         set span 0
         foreach c $columns { if {$net in $lines($c)} { incr span } }
-        if {$span > 1} { lappend trunks $net }
+        if {$span > 1 || $net in $pin_nets} { lappend trunks $net }
     }
-    set trunk_slots [yc::assemble::slots $trunks $shield]
+    set trunk_slots [yc::assemble::slots $trunks $shield $guarded]
+    set pin_edge [expr {$bottom - $gap - ([llength $trunk_slots] - 1) * $pitch - $half - $endcap - $pin_drop}]
 
     # routes; a shield port joins the shield line next to its column
     set routes {}
@@ -474,7 +510,14 @@ proc yc::assemble::build {args} {
             lappend vias [list via4 [yc::centred $lx $y $line $line]]
             dict lappend line_ends $lx $y
         }
-        if {$net eq $shield} { continue }
+        set drops [lmap pin $pins { if {[lindex $pin 0] ne $net} { continue } ; lindex $pin 1 }]
+        if {$net eq $shield} {
+            # shield pins drop from the lowest shield trunk
+            set ty [expr {$bottom - $gap - [lindex [lsearch -exact -all $trunk_slots $net] end] * $pitch}]
+            lappend routes {*}[yc::assemble::drops $net $drops $ty $pin_edge]
+            foreach x $drops { lappend vias [list via4 [yc::centred $x $ty $line $line]] }
+            continue
+        }
         set trunk [lsearch -exact $trunk_slots $net]
         if {$trunk >= 0} {
             set ty [expr {$bottom - $gap - $trunk * $pitch}]
@@ -483,8 +526,11 @@ proc yc::assemble::build {args} {
                 dict lappend line_ends $lx $ty
                 lappend vias [list via4 [yc::centred $lx $ty $line $line]]
             }
-            lappend routes [list $net m4 [list [expr {[tcl::mathfunc::min {*}$xs] - $half - $endcap}] [expr {$ty - $half}] \
-                                               [expr {[tcl::mathfunc::max {*}$xs] + $half + $endcap}] [expr {$ty + $half}]] ""]
+            foreach x $drops { lappend vias [list via4 [yc::centred $x $ty $line $line]] }
+            set span [concat $xs $drops]
+            lappend routes [list $net m4 [list [expr {[tcl::mathfunc::min {*}$span] - $half - $endcap}] [expr {$ty - $half}] \
+                                               [expr {[tcl::mathfunc::max {*}$span] + $half + $endcap}] [expr {$ty + $half}]] ""]
+            lappend routes {*}[yc::assemble::drops $net $drops $ty $pin_edge]
         }
         dict for {lx ys} $line_ends {
             set low [tcl::mathfunc::min {*}$ys]
@@ -516,7 +562,11 @@ proc yc::assemble::build {args} {
         set name [dict get $item block]
         lassign [dict get $block($name) shift] dx dy
         set kind [expr {$net in $ports ? "label" : "text"}]
-        if {$net in $routed} {
+        set pin [lsearch -inline -index 0 $pins $net]
+        if {$pin ne ""} {
+            set x [lindex $pin 1]
+            lappend shapes [list $kind $net m5 [list [expr {$x - $half}] $pin_edge [expr {$x + $half}] [expr {$pin_edge + $line}]]]
+        } elseif {$net in $routed} {
             set lx [expr {$left([dict get $block($name) column]) - $channel_gap / 2}]
             set rect [yc::centred $lx [expr {[dict get $item y] + $dy}] $line $line]
             lappend shapes [list $kind $net m4 $rect]
@@ -525,6 +575,39 @@ proc yc::assemble::build {args} {
         }
     }
     return $shapes
+}
+
+# Pins are {net x} in nm: each is a Metal5 drop from the net's trunk to the
+# cell's lower edge.  Pins keep pin_space between centres.
+proc yc::assemble::check_pins {pins ports} {
+    variable pin_space
+    if {[llength $pins] % 2 != 0} {
+        yc::fail yc_assemble "parameter pins must be net x pairs, got '$pins'"
+    }
+    set result {}
+    foreach {net x} $pins {
+        if {$net ni $ports} {
+            yc::fail yc_assemble "parameter pins names $net, which is not a port"
+        }
+        set nm [yc::check_length yc_assemble "pin $net x" $x -2000.0 2000.0]
+        foreach other $result {
+            lassign $other other_net other_x
+            if {abs($other_x - $nm) < $pin_space} {
+                yc::fail yc_assemble "pins $other_net and $net lie closer than [yc::assemble::um_text $pin_space]"
+            }
+        }
+        lappend result [list $net $nm]
+    }
+    return $result
+}
+
+proc yc::assemble::drops {net xs ty edge} {
+    variable line
+    variable endcap
+    set half [expr {$line / 2}]
+    lmap x $xs {
+        list $net m5 [list [expr {$x - $half}] $edge [expr {$x + $half}] [expr {$ty + $half + $endcap}]] ""
+    }
 }
 
 # Shield lines run from the lowest shield trunk to the top of their column,

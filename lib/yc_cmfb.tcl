@@ -7,6 +7,9 @@ source [file join [file dirname [info script]] yc_switch.tcl]
 namespace eval yc::cmfb {
     variable ports {OUTP OUTN VCM VBP CMFB PH1 PH2 VDD VSS}
 
+    # pins on the lower edge, um, under the P switch column
+    variable pins {OUTP 15.0 OUTN 16.5 VCM 18.0 VBP 19.5 CMFB 21.0 PH1 22.5 PH2 24.0 VDD 25.5 VSS 27.0}
+
     # switch A B EN, as the instances of design/yc_cmfb.spice
     variable switches {
         P {s1 SENSEP VCM PH1  s2 GATEP VBP PH1  s3 SENSEP OUTP PH2  s4 GATEP CMFB PH2}
@@ -83,7 +86,7 @@ proc yc_cmfb_shapes {args} {
     yc::parse_args yc_cmfb {} $args
     set blocks [concat [yc::cmfb::switch_blocks P 0] [yc::cmfb::cap_blocks P 1] \
                        [yc::cmfb::cap_blocks N 2] [yc::cmfb::switch_blocks N 3]]
-    yc_assemble_shapes blocks $blocks ports $yc::cmfb::ports shield VSS
+    yc_assemble_shapes blocks $blocks ports $yc::cmfb::ports shield VSS pins $yc::cmfb::pins
 }
 
 proc yc_cmfb {args} {

@@ -6,6 +6,12 @@ source [file join [file dirname [info script]] yc_assemble.tcl]
 
 namespace eval yc::ota {
     variable ports {INP INN OUTP OUTN CMFB CMC_OUT CMC_IN VBP IBIAS VDD VSS}
+
+    # pins on the lower edge, um, under the PMOS column; the inputs are the
+    # two rightmost, so that no wire of the MDAC passes between them and the
+    # summing nodes
+    variable pins {INN 175.0 VSS 174.0 INP 173.0 OUTP 169.0 OUTN 168.0 VBP 164.0 CMFB 163.0
+                   IBIAS 159.0 CMC_OUT 156.0 CMC_IN 155.0 VDD 150.0}
 }
 
 # ----------------------------------------------------------------------------
@@ -87,7 +93,8 @@ proc yc::ota::blocks {pair_l} {
 proc yc_ota_shapes {args} {
     set params [yc::parse_args yc_ota {pair_l 0.5} $args]
     set pair_l [yc::check_length yc_ota pair_l [dict get $params pair_l] 0.3 10.0]
-    yc_assemble_shapes blocks [yc::ota::blocks [expr {$pair_l / 1000.0}]] ports $yc::ota::ports shield VSS
+    yc_assemble_shapes blocks [yc::ota::blocks [expr {$pair_l / 1000.0}]] ports $yc::ota::ports shield VSS \
+        pins $yc::ota::pins
 }
 
 proc yc_ota {args} {
