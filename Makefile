@@ -15,7 +15,7 @@ LIB      := $(wildcard lib/*.tcl) layout/build.tcl
 
 export PDK_ROOT
 
-.PHONY: all layout netlist views signoff test rings clean
+.PHONY: all layout netlist own views signoff test rings clean
 
 all: signoff
 
@@ -34,6 +34,15 @@ build/gds/%.gds: layout/%.tcl $(LIB)
 # the MDAC places the built array, op-amp and CMFB
 build/gds/yc_mdac3.gds: build/gds/yc_caparray.gds build/gds/yc_ota.gds build/gds/yc_cmfb.gds
 
+# extraction of the MDAC with parallel fingers merged, for its transients
+own: build/own/yc_mdac3.spice
+
+build/own/%.spice: build/gds/%.gds scripts/extract.tcl
+	@mkdir -p build/own build/log
+	EXTRACT_CELL=$* EXTRACT_OUT=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) scripts/extract.tcl \
+		</dev/null >build/log/extract_$*.log 2>&1 || { grep 'extract:' build/log/extract_$*.log; exit 1; }
+	@test -s $@
+
 netlist:
 	bash scripts/netlist.sh build/netlist $(CELLS)
 
@@ -50,10 +59,10 @@ views:
 #  Signoff and tests
 # ----------------------------------------------------------------------------
 
-signoff: layout netlist
+signoff: layout netlist own
 	signoff run signoff/mdac.toml
 
-test: layout netlist
+test: layout netlist own
 	tclsh tests/run.tcl
 
 clean:

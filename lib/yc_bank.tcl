@@ -9,7 +9,7 @@ namespace eval yc::bank {
     variable driver    {2.0 4.0 2}
     variable sizes     {tg {3.0 4 4.0 8} p {0 0 4.0 8} n {2.0 4 0 0} ntop {2.5 8 0 0}}
     variable gate_w    {inv {2.0 4.0} nor2 {2.0 6.0}}
-    variable order     {T 7 5 3 1 F 2 4 6 8}
+    variable order     {7 5 3 1 F 2 4 6 8 T}
     variable ports     {B1 B2 B3 B4 B5 B6 B7 B8 CF VIN VREFP VREFN VCM VCMI SUM VOUT
                         D1 D2 D3 D4 D5 D6 D7 D8 CAL PH1 PH1E PH2 VDD VSS}
 }

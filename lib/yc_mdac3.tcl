@@ -19,9 +19,9 @@ source [file join [file dirname [info script]] yc_bank.tcl]
 
 namespace eval yc::mdac {
     variable array_args {w 8.0 l 8.0 shield VCM columns 12}
-    variable bank_x     -30000
-    variable cmfb_x     266000
-    variable ota_x      362000
+    variable bank_x    -165000
+    variable ota_x      131000
+    variable cmfb_x     336000
     variable line          210
     variable half          105
     variable endcap         50
@@ -29,8 +29,8 @@ namespace eval yc::mdac {
     variable pitch         500
     variable bundle_x    -8000
     variable bundle_pitch  700
-    variable riser_x    140000
-    variable first_track  2200
+    variable riser_x    129600
+    variable first_track  3500
     variable row_space     600
     variable guard_tie    8000
     variable pin_via       155
@@ -38,11 +38,11 @@ namespace eval yc::mdac {
     # bank pins, um in the bank's own frame, placed under its blocks and
     # clear of every line that arrives from below
     variable bank_pins {
-        SUM 6.0
-        B7 30.0 D7 31.0 VIN 32.0 VREFP 33.0 VREFN 34.0 VCMI 35.0 PH1E 36.0 CAL 37.0 VDD 38.0 VSS 39.0
-        B5 60.0 D5 61.0  B3 90.0 D3 91.0  B1 122.0 D1 123.0
-        CF 151.5 VOUT 152.5 VCM 153.5 PH1 154.5 PH2 155.5
-        B2 183.0 D2 184.0  B4 213.0 D4 214.0  B6 243.5 D6 244.5  B8 273.5 D8 274.5
+        B7 10.0 D7 11.0 VIN 12.0 VREFP 13.0 VREFN 14.0 VCMI 15.0 PH1E 16.0 CAL 17.0 VDD 18.0 VSS 19.0
+        B5 40.0 D5 41.0  B3 70.0 D3 71.0  B1 100.0 D1 101.0
+        CF 131.0 VOUT 132.0 VCM 133.0 PH1 134.0 PH2 135.0
+        B2 162.0 D2 163.0  B4 192.0 D4 193.0  B6 224.0 D6 225.0  B8 252.5 D8 253.5
+        SUM 285.0
     }
 
     # nets that the two banks share, in the order of the lines down the
@@ -133,65 +133,63 @@ proc yc::mdac::pins_of {shapes dx} {
 # ----------------------------------------------------------------------------
 #  Summing zone
 # ----------------------------------------------------------------------------
-# Floor on Metal4 from the array edge e, bus and guards on Metal5.  Each top
-# plate climbs from its Metal3 exit to the bus through a hole in the floor.
-# cuts are the x of the drops that reach the bus through the outer guard.
+# Floor on Metal4 from the array edge e, bus and guards on Metal5, the guards
+# a micrometre from the bus to keep its capacitance low.  Each top plate
+# climbs from its Metal3 exit to the bus through a hole in the floor, as do
+# the shielded drops from the row above.
 
-proc yc::mdac::sum_zone {net e x0 x1 tops cuts} {
-    variable landing
+proc yc::mdac::sum_zone {e x0 x1 climbs tie} {
     variable guard_tie
-    set bus [expr {$e + 1000}]
+    set bus [expr {$e + 1500}]
     set shapes {}
-    set floor [list [expr {$x0 - 1000}] $e [expr {$x1 + 1000}] [expr {$e + 1700}]]
-
-    # holes in the floor around each climb
-    set holes {}
-    foreach x $tops {
-        lappend holes [yc::centred $x $bus 840 840]
-    }
+    set floor [list [expr {min($x0, $tie) - 1000}] $e [expr {$x1 + 1000}] [expr {$e + 3000}]]
+    set holes [lmap x $climbs { yc::centred $x $bus 840 840 }]
     lappend shapes {*}[yc::mdac::cut m4 $floor $holes]
     lappend shapes [yc::mdac::hline m5 $x0 $x1 $bus]
 
-    # guards, the outer one opened at every drop
+    # guards, tied to the floor away from every climb
     set left [expr {$x0 - 800}]
     set right [expr {$x1 + 800}]
-    lappend shapes [yc::mdac::hline m5 $left $right [expr {$e + 500}]]
-    set gaps [lsort -integer $cuts]
-    set start $left
-    foreach x [concat $gaps [expr {$right + 700}]] {
-        if {$x - 700 - $start >= 1000} {
-            lappend shapes [yc::mdac::hline m5 $start [expr {$x - 700}] [expr {$e + 1500}]]
-        }
-        set start [expr {$x + 700}]
-    }
-
-    # guards tied to the floor away from every climb and drop
-    set busy [concat $tops $cuts]
-    for {set x $left} {$x <= $right} {incr x $guard_tie} {
-        set clear 1
-        foreach other $busy {
-            if {abs($other - $x) < 1500} { set clear 0 }
-        }
-        if {!$clear} { continue }
-        lappend shapes [yc::mdac::via via4 $x [expr {$e + 500}]]
-        if {[yc::mdac::guard_open $x $gaps]} {
-            lappend shapes [yc::mdac::via via4 $x [expr {$e + 1500}]]
+    foreach y [list [expr {$e + 300}] [expr {$e + 2700}]] {
+        lappend shapes [yc::mdac::hline m5 $left $right $y]
+        for {set x $left} {$x <= $right} {incr x $guard_tie} {
+            set clear 1
+            foreach other $climbs {
+                if {abs($other - $x) < 1500} { set clear 0 }
+            }
+            if {$clear} { lappend shapes [yc::mdac::via via4 $x $y] }
         }
     }
-
-    # climbs
-    foreach x $tops {
-        lappend shapes [list m3 [list [expr {$x - 250}] [expr {$e - 200}] [expr {$x + 250}] [expr {$bus + 155}]]]
+    foreach x $climbs {
         lappend shapes {*}[yc::mdac::stack35 $x $bus]
     }
     return $shapes
 }
 
-proc yc::mdac::guard_open {x gaps} {
-    foreach gap $gaps {
-        if {abs($gap - $x) < 1500} { return 0 }
+# Metal3 exits of the top plates, up to the bus
+proc yc::mdac::top_exits {e tops} {
+    set bus [expr {$e + 1500}]
+    lmap x $tops {
+        list m3 [list [expr {$x - 250}] [expr {$e - 200}] [expr {$x + 250}] [expr {$bus + 155}]]
     }
-    return 1
+}
+
+# A pin of the row above, taken down to the bus on Metal3 under a Metal4
+# strip on VCM, which meets the floor.  Tracks cross it only above the strip.
+proc yc::mdac::shielded_drop {x e row_y} {
+    variable pin_via
+    variable landing
+    set top [expr {$row_y + $pin_via}]
+    set shapes [list [yc::mdac::via via4 $x $top] [list m4 [yc::centred $x $top $landing $landing]] \
+                     [yc::mdac::via via3 $x $top] [yc::mdac::vline m3 $x [expr {$e + 1500}] $top]]
+    lappend shapes [yc::mdac::strip $x $e $row_y]
+}
+
+proc yc::mdac::strip {x e row_y} {
+    variable pin_via
+    variable landing
+    list m4 [list [expr {$x - 300}] [expr {$e + 2900}] [expr {$x + 300}] \
+                  [expr {$row_y + $pin_via - $landing / 2 - 250}]]
 }
 
 # A rectangle less some holes, as a list of shapes
@@ -342,18 +340,26 @@ proc yc::mdac::plan {} {
     lassign [yc::mdac::channel $p_order $y0 $row(P) $points(P)] channel(P) track(P)
     lassign [yc::mdac::channel $shared_tracks $y0 $row(N) $points(N)] channel(N) track(N)
 
-    # summing zones; the P bus runs from the bank's SUM drop to the op-amp's
-    # INN drop, the N bus to below the op-amp's INP
+    # summing zones; the P bus ends at the op-amp's INN, the N bus below its
+    # INP, where it rises to the pin
     set sum_x [dict get $bank SUM]
     set inn_x [dict get $ota INN]
     set inp_x [dict get $ota INP]
-    set zone(P) [yc::mdac::sum_zone SUMP $e $sum_x $inn_x $tops(P) [list $sum_x $inn_x]]
-    set zone(N) [yc::mdac::sum_zone SUMN $e $sum_x [expr {$inp_x - 2000}] $tops(N) [list $sum_x]]
-    set bus [expr {$e + 1000}]
+    set low [tcl::mathfunc::min {*}$tops(P)]
+    set tie [dict get $bundle_at VCM]
+    set zone(P) [yc::mdac::sum_zone $e $low $inn_x [concat $tops(P) $sum_x $inn_x] $tie]
+    set zone(N) [yc::mdac::sum_zone $e $low $inp_x [concat $tops(N) $sum_x $inp_x] $tie]
     foreach side {P N} {
-        lappend zone($side) [yc::mdac::vline m5 $sum_x $bus [expr {$row($side) + $half}]]
+        lappend zone($side) {*}[yc::mdac::top_exits $e $tops($side)] \
+                            {*}[yc::mdac::shielded_drop $sum_x $e $row($side)]
     }
-    lappend zone(P) [yc::mdac::vline m5 $inn_x $bus [expr {$row(P) + $half}]]
+    lappend zone(P) {*}[yc::mdac::shielded_drop $inn_x $e $row(P)]
+    set bus [expr {$e + 1500}]
+
+    # the floors, and through them the array's shield, hang on the VCM line
+    foreach side {P N} {
+        lappend zone($side) [yc::mdac::via via3 $tie [expr {$e + 300}]]
+    }
 
     # bottom-plate and Cf exits up to their tracks
     foreach side {P N} {
@@ -377,10 +383,9 @@ proc yc::mdac::plan {} {
     }
     lappend shapes [yc::mdac::vline m3 $riser_x [expr {$axis - [dict get $track(N) VOUT]}] [dict get $track(P) VOUTN]]
     set n_bus [expr {$axis - $bus}]
-    lappend shapes [yc::mdac::hline m5 [expr {$inp_x - 2000}] $inp_x $n_bus] \
-                   {*}[yc::mdac::stack35 $inp_x $n_bus] \
-                   [yc::mdac::vline m3 $inp_x $n_bus [expr {$row(P) + $pin_via}]] \
-                   {*}[yc::mdac::stack35 $inp_x [expr {$row(P) + $pin_via}]]
+    lappend shapes [yc::mdac::vline m3 $inp_x $n_bus [expr {$row(P) + $pin_via}]] \
+                   {*}[yc::mdac::stack35 $inp_x [expr {$row(P) + $pin_via}]] \
+                   [yc::mdac::strip $inp_x $e $row(P)]
 
     # AGG from the PH2 line
     set agg_x [dict get $bundle_at PH2]
@@ -407,7 +412,7 @@ proc yc::mdac::plan {} {
         }
         lappend labels [yc::mdac::track_label text CF$side $side CF $points($side) $track($side) $axis]
     }
-    set label_x [expr {$sum_x + 3000}]
+    set label_x [expr {$low + 3000}]
     lappend labels [list text SUMP m5 [yc::centred $label_x $bus 210 210]] \
                    [list text SUMN m5 [yc::centred $label_x $n_bus 210 210]]
 
@@ -450,6 +455,8 @@ proc yc_mdac3 {args} {
 
     # banks
     foreach {cell side mirrored} {yc_mdac3_bank_p P 0 yc_mdac3_bank_n N 1} {
+        # a bank left from an earlier build would be painted over
+        file delete -force $cell.mag
         load $cell -silent
         set shapes [yc_bank_shapes side $side pins $bank_pins]
         if {$mirrored} { set shapes [yc::mdac::mirror $shapes 0] }

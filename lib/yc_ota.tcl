@@ -7,11 +7,10 @@ source [file join [file dirname [info script]] yc_assemble.tcl]
 namespace eval yc::ota {
     variable ports {INP INN OUTP OUTN CMFB CMC_OUT CMC_IN VBP IBIAS VDD VSS}
 
-    # pins on the lower edge, um, under the PMOS column; the inputs are the
-    # two rightmost, so that no wire of the MDAC passes between them and the
-    # summing nodes
-    variable pins {INN 175.0 VSS 174.0 INP 173.0 OUTP 169.0 OUTN 168.0 VBP 164.0 CMFB 163.0
-                   IBIAS 159.0 CMC_OUT 156.0 CMC_IN 155.0 VDD 150.0}
+    # pins on the lower edge, um, under the NMOS column; VSS lies between
+    # the inputs, which the MDAC takes to its summing nodes
+    variable pins {INN 22.0 VSS 24.0 INP 26.0 OUTP 30.0 OUTN 31.0 VBP 35.0 CMFB 36.0
+                   IBIAS 40.0 CMC_OUT 43.0 CMC_IN 44.0 VDD 48.0}
 }
 
 # ----------------------------------------------------------------------------
