@@ -34,8 +34,10 @@ build/gds/%.gds: layout/%.tcl $(LIB)
 # the MDAC places the built array, op-amp and CMFB
 build/gds/yc_mdac3.gds: build/gds/yc_caparray.gds build/gds/yc_ota.gds build/gds/yc_cmfb.gds
 
-# extraction of the MDAC with parallel fingers merged, for its transients
-own: build/own/yc_mdac3.spice
+# extractions with parallel fingers merged: the MDAC for its transients,
+# and the cells that the loop bench assembles for its wiring figures
+OWN := yc_mdac3 yc_caparray yc_ota yc_cmfb yc_switch_tg yc_switch_n yc_switch_ntop
+own: $(OWN:%=build/own/%.spice)
 
 build/own/%.spice: build/gds/%.gds scripts/extract.tcl
 	@mkdir -p build/own build/log

@@ -10,13 +10,18 @@ Loop gains of the amplify phase, assembled from the extracted cells
 .param kcm   = 10
 
 * ----------------------------------------------------------------------------
-*  Top-level wiring, an estimate until yc_mdac3 is laid out
+*  Top-level wiring of yc_mdac3
 * ----------------------------------------------------------------------------
-* 60 um of shielded TopMetal1 at 0.25 fF/um on each summing node, and 100 um
-* of Metal4 to the switch bank and the CMFB at 0.5 fF/um on each output.
+* Written from the output of scripts/wiring.tcl on build/own, which subtracts
+* the cells' own capacitance from each net of the extracted MDAC.  The test
+* loop-wiring-current holds these values to a fresh extraction.
 
-.param cwire_sum = 15f
-.param cwire_out = 50f
+.param cwire_sump = 48.0f
+.param cwire_sumn = 52.1f
+.param cwire_outp = 109.8f
+.param cwire_outn = 146.6f
+.param cwire_cfp  = 56.0f
+.param cwire_cfn  = 52.4f
 
 * ----------------------------------------------------------------------------
 *  Op-amp, probes at its outputs and between CMC_OUT and CMC_IN
@@ -106,10 +111,12 @@ Xorn    bn      vcm     0    vdd 0 yc_switch_n
 
 Xcmfb   bp bn vcm vbp cmfb 0 vdd vdd 0 yc_cmfb
 
-Cwsp    sump    0       {cwire_sum}
-Cwsn    sumn    0       {cwire_sum}
-Cwop    bp      0       {cwire_out}
-Cwon    bn      0       {cwire_out}
+Cwsp    sump    0       {cwire_sump}
+Cwsn    sumn    0       {cwire_sumn}
+Cwop    bp      0       {cwire_outp}
+Cwon    bn      0       {cwire_outn}
+Cwfp    cfp     0       {cwire_cfp}
+Cwfn    cfn     0       {cwire_cfn}
 Clp     bp      0       0.4p
 Cln     bn      0       0.4p
 

@@ -93,6 +93,19 @@ proc wiring::run {folder} {
     return $result
 }
 
+# Nodes of a cell's own shield net that did not join the MDAC's VCM, such as
+# xarray.VCM: the shield carries no device, so LVS cannot see it float
+proc wiring::stray_shields {path} {
+    if {[catch {open $path r} handle]} { wiring::fail "cannot read $path" }
+    set text [read $handle]
+    close $handle
+    set stray {}
+    foreach node [regexp -all -inline {\S+\.VCM(?=\s)} $text] {
+        if {$node ni $stray} { lappend stray $node }
+    }
+    return $stray
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "wiring.tcl"} {
     if {[llength $argv] != 1} {
         puts stderr "usage: tclsh scripts/wiring.tcl DIR"

@@ -425,3 +425,98 @@ test assemble-shield-space "a shield line moved 0.08 um toward a signal line pas
     }
     set result
 } -match regexp -result {^accepted \{yc_assemble: route of .* within 0.21 um of .*\}$}
+
+# ----------------------------------------------------------------------------
+#  Pins, trunks and guarded nets
+# ----------------------------------------------------------------------------
+# Pins are Metal5 drops to the lower edge.  The free places lie under the
+# blocks, away from every Metal5 line, so the tests find them first.
+
+proc free_places {shapes count} {
+    set lines {}
+    foreach entry $shapes {
+        if {[lindex $entry 0] eq "m5"} { lappend lines [lindex $entry 1] }
+    }
+    lassign [yc::fet::extent $shapes] x0 - x1
+    set places {}
+    for {set x [expr {$x0 + 1000}]} {$x < $x1 && [llength $places] < $count} {incr x 1000} {
+        set clear 1
+        foreach rect $lines {
+            if {$x > [lindex $rect 0] - 600 && $x < [lindex $rect 2] + 600} { set clear 0 }
+        }
+        if {$clear} { lappend places $x }
+    }
+    return $places
+}
+
+proc pin_list {nets places} {
+    set pins {}
+    foreach net $nets x $places { lappend pins $net [expr {$x / 1000.0}] }
+    return $pins
+}
+
+test assemble-pins-drops "every pin is a Metal5 drop from its trunk to the labelled lower edge" -body {
+    set trunked [yc_assemble_shapes blocks [demo_blocks] ports $demo_ports trunks $demo_ports]
+    set places [free_places $trunked 3]
+    set shapes [yc_assemble_shapes blocks [demo_blocks] ports $demo_ports pins [pin_list {IN OUT VDD} $places]]
+    set edge [lindex [yc::fet::extent $shapes] 1]
+    set found {}
+    foreach net {IN OUT VDD} x $places {
+        set label [lsearch -inline -index 1 [entries $shapes label] $net]
+        set drop 0
+        foreach metal [entries $shapes m5] {
+            lassign [lindex $metal 1] x0 y0 x1 y1
+            if {$y0 == $edge && $x0 < $x && $x < $x1 && $y1 - $y0 > 1000} { set drop 1 }
+        }
+        lappend found [list $net [lindex $label 2] [expr {[lindex $label 3 1] == $edge}] $drop]
+    }
+    list [llength $places] $found [loose_vias $shapes]
+} -result {3 {{IN m5 1 1} {OUT m5 1 1} {VDD m5 1 1}} {}}
+
+test assemble-pins-unchanged "trunks for every port leave the channels as pins find them" -body {
+    set trunked [yc_assemble_shapes blocks [demo_blocks] ports $demo_ports trunks $demo_ports]
+    set places [free_places $trunked 2]
+    set pinned [yc_assemble_shapes blocks [demo_blocks] ports $demo_ports trunks $demo_ports \
+                    pins [pin_list {CASC VBP} $places]]
+    set lines [lambda_lines $trunked]
+    expr {$lines eq [lambda_lines $pinned]}
+} -setup {
+    proc lambda_lines {shapes} {
+        lsort [lmap entry [entries $shapes m5] { if {[lindex $entry 1 1] < 0} { continue } ; lindex $entry 1 }]
+    }
+} -result 1
+
+test assemble-pins-errors "a pin of no port, two pins too close and an odd list fail" -body {
+    list [assemble_error {yc_assemble_shapes blocks [demo_blocks] ports $demo_ports pins {VREF 5.0}}] \
+         [assemble_error {yc_assemble_shapes blocks [demo_blocks] ports $demo_ports pins {IN 5.0 OUT 5.995}}] \
+         [assemble_error {yc_assemble_shapes blocks [demo_blocks] ports $demo_ports pins {IN 5.0 OUT 6.0}}] \
+         [assemble_error {yc_assemble_shapes blocks [demo_blocks] ports $demo_ports pins {IN}}]
+} -result {{yc_assemble: parameter pins names VREF, which is not a port} {yc_assemble: pins IN and OUT lie closer than 1 um} accepted {yc_assemble: parameter pins must be net x pairs, got 'IN'}}
+
+test assemble-pins-crossing "a drop over a Metal5 line of another net fails the route check" -body {
+    set drop [yc::assemble::drops IN {5000} 2000 -3000]
+    set line [list OUT m5 {4800 -1000 5010 1500} ""]
+    set near [list OUT m5 {5400 -1000 5610 1500} ""]
+    list [assemble_error {yc::assemble::check_routes [concat $drop [list $line]] {}}] \
+         [assemble_error {yc::assemble::check_routes [concat $drop [list $near]] {}}]
+} -result {{yc_assemble: route of IN on m5 at (4.895, -3.000) um comes within 0.21 um of OUT} accepted}
+
+test assemble-trunks-errors "a trunk asked for a net that is not a port fails" -body {
+    assemble_error {yc_assemble_shapes blocks [demo_blocks] ports $demo_ports trunks {IN NB}}
+} -result {yc_assemble: parameter trunks names NB, which is not a port}
+
+test assemble-guard-slots "guard lines only beside guarded nets, in both orders" -body {
+    list [yc::assemble::slots {A B C} VSS B] [yc::assemble::slots {B A C} VSS B] \
+         [yc::assemble::slots {A B C} VSS {A C}] [yc::assemble::slots {A VSS B} VSS B]
+} -result {{A VSS B VSS C} {VSS B VSS A C} {VSS A VSS B VSS C VSS} {A VSS B VSS}}
+
+test assemble-guard-errors "a guard without a shield, or of a net no block has, fails" -body {
+    list [assemble_error {yc_assemble_shapes blocks [demo_blocks] ports $demo_ports guard OUT}] \
+         [assemble_error {yc_assemble_shapes blocks [demo_blocks] ports $demo_ports shield VSS guard NB}] \
+         [assemble_error {yc_assemble_shapes blocks [demo_blocks] ports $demo_ports shield VSS guard VSS}]
+} -result {{yc_assemble: parameter guard needs a shield net} {yc_assemble: parameter guard names NB, which is no signal net of a block map} {yc_assemble: parameter guard names VSS, which is no signal net of a block map}}
+
+test assemble-guard-beside "a guarded net has shield lines on both sides in its channel" -body {
+    set shapes [yc_assemble_shapes blocks [demo_blocks] ports $demo_ports shield VSS guard OUT]
+    list [loose_vias $shapes] [expr {[llength [entries $shapes m5]] > 0}]
+} -result {{} 1}
