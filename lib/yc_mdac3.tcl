@@ -134,15 +134,16 @@ proc yc::mdac::pins_of {shapes dx} {
 #  Summing zone
 # ----------------------------------------------------------------------------
 # Floor on Metal4 from the array edge e, bus and guards on Metal5, the guards
-# a micrometre from the bus to keep its capacitance low.  Each top plate
+# a micrometre from the bus to keep its capacitance low.  The floor reaches
+# to reach as well, where a strip over a riser must meet it.  Each top plate
 # climbs from its Metal3 exit to the bus through a hole in the floor, as do
 # the shielded drops from the row above.
 
-proc yc::mdac::sum_zone {e x0 x1 climbs tie} {
+proc yc::mdac::sum_zone {e x0 x1 climbs tie {reach 0}} {
     variable guard_tie
     set bus [expr {$e + 1500}]
     set shapes {}
-    set floor [list [expr {min($x0, $tie) - 1000}] $e [expr {$x1 + 1000}] [expr {$e + 3000}]]
+    set floor [list [expr {min($x0, $tie) - 1000}] $e [expr {max($x1, $reach) + 1000}] [expr {$e + 3000}]]
     set holes [lmap x $climbs { yc::centred $x $bus 840 840 }]
     lappend shapes {*}[yc::mdac::cut m4 $floor $holes]
     lappend shapes [yc::mdac::hline m5 $x0 $x1 $bus]
@@ -347,7 +348,7 @@ proc yc::mdac::plan {} {
     set inp_x [dict get $ota INP]
     set low [tcl::mathfunc::min {*}$tops(P)]
     set tie [dict get $bundle_at VCM]
-    set zone(P) [yc::mdac::sum_zone $e $low $inn_x [concat $tops(P) $sum_x $inn_x] $tie]
+    set zone(P) [yc::mdac::sum_zone $e $low $inn_x [concat $tops(P) $sum_x $inn_x] $tie $inp_x]
     set zone(N) [yc::mdac::sum_zone $e $low $inp_x [concat $tops(N) $sum_x $inp_x] $tie]
     foreach side {P N} {
         lappend zone($side) {*}[yc::mdac::top_exits $e $tops($side)] \

@@ -106,6 +106,39 @@ proc wiring::stray_shields {path} {
     return $stray
 }
 
+# Nodes that only capacitors touch: metal left floating, which LVS cannot
+# see and which leaves the operating point singular
+proc wiring::floating_nodes {path cell} {
+    if {[catch {open $path r} handle]} { wiring::fail "cannot read $path" }
+    set text [read $handle]
+    close $handle
+    set ports {}
+    set capacitive [dict create]
+    set driven [dict create]
+    set inside 0
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        set words [regexp -all -inline {\S+} [lindex [split $line \$] 0]]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
+            set ports [lrange $words 2 end]
+            set inside 1
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [regexp {^C} $line]} {
+            foreach node [lrange $words 1 2] { dict set capacitive $node 1 }
+        } elseif {$inside && [regexp {^[XRMD]} $line]} {
+            foreach node [lrange $words 1 end-1] {
+                if {[string first = $node] < 0} { dict set driven $node 1 }
+            }
+        }
+    }
+    if {[llength $ports] == 0} { wiring::fail "$path holds no subcircuit $cell" }
+    set floating {}
+    foreach node [dict keys $capacitive] {
+        if {![dict exists $driven $node] && $node ni $ports} { lappend floating $node }
+    }
+    lsort $floating
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "wiring.tcl"} {
     if {[llength $argv] != 1} {
         puts stderr "usage: tclsh scripts/wiring.tcl DIR"

@@ -58,6 +58,19 @@ test wiring-stray "a shield node left apart from VCM is found, the built MDAC ha
          [wiring::stray_shields [file join $root build own yc_mdac3.spice]]
 } -result {xarray.VCM {}}
 
+test wiring-floating "metal that only capacitors touch is found, a port is not, the built MDAC has none" -body {
+    list [wiring::floating_nodes [case wiring_floating.spice] yc_mdac3] \
+         [wiring::floating_nodes [file join $root build own yc_mdac3.spice] yc_mdac3] \
+         [mdac_error {wiring::floating_nodes [case wiring_floating.spice] yc_ota}]
+} -result {m4_31340_9904# {} {wiring: tests/cases/wiring_floating.spice holds no subcircuit yc_ota}} -setup {
+    set saved [pwd]
+    cd $root
+    proc case {name} { file join tests cases $name }
+} -cleanup {
+    cd $saved
+    proc case {name} { file join $::root tests cases $name }
+}
+
 # ----------------------------------------------------------------------------
 #  Loop bench wiring against the extraction
 # ----------------------------------------------------------------------------
@@ -141,24 +154,34 @@ test extract-missing "extraction of a cell that was not built fails" -body {
     list $status [string match "*extract: FAIL: no layout*" $message] [file exists $out]
 } -result {1 1 0}
 
-test extract-shield-planted "an MDAC without its VCM tie leaves the array's shield apart" -body {
-    set copy [file join $root build mdac_planted]
+# Builds a patched copy of the MDAC from the built array, op-amp and CMFB
+# and returns its merged extraction
+proc planted_mdac {name patch} {
+    global root magic_rc
+    set copy [file join $root build planted $name]
     file delete -force $copy
-    file mkdir [file join $copy build mag]
+    file mkdir [file join $copy build mag] [file join $copy build own]
     foreach folder {lib layout scripts} {
         file copy [file join $root $folder] [file join $copy $folder]
     }
     foreach cell {yc_caparray yc_ota yc_cmfb} {
         file copy [file join $root build mag $cell.mag] [file join $copy build mag $cell.mag]
     }
-    exec patch -s -d $copy -p1 -i [case mdac_no_vcm_tie.patch]
+    exec patch -s -d $copy -p1 -i [case $patch]
     exec -ignorestderr magic -dnull -noconsole -rcfile $magic_rc [file join $copy layout yc_mdac3.tcl] </dev/null
     set out [file join $copy build own yc_mdac3.spice]
-    file mkdir [file dirname $out]
     exec -ignorestderr env EXTRACT_CELL=yc_mdac3 EXTRACT_OUT=$out magic -dnull -noconsole -rcfile $magic_rc \
         [file join $copy scripts extract.tcl] </dev/null
-    wiring::stray_shields $out
+    return $out
+}
+
+test extract-shield-planted "an MDAC without its VCM tie leaves the array's shield apart" -body {
+    wiring::stray_shields [planted_mdac no_tie mdac_no_vcm_tie.patch]
 } -result xarray.VCM
+
+test extract-strip-planted "an MDAC whose floor misses the INP strip leaves the strip floating" -body {
+    llength [wiring::floating_nodes [planted_mdac short_floor mdac_short_floor.patch] yc_mdac3]
+} -result 1
 
 # ----------------------------------------------------------------------------
 #  Floor plan
