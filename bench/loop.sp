@@ -17,7 +17,7 @@ Loop gains of the amplify phase, assembled from the extracted cells
 * loop-wiring-current holds these values to a fresh extraction.
 
 .param cwire_sump = 48.0f
-.param cwire_sumn = 52.1f
+.param cwire_sumn = 52.3f
 .param cwire_outp = 109.8f
 .param cwire_outn = 146.6f
 .param cwire_cfp  = 56.0f
