@@ -31,8 +31,10 @@ build/gds/%.gds: layout/%.tcl $(LIB)
 		|| { tail -5 build/log/magic_$*.log; exit 1; }
 	@test -s $@
 
+# yc_mdac3 has a schematic and no layout yet, so it is netlisted here and
+# is not in CELLS.
 netlist:
-	bash scripts/netlist.sh build/netlist $(CELLS)
+	bash scripts/netlist.sh build/netlist $(CELLS) yc_mdac3
 
 # xschem views of the op-amp, the switch cells and the CMFB, written from
 # their design netlists and committed.  The CMFB and the MDAC place drawn

@@ -1,0 +1,165 @@
+Residue settling of yc_mdac3 after a +0.5 V and a -0.5 V step
+* ============================================================================
+*  settle.sp  Residue settling after full-scale steps
+* ============================================================================
+
+.param vcmi  = 0.40
+.param vcm   = 0.60
+.param vrefp = 0.85
+.param vrefn = 0.35
+.param cl    = 0.4p
+
+Xdut vinp vinn voutp voutn vrefp vrefn vcm vcmi ibias ph1 ph1e ph2
++    d1 d2 d3 d4 d5 d6 d7 d8 0 vdd 0 yc_mdac3
+
+* ----------------------------------------------------------------------------
+*  Supplies, references and loads
+* ----------------------------------------------------------------------------
+* IBIAS comes from a supply of its own, so i(vdd) is the stage's current.
+
+Vdd     vdd     0       dc {vdd}
+Vbsup   bsup    0       dc {vdd}
+Ibias   bsup    ibias   dc 10u
+Vcm     vcm     0       dc {vcm}
+Vcmi    vcmi    0       dc {vcmi}
+Vrp     rp      0       dc {vrefp}
+Rrp     rp      vrefp   10
+Crp     vrefp   0       100p
+Vrn     rn      0       dc {vrefn}
+Rrn     rn      vrefn   10
+Crn     vrefn   0       100p
+Clp     voutp   0       {cl}
+Cln     voutn   0       {cl}
+
+* ----------------------------------------------------------------------------
+*  Clocks
+* ----------------------------------------------------------------------------
+* Times in ns.  Conversions 1 to 5 are the warm-up, 100 ns each.  PH2 of
+* conversions 6 and 7 lasts 200 ns, so each is 250 ns long and the run ends
+* 0.1 ns before the last PH2 falls.
+
+Vph1    ph1     0       pwl(
++   0n      {vdd}   48.3n   {vdd}   48.5n   0
++   100n    0       100.2n  {vdd}   148.3n  {vdd}   148.5n  0
++   200n    0       200.2n  {vdd}   248.3n  {vdd}   248.5n  0
++   300n    0       300.2n  {vdd}   348.3n  {vdd}   348.5n  0
++   400n    0       400.2n  {vdd}   448.3n  {vdd}   448.5n  0
++   500n    0       500.2n  {vdd}   548.3n  {vdd}   548.5n  0
++   750n    0       750.2n  {vdd}   798.3n  {vdd}   798.5n  0)
+Vph1e   ph1e    0       pwl(
++   0n      {vdd}   47.3n   {vdd}   47.5n   0
++   100n    0       100.2n  {vdd}   147.3n  {vdd}   147.5n  0
++   200n    0       200.2n  {vdd}   247.3n  {vdd}   247.5n  0
++   300n    0       300.2n  {vdd}   347.3n  {vdd}   347.5n  0
++   400n    0       400.2n  {vdd}   447.3n  {vdd}   447.5n  0
++   500n    0       500.2n  {vdd}   547.3n  {vdd}   547.5n  0
++   750n    0       750.2n  {vdd}   797.3n  {vdd}   797.5n  0)
+Vph2    ph2     0       pwl(
++   0n      0       50n     0       50.2n   {vdd}   98.3n   {vdd}   98.5n   0
++   150n    0       150.2n  {vdd}   198.3n  {vdd}   198.5n  0
++   250n    0       250.2n  {vdd}   298.3n  {vdd}   298.5n  0
++   350n    0       350.2n  {vdd}   398.3n  {vdd}   398.5n  0
++   450n    0       450.2n  {vdd}   498.3n  {vdd}   498.5n  0
++   550n    0       550.2n  {vdd}   748.3n  {vdd}   748.5n  0
++   800n    0       800.2n  {vdd}   998.3n  {vdd}   998.5n  0)
+
+* ----------------------------------------------------------------------------
+*  Input and code
+* ----------------------------------------------------------------------------
+* The differential input changes at the start of each PH1, through 50 ohm
+* on each side.  NCODE is N in volts and changes as PH1 falls.  The warm-up
+* codes are the ideal sub-ADC's (3 at -0.125 V, 5 at +0.125 V).  Conversions
+* 6 and 7 hold N = 4, one code off, which gives the full-scale residue of
+* +0.5 V and -0.5 V.
+
+Vvin    vin     0       pwl(
++   0n      -0.125
++   100n    -0.125  101n    0.125
++   200n    0.125   201n    -0.125
++   300n    -0.125  301n    0.125
++   400n    0.125   401n    -0.125
++   500n    -0.125  501n    0.125
++   750n    0.125   751n    -0.125)
+Ecmp    sp      vcm     vin     0       0.5
+Ecmn    sn      vcm     vin     0       -0.5
+Rsp     sp      vinp    50
+Rsn     sn      vinn    50
+
+Vcode   ncode   0       pwl(
++   0n      3
++   148.3n  3       148.5n  5
++   248.3n  5       248.5n  3
++   348.3n  3       348.5n  5
++   448.3n  5       448.5n  3
++   548.3n  3       548.5n  4)
+
+* thermometer code, D1 to DN high
+Bd1     d1      0       v = v(ncode) > 0.5 ? {vdd} : 0
+Bd2     d2      0       v = v(ncode) > 1.5 ? {vdd} : 0
+Bd3     d3      0       v = v(ncode) > 2.5 ? {vdd} : 0
+Bd4     d4      0       v = v(ncode) > 3.5 ? {vdd} : 0
+Bd5     d5      0       v = v(ncode) > 4.5 ? {vdd} : 0
+Bd6     d6      0       v = v(ncode) > 5.5 ? {vdd} : 0
+Bd7     d7      0       v = v(ncode) > 6.5 ? {vdd} : 0
+Bd8     d8      0       v = v(ncode) > 7.5 ? {vdd} : 0
+
+.control
+set num_threads = 1
+set numdgt = 8
+set wr_singlescale
+set wr_vecnames
+
+* ----------------------------------------------------------------------------
+*  Seven conversions
+* ----------------------------------------------------------------------------
+* The 0.05 ns step keeps the 0.5 mV band resolved on the steepest part of
+* the step.
+
+tran 0.05n 998.2n
+let vod = v(voutp) - v(voutn)
+let out_cm = (v(voutp) + v(voutn)) / 2
+let in_cm = (v(xdut.sump) + v(xdut.sumn)) / 2
+let vhalf = v(vdd)[0] / 2
+echo "conversions_run = 7"
+
+* ----------------------------------------------------------------------------
+*  Step edges and end points
+* ----------------------------------------------------------------------------
+
+meas tran t_rise_pos when v(ph2) = $&vhalf rise = 6
+meas tran t_rise_neg when v(ph2) = $&vhalf rise = 7
+echo "t_end_pos = 748.2e-9"
+echo "t_end_neg = 998.2e-9"
+meas tran vout_cm_pos find out_cm at = 748.2e-9
+meas tran vout_cm_neg find out_cm at = 998.2e-9
+meas tran vin_cm_pos find in_cm at = 748.2e-9
+meas tran vin_cm_neg find in_cm at = 998.2e-9
+meas tran vcmfb find v(xdut.cmfb) at = 998.2e-9
+wrdata settle_wave.txt vod
+
+* ----------------------------------------------------------------------------
+*  Margins at the end of the last PH2
+* ----------------------------------------------------------------------------
+* The op-amp's tail and its three cascoded stacks, in mV.  Device values
+* after a transient are those of its last point.
+
+echo "margin_devices = 13"
+let margin_tail = (@n.xdut.xota.xtail.xm1.nsg13_lv_pmos[vds] - @n.xdut.xota.xtail.xm1.nsg13_lv_pmos[vdss]) * 1e3
+let margin_load1_1 = (@n.xdut.xota.xload1.xm1.nsg13_lv_nmos[vds] - @n.xdut.xota.xload1.xm1.nsg13_lv_nmos[vdss]) * 1e3
+let margin_load1_2 = (@n.xdut.xota.xload1.xm2.nsg13_lv_nmos[vds] - @n.xdut.xota.xload1.xm2.nsg13_lv_nmos[vdss]) * 1e3
+let margin_load1_c1 = (@n.xdut.xota.xload1.xmc1.nsg13_lv_nmos[vds] - @n.xdut.xota.xload1.xmc1.nsg13_lv_nmos[vdss]) * 1e3
+let margin_load1_c2 = (@n.xdut.xota.xload1.xmc2.nsg13_lv_nmos[vds] - @n.xdut.xota.xload1.xmc2.nsg13_lv_nmos[vdss]) * 1e3
+let margin_gain2_1 = (@n.xdut.xota.xgain2.xm1.nsg13_lv_nmos[vds] - @n.xdut.xota.xgain2.xm1.nsg13_lv_nmos[vdss]) * 1e3
+let margin_gain2_2 = (@n.xdut.xota.xgain2.xm2.nsg13_lv_nmos[vds] - @n.xdut.xota.xgain2.xm2.nsg13_lv_nmos[vdss]) * 1e3
+let margin_gain2_c1 = (@n.xdut.xota.xgain2.xmc1.nsg13_lv_nmos[vds] - @n.xdut.xota.xgain2.xmc1.nsg13_lv_nmos[vdss]) * 1e3
+let margin_gain2_c2 = (@n.xdut.xota.xgain2.xmc2.nsg13_lv_nmos[vds] - @n.xdut.xota.xgain2.xmc2.nsg13_lv_nmos[vdss]) * 1e3
+let margin_load2_1 = (@n.xdut.xota.xload2.xm1.nsg13_lv_pmos[vds] - @n.xdut.xota.xload2.xm1.nsg13_lv_pmos[vdss]) * 1e3
+let margin_load2_2 = (@n.xdut.xota.xload2.xm2.nsg13_lv_pmos[vds] - @n.xdut.xota.xload2.xm2.nsg13_lv_pmos[vdss]) * 1e3
+let margin_load2_c1 = (@n.xdut.xota.xload2.xmc1.nsg13_lv_pmos[vds] - @n.xdut.xota.xload2.xmc1.nsg13_lv_pmos[vdss]) * 1e3
+let margin_load2_c2 = (@n.xdut.xota.xload2.xmc2.nsg13_lv_pmos[vds] - @n.xdut.xota.xload2.xmc2.nsg13_lv_pmos[vdss]) * 1e3
+print margin_tail margin_load1_1 margin_load1_2 margin_load1_c1 margin_load1_c2
+print margin_gain2_1 margin_gain2_2 margin_gain2_c1 margin_gain2_c2
+print margin_load2_1 margin_load2_2 margin_load2_c1 margin_load2_c2
+.endc
+
+.end

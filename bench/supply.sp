@@ -1,0 +1,143 @@
+Mean supply current of yc_mdac3 at 10 MS/s with a full-scale sine input
+* ============================================================================
+*  supply.sp  Supply current over eight conversions of a sine
+* ============================================================================
+
+.param vcmi   = 0.40
+.param vcm    = 0.60
+.param vrefp  = 0.85
+.param vrefn  = 0.35
+.param cl     = 0.4p
+.param period = 100n
+.param edge   = 0.2n
+.param gap    = 1.5n
+.param early  = 1.0n
+
+* sine, 1.0 Vpp differential, at 10 deg on the first code decision
+.param fin    = 1.25meg
+.param vpk    = 0.5
+.param first  = 10
+.param tdec   = 48.4e-9
+
+Xdut vinp vinn voutp voutn vrefp vrefn vcm vcmi ibias ph1 ph1e ph2
++    d1 d2 d3 d4 d5 d6 d7 d8 0 vdd 0 yc_mdac3
+
+* ----------------------------------------------------------------------------
+*  Supplies, references and loads
+* ----------------------------------------------------------------------------
+* IBIAS comes from a supply of its own, so i(vdd) is the stage's current.
+
+Vdd     vdd     0       dc {vdd}
+Vbsup   bsup    0       dc {vdd}
+Ibias   bsup    ibias   dc 10u
+Vcm     vcm     0       dc {vcm}
+Vcmi    vcmi    0       dc {vcmi}
+Vrp     rp      0       dc {vrefp}
+Rrp     rp      vrefp   10
+Crp     vrefp   0       100p
+Vrn     rn      0       dc {vrefn}
+Rrn     rn      vrefn   10
+Crn     vrefn   0       100p
+Clp     voutp   0       {cl}
+Cln     voutn   0       {cl}
+
+* ----------------------------------------------------------------------------
+*  Clocks
+* ----------------------------------------------------------------------------
+* PH1 and PH1E are high at the start.  Every conversion is one PH1 and one
+* PH2, and the code is decided as PH1 falls (tdec, its 50 % point).
+
+Vph1    ph1     0       pulse({vdd} 0 {period / 2 - gap - edge} {edge} {edge} {period / 2 + gap} {period})
+Vph1e   ph1e    0       pulse({vdd} 0 {period / 2 - gap - edge - early} {edge} {edge} {period / 2 + gap + early} {period})
+Vph2    ph2     0       pulse(0 {vdd} {period / 2} {edge} {edge} {period / 2 - gap - 2 * edge} {period})
+
+* ----------------------------------------------------------------------------
+*  Input and code
+* ----------------------------------------------------------------------------
+* The sine steps by 45 deg from one decision to the next, so conversions 6
+* to 13 sit at 235, 280, 325, 10, 55, 100, 145 and 190 deg and take every
+* code but 4, each at least 24 mV from its nearest threshold.  NCODE is the
+* ideal sub-ADC's N in volts for those phases, and changes as PH1 falls.
+
+Vvin    vin     0       sin(0 {vpk} {fin} 0 0 {first - 360 * fin * tdec})
+Ecmp    sp      vcm     vin     0       0.5
+Ecmn    sn      vcm     vin     0       -0.5
+Rsp     sp      vinp    50
+Rsn     sn      vinn    50
+
+Vcode   ncode   0       pwl(
++   0n      5
++   148.3n  5       148.5n  7
++   248.3n  7       248.5n  8
++   348.3n  8       348.5n  6
++   448.3n  6       448.5n  3
++   548.3n  3       548.5n  1
++   648.3n  1       648.5n  0
++   748.3n  0       748.5n  2
++   848.3n  2       848.5n  5
++   948.3n  5       948.5n  7
++   1048.3n 7       1048.5n 8
++   1148.3n 8       1148.5n 6
++   1248.3n 6       1248.5n 3)
+
+* thermometer code, D1 to DN high
+Bd1     d1      0       v = v(ncode) > 0.5 ? {vdd} : 0
+Bd2     d2      0       v = v(ncode) > 1.5 ? {vdd} : 0
+Bd3     d3      0       v = v(ncode) > 2.5 ? {vdd} : 0
+Bd4     d4      0       v = v(ncode) > 3.5 ? {vdd} : 0
+Bd5     d5      0       v = v(ncode) > 4.5 ? {vdd} : 0
+Bd6     d6      0       v = v(ncode) > 5.5 ? {vdd} : 0
+Bd7     d7      0       v = v(ncode) > 6.5 ? {vdd} : 0
+Bd8     d8      0       v = v(ncode) > 7.5 ? {vdd} : 0
+
+.control
+set num_threads = 1
+set numdgt = 8
+
+* ----------------------------------------------------------------------------
+*  Thirteen conversions
+* ----------------------------------------------------------------------------
+
+tran 0.05n 1300n
+let out_cm = (v(voutp) + v(voutn)) / 2
+let in_cm = (v(xdut.sump) + v(xdut.sumn)) / 2
+echo "conversions_run = 13"
+
+* mean VDD current over conversions 6 to 13
+meas tran idd_mean avg i(vdd) from = 500e-9 to = 1300e-9
+let idd_ma = -idd_mean * 1e3
+print idd_ma
+
+* common modes 0.1 ns before each measured PH2 falls
+foreach k 6 7 8 9 10 11 12 13
+  let t_end = $k * 100e-9 - 1.8e-9
+  meas tran vin_cm_$k find in_cm at = $&t_end
+  meas tran vout_cm_$k find out_cm at = $&t_end
+end
+
+* ----------------------------------------------------------------------------
+*  Margins at the end of the run
+* ----------------------------------------------------------------------------
+* The op-amp's tail and its three cascoded stacks, in mV, with the outputs
+* holding the last residue.
+
+echo "margin_devices = 13"
+let margin_tail = (@n.xdut.xota.xtail.xm1.nsg13_lv_pmos[vds] - @n.xdut.xota.xtail.xm1.nsg13_lv_pmos[vdss]) * 1e3
+let margin_load1_1 = (@n.xdut.xota.xload1.xm1.nsg13_lv_nmos[vds] - @n.xdut.xota.xload1.xm1.nsg13_lv_nmos[vdss]) * 1e3
+let margin_load1_2 = (@n.xdut.xota.xload1.xm2.nsg13_lv_nmos[vds] - @n.xdut.xota.xload1.xm2.nsg13_lv_nmos[vdss]) * 1e3
+let margin_load1_c1 = (@n.xdut.xota.xload1.xmc1.nsg13_lv_nmos[vds] - @n.xdut.xota.xload1.xmc1.nsg13_lv_nmos[vdss]) * 1e3
+let margin_load1_c2 = (@n.xdut.xota.xload1.xmc2.nsg13_lv_nmos[vds] - @n.xdut.xota.xload1.xmc2.nsg13_lv_nmos[vdss]) * 1e3
+let margin_gain2_1 = (@n.xdut.xota.xgain2.xm1.nsg13_lv_nmos[vds] - @n.xdut.xota.xgain2.xm1.nsg13_lv_nmos[vdss]) * 1e3
+let margin_gain2_2 = (@n.xdut.xota.xgain2.xm2.nsg13_lv_nmos[vds] - @n.xdut.xota.xgain2.xm2.nsg13_lv_nmos[vdss]) * 1e3
+let margin_gain2_c1 = (@n.xdut.xota.xgain2.xmc1.nsg13_lv_nmos[vds] - @n.xdut.xota.xgain2.xmc1.nsg13_lv_nmos[vdss]) * 1e3
+let margin_gain2_c2 = (@n.xdut.xota.xgain2.xmc2.nsg13_lv_nmos[vds] - @n.xdut.xota.xgain2.xmc2.nsg13_lv_nmos[vdss]) * 1e3
+let margin_load2_1 = (@n.xdut.xota.xload2.xm1.nsg13_lv_pmos[vds] - @n.xdut.xota.xload2.xm1.nsg13_lv_pmos[vdss]) * 1e3
+let margin_load2_2 = (@n.xdut.xota.xload2.xm2.nsg13_lv_pmos[vds] - @n.xdut.xota.xload2.xm2.nsg13_lv_pmos[vdss]) * 1e3
+let margin_load2_c1 = (@n.xdut.xota.xload2.xmc1.nsg13_lv_pmos[vds] - @n.xdut.xota.xload2.xmc1.nsg13_lv_pmos[vdss]) * 1e3
+let margin_load2_c2 = (@n.xdut.xota.xload2.xmc2.nsg13_lv_pmos[vds] - @n.xdut.xota.xload2.xmc2.nsg13_lv_pmos[vdss]) * 1e3
+print margin_tail margin_load1_1 margin_load1_2 margin_load1_c1 margin_load1_c2
+print margin_gain2_1 margin_gain2_2 margin_gain2_c1 margin_gain2_c2
+print margin_load2_1 margin_load2_2 margin_load2_c1 margin_load2_c2
+.endc
+
+.end

@@ -1,0 +1,184 @@
+# ============================================================================
+#  supply.test  Codes and post step of the supply bench
+# ============================================================================
+
+source [file join $root bench supply_post.tcl]
+
+namespace eval supplytest {
+    variable vref 0.5
+}
+
+# SPICE number with its scale suffix
+proc supplytest::number {text} {
+    set text [string tolower $text]
+    if {![regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?$} $text - mantissa suffix]} {
+        error "supplytest: '$text' is not a SPICE number"
+    }
+    set scale [dict create "" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6]
+    expr {$mantissa * [dict get $scale $suffix]}
+}
+
+# Text of bench/supply.sp with continuation lines joined
+proc supplytest::deck {} {
+    set handle [open [file join $::root bench supply.sp] r]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " "
+}
+
+proc supplytest::param {deck name} {
+    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $deck - value]} {
+        error "supplytest: supply.sp has no .param $name"
+    }
+    supplytest::number $value
+}
+
+# Value of the NCODE PWL at time t, which must not fall on an edge
+proc supplytest::code_at {points t} {
+    set value [lindex $points 1]
+    foreach {time level} $points {
+        if {$time <= $t} { set value $level }
+    }
+    return $value
+}
+
+# N of the ideal sub-ADC: thresholds (2k - 9) VREF / 8, k = 1..8
+proc supplytest::ideal {vin} {
+    set count 0
+    for {set k 1} {$k <= 8} {incr k} {
+        if {$vin > (2 * $k - 9) * $supplytest::vref / 8.0} { incr count }
+    }
+    return $count
+}
+
+proc supplytest::threshold_distance {vin} {
+    set least Inf
+    for {set k 1} {$k <= 8} {incr k} {
+        set least [expr {min($least, abs($vin - (2 * $k - 9) * $supplytest::vref / 8.0))}]
+    }
+    return $least
+}
+
+# ----------------------------------------------------------------------------
+#  Codes of the deck
+# ----------------------------------------------------------------------------
+# The sine is recomputed at each decision from the deck's parameters, the
+# code from the thresholds, and both are held against the NCODE PWL just
+# after the decision and just before the next one.
+
+test supply-codes "every code of the deck is the ideal sub-ADC's" -body {
+    set deck [supplytest::deck]
+    foreach name {period fin vpk first tdec} {
+        set $name [supplytest::param $deck $name]
+    }
+    if {![regexp -line {^Vvin\s+vin\s+0\s+sin\(0 \{vpk\} \{fin\} 0 0 \{first - 360 \* fin \* tdec\}\)\s*$} $deck]} {
+        error "supplytest: the Vvin line is not the sine that this test assumes"
+    }
+    if {![regexp -line {^Vcode\s+ncode\s+0\s+pwl\(([^)]*)\)} $deck - body]} {
+        error "supplytest: supply.sp has no NCODE PWL"
+    }
+    set points [lmap word $body {supplytest::number $word}]
+    set pi [expr {acos(-1)}]
+    set phase [expr {$first - 360.0 * $fin * $tdec}]
+    set rows {}
+    for {set k 0} {$k < 13} {incr k} {
+        set t [expr {$tdec + $k * $period}]
+        set vin [expr {$vpk * sin(2 * $pi * $fin * $t + $phase * $pi / 180.0)}]
+        set after [supplytest::code_at $points [expr {$t + 0.5e-9}]]
+        set before [supplytest::code_at $points [expr {$t + $period - 0.5e-9}]]
+        lappend rows [list [supplytest::ideal $vin] $after $before \
+            [expr {[supplytest::threshold_distance $vin] >= 0.020}]]
+    }
+    return $rows
+} -result {{5 5 5 1} {7 7 7 1} {8 8 8 1} {6 6 6 1} {3 3 3 1} {1 1 1 1} {0 0 0 1} {2 2 2 1} {5 5 5 1} {7 7 7 1} {8 8 8 1} {6 6 6 1} {3 3 3 1}}
+
+test supply-thermometer "D1 to D8 are a thermometer code of NCODE" -body {
+    set deck [supplytest::deck]
+    set levels {}
+    for {set k 1} {$k <= 8} {incr k} {
+        if {![regexp -line "^Bd$k\\s+d$k\\s+0\\s+v = v\\(ncode\\) > (\\S+) \\? \\{vdd\\} : 0\\s*\$" $deck - level]} {
+            error "supplytest: Bd$k is not a comparator on NCODE"
+        }
+        lappend levels $level
+    }
+    return $levels
+} -result {0.5 1.5 2.5 3.5 4.5 5.5 6.5 7.5}
+
+test supply-decision "the code is decided on the 50 % point of PH1's fall" -body {
+    set deck [supplytest::deck]
+    foreach name {period edge gap tdec} {
+        set $name [supplytest::param $deck $name]
+    }
+    format %.3g [expr {($period / 2 - $gap - $edge / 2 - $tdec) * 1e9}]
+} -result 0
+
+# ----------------------------------------------------------------------------
+#  Post step
+# ----------------------------------------------------------------------------
+
+proc supplytest::log {{changes {}}} {
+    set figures [dict create idd_ma 0.52 margin_devices 2 margin_tail 110 margin_gain2_c1 70]
+    foreach k {6 7 8 9 10 11 12 13} {
+        dict set figures vin_cm_$k 0.40
+        dict set figures vout_cm_$k 0.60
+    }
+    set lines [list "Circuit: supply" "conversions_run = 13"]
+    dict for {name value} [dict merge $figures $changes] {
+        if {$name eq "margin_devices"} {
+            lappend lines "$name = $value"
+        } else {
+            lappend lines [format "%-20s=  %.6e" $name $value]
+        }
+    }
+    join $lines \n
+}
+
+proc supplytest::failure {log} {
+    if {![catch {supply::report $log} message]} { return passed }
+    lindex [split $message \n] end
+}
+
+test supply-passes "a log on its targets passes and prints the margin" -body {
+    lindex [split [supply::report [supplytest::log]] \n] end
+} -result {margin_min_mv = 70.00}
+
+foreach {name kind target} {vout_cm output 0.60 vin_cm input 0.40} {
+    foreach {offset sense} {0.011 above -0.011 below} {
+        test supply-$name-off-$sense "$kind common mode 11 mV $sense its target fails" -body {
+            supplytest::failure [supplytest::log [list ${name}_13 [expr {$target + $offset}]]]
+        } -result "supply: the 13 $kind common mode is more than 10.0 mV from its target"
+    }
+    foreach {offset sense} {0.009 above -0.009 below} {
+        test supply-$name-near-$sense "$kind common mode 9 mV $sense its target passes" -body {
+            supplytest::failure [supplytest::log [list ${name}_6 [expr {$target + $offset}]]]
+        } -result passed
+    }
+}
+
+test supply-no-current "a log without idd_ma fails" -body {
+    supplytest::failure [regsub -line {^idd_ma .*$} [supplytest::log] ""]
+} -result {supply: the log has no idd_ma line}
+
+test supply-garbled-current "a garbled idd_ma fails" -body {
+    supplytest::failure [string map {"5.200000e-01" "5.2#e-01"} [supplytest::log]]
+} -result {supply: 'idd_ma              =  5.2#e-01' is not 'idd_ma = number'}
+
+test supply-negative-current "a current into VDD fails" -body {
+    supplytest::failure [supplytest::log {idd_ma -0.52}]
+} -result {supply: idd_ma = -5.200000e-01 is not a current drawn from VDD}
+
+test supply-missing-cm "a lost common-mode line fails" -body {
+    supplytest::failure [regsub -line {^vout_cm_9 .*$} [supplytest::log] ""]
+} -result {supply: the log has no vout_cm_9 line}
+
+test supply-command-no-log "the command fails without a log" -setup {
+    set saved [array get ::env]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    set ::env(SUPPLY_LOG) [file join $root tests cases no_such.log]
+} -body {
+    list [catch {exec tclsh [file join $root bench supply_post.tcl]} message] \
+        [string match "*no_such.log*" $message]
+} -cleanup {
+    unset -nocomplain ::env(SUPPLY_LOG)
+    array set ::env $saved
+} -result {1 1}
