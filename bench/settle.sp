@@ -112,10 +112,10 @@ set wr_vecnames
 * ----------------------------------------------------------------------------
 *  Seven conversions
 * ----------------------------------------------------------------------------
-* The 0.05 ns step keeps the 0.5 mV band resolved on the steepest part of
-* the step.
+* Steps are held to 0.25 ns.  At tt on the schematic, 0.05 ns moved the
+* settling time by 0.04 ns and took three times as long.
 
-tran 0.05n 998.2n
+tran 0.05n 998.2n 0 0.25n
 let vod = v(voutp) - v(voutn)
 let out_cm = (v(voutp) + v(voutn)) / 2
 let in_cm = (v(xdut.sump) + v(xdut.sumn)) / 2

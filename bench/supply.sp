@@ -98,7 +98,7 @@ set numdgt = 8
 *  Thirteen conversions
 * ----------------------------------------------------------------------------
 
-tran 0.05n 1300n
+tran 0.05n 1300n 0 0.25n
 let out_cm = (v(voutp) + v(voutn)) / 2
 let in_cm = (v(xdut.sump) + v(xdut.sumn)) / 2
 echo "conversions_run = 13"

@@ -318,7 +318,7 @@ test settle-command-no-input "the command fails with neither file named nor SIGN
 # on the same netlists at tt, so tau = 1 / (2 pi f_c) = 3.146 ns and
 # ln(1000) tau = 21.73 ns.  With the 2.0 ns of slewing that the post step
 # prints for the later step, the single-pole estimate is 23.73 ns against
-# the 22.07 ns figure.  The common modes of that run are off their targets,
+# the 22.03 ns figure.  The common modes of that run are off their targets,
 # so the figure is read from the failure text.  A ratio inside 0.75 to 1.33
 # catches a factor of 2 either way.
 
@@ -336,4 +336,4 @@ test settle-hand-estimate "the tt figure agrees with slew time plus ln(1000) tau
     set estimate [expr {$slewing + log(1000.0) * $tau}]
     list [format %.2f $figure] [format %.2f $estimate] \
          [expr {$figure / $estimate > 0.75 && $figure / $estimate < 1.33}]
-} -result {22.07 23.73 1}
+} -result {22.03 23.73 1}
