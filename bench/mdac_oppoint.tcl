@@ -34,7 +34,35 @@ proc mdac::common_modes {text labels tag} {
     list $lines $off
 }
 
-# Least Vds - Vdsat over the devices that the deck printed as margin_NAME,
+# margin_DEVICE lines, in mV, from the table of a "show n : vds vdss" and the
+# extracted netlist: every device of the op-amp, one with a terminal on a
+# net of xota, but its dummies and its nulling devices on R1 and R2
+proc mdac::margin_lines {log netlist tag} {
+    set devices [oppoint::devices $netlist yc_mdac3 $tag]
+    set points [oppoint::operating_points $log xdut $tag]
+    set lines {}
+    dict for {device nets} $devices {
+        if {[lsearch -glob $nets xota.*] < 0} { continue }
+        lassign $nets drain gate source
+        if {$drain eq $source} { continue }
+        if {[lsearch -exact {xota.r1 xota.r2} $drain] >= 0 || [lsearch -exact {xota.r1 xota.r2} $source] >= 0} {
+            continue
+        }
+        foreach name {vds vdss} {
+            if {![dict exists $points $device $name]} {
+                error "$tag: the log has no $name of $device"
+            }
+        }
+        set margin [expr {([dict get $points $device vds] - [dict get $points $device vdss]) * 1e3}]
+        lappend lines [format "margin_%s = %.3f" $device $margin]
+    }
+    if {[llength $lines] == 0} {
+        error "$tag: the netlist has no device of the op-amp"
+    }
+    linsert $lines 0 "margin_devices = [llength $lines]"
+}
+
+# Least Vds - Vdsat over the devices that the log holds as margin_NAME,
 # in mV.  margin_devices gives their count, so a lost line fails.
 proc mdac::least_margin {text tag} {
     set count [oppoint::figure $text margin_devices $tag]

@@ -165,11 +165,12 @@ proc settle::report {log wave} {
 # ----------------------------------------------------------------------------
 #  Command line
 # ----------------------------------------------------------------------------
-# The log and waveform are read from SETTLE_LOG and SETTLE_WAVE where those
-# are set, else from run.log and settle_wave.txt in $SIGNOFF_DIR.
+# The log, waveform and extracted netlist are read from SETTLE_LOG,
+# SETTLE_WAVE and SETTLE_NETLIST where those are set, else from run.log,
+# settle_wave.txt and cells.spice in $SIGNOFF_DIR.
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    foreach {name file} {SETTLE_LOG run.log SETTLE_WAVE settle_wave.txt} {
+    foreach {name file} {SETTLE_LOG run.log SETTLE_WAVE settle_wave.txt SETTLE_NETLIST cells.spice} {
         if {[info exists env($name)]} {
             set path($name) $env($name)
         } elseif {[info exists env(SIGNOFF_DIR)]} {
@@ -180,13 +181,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
     }
     if {[catch {
-        set texts {}
-        foreach name {SETTLE_LOG SETTLE_WAVE} {
+        foreach name {SETTLE_LOG SETTLE_WAVE SETTLE_NETLIST} {
             set handle [open $path($name) r]
-            lappend texts [read $handle]
+            set text($name) [read $handle]
             close $handle
         }
-        puts [settle::report {*}$texts]
+        set log "$text(SETTLE_LOG)\n[join [mdac::margin_lines $text(SETTLE_LOG) $text(SETTLE_NETLIST) settle] \n]"
+        puts [settle::report $log $text(SETTLE_WAVE)]
     } message]} {
         puts stderr $message
         exit 1

@@ -118,26 +118,10 @@ end
 * ----------------------------------------------------------------------------
 *  Margins at the end of the run
 * ----------------------------------------------------------------------------
-* The op-amp's tail and its three cascoded stacks, in mV, with the outputs
-* holding the last residue.
+* With the outputs holding the last residue.  The post step picks the
+* op-amp's devices out of this table by their nets.
 
-echo "margin_devices = 13"
-let margin_tail = (@n.xdut.xota.xtail.xm1.nsg13_lv_pmos[vds] - @n.xdut.xota.xtail.xm1.nsg13_lv_pmos[vdss]) * 1e3
-let margin_load1_1 = (@n.xdut.xota.xload1.xm1.nsg13_lv_nmos[vds] - @n.xdut.xota.xload1.xm1.nsg13_lv_nmos[vdss]) * 1e3
-let margin_load1_2 = (@n.xdut.xota.xload1.xm2.nsg13_lv_nmos[vds] - @n.xdut.xota.xload1.xm2.nsg13_lv_nmos[vdss]) * 1e3
-let margin_load1_c1 = (@n.xdut.xota.xload1.xmc1.nsg13_lv_nmos[vds] - @n.xdut.xota.xload1.xmc1.nsg13_lv_nmos[vdss]) * 1e3
-let margin_load1_c2 = (@n.xdut.xota.xload1.xmc2.nsg13_lv_nmos[vds] - @n.xdut.xota.xload1.xmc2.nsg13_lv_nmos[vdss]) * 1e3
-let margin_gain2_1 = (@n.xdut.xota.xgain2.xm1.nsg13_lv_nmos[vds] - @n.xdut.xota.xgain2.xm1.nsg13_lv_nmos[vdss]) * 1e3
-let margin_gain2_2 = (@n.xdut.xota.xgain2.xm2.nsg13_lv_nmos[vds] - @n.xdut.xota.xgain2.xm2.nsg13_lv_nmos[vdss]) * 1e3
-let margin_gain2_c1 = (@n.xdut.xota.xgain2.xmc1.nsg13_lv_nmos[vds] - @n.xdut.xota.xgain2.xmc1.nsg13_lv_nmos[vdss]) * 1e3
-let margin_gain2_c2 = (@n.xdut.xota.xgain2.xmc2.nsg13_lv_nmos[vds] - @n.xdut.xota.xgain2.xmc2.nsg13_lv_nmos[vdss]) * 1e3
-let margin_load2_1 = (@n.xdut.xota.xload2.xm1.nsg13_lv_pmos[vds] - @n.xdut.xota.xload2.xm1.nsg13_lv_pmos[vdss]) * 1e3
-let margin_load2_2 = (@n.xdut.xota.xload2.xm2.nsg13_lv_pmos[vds] - @n.xdut.xota.xload2.xm2.nsg13_lv_pmos[vdss]) * 1e3
-let margin_load2_c1 = (@n.xdut.xota.xload2.xmc1.nsg13_lv_pmos[vds] - @n.xdut.xota.xload2.xmc1.nsg13_lv_pmos[vdss]) * 1e3
-let margin_load2_c2 = (@n.xdut.xota.xload2.xmc2.nsg13_lv_pmos[vds] - @n.xdut.xota.xload2.xmc2.nsg13_lv_pmos[vdss]) * 1e3
-print margin_tail margin_load1_1 margin_load1_2 margin_load1_c1 margin_load1_c2
-print margin_gain2_1 margin_gain2_2 margin_gain2_c1 margin_gain2_c2
-print margin_load2_1 margin_load2_2 margin_load2_c1 margin_load2_c2
+show n : vds vdss
 .endc
 
 .end

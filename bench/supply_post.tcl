@@ -25,23 +25,29 @@ proc supply::report {log} {
 # ----------------------------------------------------------------------------
 #  Command line
 # ----------------------------------------------------------------------------
-# The log is read from SUPPLY_LOG where that is set, else from
-# $SIGNOFF_DIR/run.log.
+# The log and the extracted netlist are read from SUPPLY_LOG and
+# SUPPLY_NETLIST where those are set, else from run.log and cells.spice in
+# $SIGNOFF_DIR.
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[info exists env(SUPPLY_LOG)]} {
-        set path $env(SUPPLY_LOG)
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) run.log]
-    } else {
-        puts stderr "supply: neither SUPPLY_LOG nor SIGNOFF_DIR is set"
-        exit 1
+    foreach {name file} {SUPPLY_LOG run.log SUPPLY_NETLIST cells.spice} {
+        if {[info exists env($name)]} {
+            set path($name) $env($name)
+        } elseif {[info exists env(SIGNOFF_DIR)]} {
+            set path($name) [file join $env(SIGNOFF_DIR) $file]
+        } else {
+            puts stderr "supply: neither $name nor SIGNOFF_DIR is set"
+            exit 1
+        }
     }
     if {[catch {
-        set handle [open $path r]
-        set text [read $handle]
-        close $handle
-        puts [supply::report $text]
+        foreach name {SUPPLY_LOG SUPPLY_NETLIST} {
+            set handle [open $path($name) r]
+            set text($name) [read $handle]
+            close $handle
+        }
+        set log "$text(SUPPLY_LOG)\n[join [mdac::margin_lines $text(SUPPLY_LOG) $text(SUPPLY_NETLIST) supply] \n]"
+        puts [supply::report $log]
     } message]} {
         puts stderr $message
         exit 1

@@ -242,15 +242,35 @@ test settle-wave-short "a waveform that stops before the last PH2 ends fails" -b
 #  Command line
 # ----------------------------------------------------------------------------
 
-proc settletest::run {log wave} {
+proc settletest::run {log wave {netlist ""}} {
+    if {$netlist eq ""} { set netlist [file join $::root tests cases mdac_margin.spice] }
     set saved [array get ::env]
     unset -nocomplain ::env(SIGNOFF_DIR)
     set ::env(SETTLE_LOG) $log
     set ::env(SETTLE_WAVE) $wave
+    set ::env(SETTLE_NETLIST) $netlist
     set code [catch {exec tclsh [file join $::root bench settle_post.tcl]} message]
-    unset -nocomplain ::env(SETTLE_LOG) ::env(SETTLE_WAVE)
+    unset -nocomplain ::env(SETTLE_LOG) ::env(SETTLE_WAVE) ::env(SETTLE_NETLIST)
     array set ::env $saved
     list $code [lindex [split $message \n] end]
+}
+
+# Log as the deck prints it: the figures without margins, then the table of
+# a "show n : vds vdss" over the devices of tests/cases/mdac_margin.spice,
+# with the tail at 90 mV and the cascode at 60 mV of margin
+proc settletest::deck_log {{changes {}}} {
+    set lines {}
+    foreach line [split [settletest::log $changes] \n] {
+        if {![string match margin_* $line]} { lappend lines $line }
+    }
+    lappend lines \
+        "     device n.xdut.x1.nsg13_lv_pm n.xdut.x2.nsg13_lv_nm n.xdut.x3.nsg13_lv_nm" \
+        "        vds                   0.3                  0.25                 0.001" \
+        "       vdss                  0.21                  0.19                  0.05" \
+        "     device n.xdut.x4.nsg13_lv_pm n.xdut.x5.nsg13_lv_nm" \
+        "        vds                   0.0                  0.01" \
+        "       vdss                  0.05                  0.05"
+    join $lines \n
 }
 
 proc settletest::write {name text} {
@@ -262,7 +282,7 @@ proc settletest::write {name text} {
 }
 
 test settle-command "the command prints the figure from its files" -setup {
-    set log [settletest::write settle_run.log [settletest::log]]
+    set log [settletest::write settle_run.log [settletest::deck_log]]
     set wave [settletest::write settle_wave.txt \
         [settletest::wave [settletest::shape 1 3e-9] [settletest::shape -1 3e-9]]]
 } -body {
@@ -282,7 +302,7 @@ test settle-command-no-log "the command fails without a log" -setup {
 } -result {1 1}
 
 test settle-command-no-wave "the command fails without a waveform" -setup {
-    set log [settletest::write settle_run.log [settletest::log]]
+    set log [settletest::write settle_run.log [settletest::deck_log]]
 } -body {
     lassign [settletest::run $log [file join $root tests cases no_such_wave.txt]] code message
     list $code [string match "*no_such_wave.txt*" $message]
@@ -291,7 +311,7 @@ test settle-command-no-wave "the command fails without a waveform" -setup {
 } -result {1 1}
 
 test settle-command-cm-off "the command exits non-zero on a common mode 11 mV off" -setup {
-    set log [settletest::write settle_run.log [settletest::log {vin_cm_pos 0.389}]]
+    set log [settletest::write settle_run.log [settletest::deck_log {vin_cm_pos 0.389}]]
     set wave [settletest::write settle_wave.txt \
         [settletest::wave [settletest::shape 1 3e-9] [settletest::shape -1 3e-9]]]
 } -body {
@@ -300,9 +320,48 @@ test settle-command-cm-off "the command exits non-zero on a common mode 11 mV of
     file delete $log $wave
 } -result {1 {settle: the pos input common mode is more than 10.0 mV from its target}}
 
+test settle-command-margin "the command reads the op-amp's margins from the table, dummies and nulls left out" -setup {
+    set log [settletest::write settle_run.log [settletest::deck_log]]
+    set wave [settletest::write settle_wave.txt \
+        [settletest::wave [settletest::shape 1 3e-9] [settletest::shape -1 3e-9]]]
+} -body {
+    set saved [array get ::env]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env [list SETTLE_LOG $log SETTLE_WAVE $wave \
+                         SETTLE_NETLIST [file join $root tests cases mdac_margin.spice]]
+    catch {exec tclsh [file join $root bench settle_post.tcl]} message
+    unset -nocomplain ::env(SETTLE_LOG) ::env(SETTLE_WAVE) ::env(SETTLE_NETLIST)
+    array set ::env $saved
+    list [regexp -line {^margin_min_mv = (\S+)$} $message - margin] $margin \
+         [regexp {least margin of the tail and cascode stacks on x2} $message]
+} -cleanup {
+    file delete $log $wave
+} -result {1 60.00 1}
+
+test settle-command-no-netlist "the command fails without the extracted netlist" -setup {
+    set log [settletest::write settle_run.log [settletest::deck_log]]
+    set wave [settletest::write settle_wave.txt \
+        [settletest::wave [settletest::shape 1 3e-9] [settletest::shape -1 3e-9]]]
+} -body {
+    lassign [settletest::run $log $wave [file join $root tests cases no_such.spice]] code message
+    list $code [string match "*no_such.spice*" $message]
+} -cleanup {
+    file delete $log $wave
+} -result {1 1}
+
+test settle-command-device-lost "a device of the op-amp missing from the table fails" -setup {
+    set log [settletest::write settle_run.log [regsub {n.xdut.x2.nsg13_lv_nm} [settletest::deck_log] {n.xdut.x9.nsg13_lv_nm}]]
+    set wave [settletest::write settle_wave.txt \
+        [settletest::wave [settletest::shape 1 3e-9] [settletest::shape -1 3e-9]]]
+} -body {
+    settletest::run $log $wave
+} -cleanup {
+    file delete $log $wave
+} -result {1 {settle: the log has no vds of x2}}
+
 test settle-command-no-input "the command fails with neither file named nor SIGNOFF_DIR" -setup {
     set saved [array get ::env]
-    unset -nocomplain ::env(SIGNOFF_DIR) ::env(SETTLE_LOG) ::env(SETTLE_WAVE)
+    unset -nocomplain ::env(SIGNOFF_DIR) ::env(SETTLE_LOG) ::env(SETTLE_WAVE) ::env(SETTLE_NETLIST)
 } -body {
     list [catch {exec tclsh [file join $root bench settle_post.tcl]} message] $message
 } -cleanup {

@@ -175,10 +175,42 @@ test supply-command-no-log "the command fails without a log" -setup {
     set saved [array get ::env]
     unset -nocomplain ::env(SIGNOFF_DIR)
     set ::env(SUPPLY_LOG) [file join $root tests cases no_such.log]
+    set ::env(SUPPLY_NETLIST) [file join $root tests cases mdac_margin.spice]
 } -body {
     list [catch {exec tclsh [file join $root bench supply_post.tcl]} message] \
         [string match "*no_such.log*" $message]
 } -cleanup {
-    unset -nocomplain ::env(SUPPLY_LOG)
+    unset -nocomplain ::env(SUPPLY_LOG) ::env(SUPPLY_NETLIST)
     array set ::env $saved
 } -result {1 1}
+
+# The deck prints no margins but a table, which the command reads with the
+# netlist: the tail at 90 mV, the cascode at 60 mV, the rest left out
+test supply-command-margin "the command takes the op-amp's margins from the table and the netlist" -setup {
+    set lines {}
+    foreach line [split [supplytest::log] \n] {
+        if {![string match margin_* $line]} { lappend lines $line }
+    }
+    lappend lines \
+        "     device n.xdut.x1.nsg13_lv_pm n.xdut.x2.nsg13_lv_nm n.xdut.x3.nsg13_lv_nm" \
+        "        vds                   0.3                  0.25                 0.001" \
+        "       vdss                  0.21                  0.19                  0.05" \
+        "     device n.xdut.x4.nsg13_lv_pm n.xdut.x5.nsg13_lv_nm" \
+        "        vds                   0.0                  0.01" \
+        "       vdss                  0.05                  0.05"
+    set path [file join [tcltest::temporaryDirectory] supply_run.log]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    set saved [array get ::env]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    set ::env(SUPPLY_LOG) $path
+    set ::env(SUPPLY_NETLIST) [file join $root tests cases mdac_margin.spice]
+} -body {
+    list [catch {exec tclsh [file join $root bench supply_post.tcl]} message] \
+         [lindex [split $message \n] end]
+} -cleanup {
+    unset -nocomplain ::env(SUPPLY_LOG) ::env(SUPPLY_NETLIST)
+    array set ::env $saved
+    file delete $path
+} -result {0 {margin_min_mv = 60.00}}
