@@ -14,7 +14,7 @@ Output common-mode recovery of yc_ota and yc_cmfb from outputs at VDD
 .param cin    = 165f
 .param cmfb0  = 0
 
-Xota  inp  inn  outp outn cmfb cmc cmc vbp ibias vdd 0 yc_ota
+Xota  inp  inn  outp outn cmfb cmc cmc vbp ibias 0 vdd 0 yc_ota
 Xcmfb outp outn vcm  vbp  cmfb ph1 ph2 vdd 0 yc_cmfb
 
 * ----------------------------------------------------------------------------

@@ -30,7 +30,7 @@ Loop gains of the amplify phase, assembled from the extracted cells
 * the P side closes the loop from OUTP.  Each probe is a series source from
 * the driving node to the loaded node and a shunt source into the loaded node.
 
-Xota    sumn sump ap an cmfb cmco cmci vbp ibias vdd 0 yc_ota
+Xota    sumn sump ap an cmfb cmco cmci vbp ibias 0 vdd 0 yc_ota
 Vip     bp      ap      dc 0 ac 0
 Vin     bn      an      dc 0 ac 0
 Iip     0       bp      dc 0 ac 0

@@ -7,7 +7,7 @@ Open-loop gain, unity-gain frequency and operating point of the extracted op-amp
 .param vcm   = 0.60
 .param kcm   = 1000
 
-Xota inp inn outp outn cmfb cmc cmc vbp ibias vdd 0 yc_ota
+Xota inp inn outp outn cmfb cmc cmc vbp ibias 0 vdd 0 yc_ota
 
 * ----------------------------------------------------------------------------
 *  Supplies and references

@@ -30,7 +30,7 @@ Vph2 ph2  0 dc {vdd}
 * in the ota bench.  All of them are open at every analysis frequency.
 
 .subckt cmloop A B VDD VCM VCMI PH1 PH2
-Xota  INP  INN  OUTP OUTN B CMC CMC VBP IBIAS VDD 0 yc_ota
+Xota  INP  INN  OUTP OUTN B CMC CMC VBP IBIAS 0 VDD 0 yc_ota
 Xcmfb OUTP OUTN VCM  VBP  A PH1 PH2 VDD 0 yc_cmfb
 Ibias VDD IBIAS dc 10u
 Cfp   OUTP INN {cf}

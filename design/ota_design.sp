@@ -25,7 +25,7 @@ Vcm vcmref 0 dc {vcm}
 * keeps the input common mode at VCMI as in the MDAC.
 
 .subckt openloop OUTP OUTN INP INN VDD VCMREF cl=0.4p
-Xota INP INN OUTP OUTN CMFB CMC_OUT CMC_IN VBP IBIAS VDD 0 yc_ota
+Xota INP INN OUTP OUTN CMFB CMC_OUT CMC_IN VBP IBIAS 0 VDD 0 yc_ota
 Vcmc CMC_OUT CMC_IN dc 0
 Ibias VDD IBIAS dc 10u
 Lfbp OUTP shp 1G
@@ -50,7 +50,7 @@ Xb outpb outnb inpb innb vdd vcmref openloop cl=0.6p
 * Cf is driven from test sources and each output carries Cf in series with
 * Cs + Cp in its place, so the loop gain is (V(OUTP) - V(OUTN)) / V(test).
 
-Xc INPC INNC OUTPC OUTNC CMFBC CMCC CMCC VBPC IBIASC vdd 0 yc_ota
+Xc INPC INNC OUTPC OUTNC CMFBC CMCC CMCC VBPC IBIASC 0 vdd 0 yc_ota
 Ibiasc vdd IBIASC dc 10u
 Lfcp OUTPC shcp 1G
 Vshcp shcp INNC dc {vcm - vcmi}
@@ -74,7 +74,7 @@ Ecmfbc CMFBC 0 value={max(0, min(1.2, 1e4 * ((v(OUTPC) + v(OUTNC)) / 2 - v(vcmre
 *  First-stage common-mode loop, series voltage probe at CMC_OUT
 * ----------------------------------------------------------------------------
 
-Xd INPD INND OUTPD OUTND CMFBD CMOD CMID VBPD IBIASD vdd 0 yc_ota
+Xd INPD INND OUTPD OUTND CMFBD CMOD CMID VBPD IBIASD 0 vdd 0 yc_ota
 Vprobe CMOD CMID dc 0 ac 1
 Ibiasd vdd IBIASD dc 10u
 Lfdp OUTPD shdp 1G

@@ -3,6 +3,7 @@
 * ============================================================================
 * Every instance is a library cell.  The P top plates are the op-amp's INN and
 * the N top plates its INP, so Cf of the P side closes the loop from OUTP.
+* PH1 resets the op-amp's first stage while its outputs are held at VCM.
 * Units 9 and 10 of each side are Cf.  AGG, the array's aggressor channel,
 * carries PH2.
 
@@ -18,7 +19,7 @@ Xarray   SUMP SUMP SUMP SUMP SUMP SUMP SUMP SUMP SUMP SUMP
 +        BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 CFP CFP
 +        BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8 CFN CFN
 +        VCM PH2 yc_caparray
-Xota     SUMN SUMP VOUTP VOUTN CMFB CMC CMC VBP IBIAS VDD VSS yc_ota
+Xota     SUMN SUMP VOUTP VOUTN CMFB CMC CMC VBP IBIAS PH1 VDD VSS yc_ota
 Xcmfb    VOUTP VOUTN VCM VBP CMFB PH1 PH2 VDD VSS yc_cmfb
 
 * ----------------------------------------------------------------------------

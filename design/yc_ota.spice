@@ -62,6 +62,11 @@ XC2 D2 C X2 B sg13_lv_pmos w=4.5u l=0.3u ng=1 m=44
 X1 D1 G S B sg13_lv_pmos w=3.94u l=0.5u ng=1 m=2
 .ends
 
+* yc_stack type nmos w 2.0 l 0.3 fingers1 2 fingers2 0
+.subckt ota_reset G S D1 B
+X1 D1 G S B sg13_lv_nmos w=2.0u l=0.3u ng=1 m=2
+.ends
+
 * yc_stack type nmos w 2.0 l 1.0 fingers1 2 fingers2 0
 .subckt ota_null G S D1 B
 X1 D1 G S B sg13_lv_nmos w=2.0u l=1.0u ng=1 m=2
@@ -124,7 +129,7 @@ X1 D1 G S B sg13_lv_nmos w=1.6u l=0.3u ng=1 m=2
 X1 D1 G S B sg13_lv_pmos w=1.6u l=2.0u ng=1 m=2
 .ends
 
-.subckt yc_ota INP INN OUTP OUTN CMFB CMC_OUT CMC_IN VBP IBIAS VDD VSS
+.subckt yc_ota INP INN OUTP OUTN CMFB CMC_OUT CMC_IN VBP IBIAS RST VDD VSS
 * bias
 Xnref   NB NB VSS VSS ota_bias_nref
 Xncas   IBIAS NB IBIAS VSS ota_bias_ncas
@@ -146,6 +151,9 @@ Xrepp   VBP VDD VBP VDD ota_repp
 Xtail   VBT VDD TAIL VDD ota_tail
 Xpair   INP INN X1 X2 TAIL VDD ota_pair
 Xload1  CMC_IN VCN VSS X1 X2 VSS ota_load1
+* RST joins the first-stage outputs while the outputs are held, so that no
+* residue is carried into the next amplify phase
+Xreset  RST X1 X2 VSS ota_reset
 * first-stage common-mode loop
 Xcmpa   X1 VREF CMD CMC_OUT CMT VDD ota_cmpair
 Xcmpb   X2 VREF CMD CMC_OUT CMT VDD ota_cmpair

@@ -30,9 +30,9 @@ XDNX VSS   VSS   VSS VSS sg13_lv_nmos w=2.0u l=0.3u ng=1 m=4
 XDPX VDD   VDD   VDD VDD sg13_lv_pmos w=4.0u l=0.3u ng=1 m=4
 .ends
 
-* yc_switch kind n wn 2.5 fingers_n 8 driver_wn 2.0 driver_wp 4.0
+* yc_switch kind n wn 2.5 fingers_n 2 driver_wn 2.0 driver_wp 4.0
 .subckt yc_switch_ntop A B EN VDD VSS
-XN   B     ENBUF A   VSS sg13_lv_nmos w=2.5u l=0.3u ng=1 m=8
+XN   B     ENBUF A   VSS sg13_lv_nmos w=2.5u l=0.3u ng=1 m=2
 XDN1 ENB   EN    VSS VSS sg13_lv_nmos w=2.0u l=0.3u ng=1 m=2
 XDP1 ENB   EN    VDD VDD sg13_lv_pmos w=4.0u l=0.3u ng=1 m=2
 XDN2 ENBUF ENB   VSS VSS sg13_lv_nmos w=2.0u l=0.3u ng=1 m=2

@@ -6,5 +6,5 @@
 
 source [file join [file dirname [info script]] build.tcl]
 source [file join $root lib yc_mdac3.tcl]
-yc_build yc_mdac3 yc_mdac3 {{ptap VSS 37} {ntap VDD 33}}
+yc_build yc_mdac3 yc_mdac3 {{ptap VSS 38} {ntap VDD 33}}
 quit -noprompt

@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] yc_switch.tcl]
 namespace eval yc::bank {
     variable l         0.3
     variable driver    {2.0 4.0 2}
-    variable sizes     {tg {3.0 4 4.0 8} p {0 0 4.0 8} n {2.0 4 0 0} ntop {2.5 8 0 0}}
+    variable sizes     {tg {3.0 4 4.0 8} p {0 0 4.0 8} n {2.0 4 0 0} ntop {2.5 2 0 0}}
     variable gate_w    {inv {2.0 4.0} nor2 {2.0 6.0}}
     variable order     {7 5 3 1 F 2 4 6 8 T}
     variable ports     {B1 B2 B3 B4 B5 B6 B7 B8 CF VIN VREFP VREFN VCM VCMI SUM VOUT

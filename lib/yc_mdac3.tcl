@@ -329,6 +329,7 @@ proc yc::mdac::plan {} {
     foreach net {VDD VSS} {
         dict lappend points(P) $net [list top [dict get $ota $net]]
     }
+    dict lappend points(P) PH1 [list top [dict get $ota RST]]
     dict lappend points(P) VBP [list top [dict get $cmfb VBP]] [list top [dict get $ota VBP]]
     dict lappend points(P) CMFB [list top [dict get $cmfb CMFB]] [list top [dict get $ota CMFB]]
     dict lappend points(P) CMC [list top [dict get $ota CMC_OUT]] [list top [dict get $ota CMC_IN]]

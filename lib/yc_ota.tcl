@@ -5,12 +5,12 @@
 source [file join [file dirname [info script]] yc_assemble.tcl]
 
 namespace eval yc::ota {
-    variable ports {INP INN OUTP OUTN CMFB CMC_OUT CMC_IN VBP IBIAS VDD VSS}
+    variable ports {INP INN OUTP OUTN CMFB CMC_OUT CMC_IN VBP IBIAS RST VDD VSS}
 
     # pins on the lower edge, um, under the NMOS column; VSS lies between
     # the inputs, which the MDAC takes to its summing nodes
     variable pins {INN 22.0 VSS 24.0 INP 26.0 OUTP 30.0 OUTN 31.0 VBP 35.0 CMFB 36.0
-                   IBIAS 40.0 CMC_OUT 43.0 CMC_IN 44.0 VDD 48.0}
+                   IBIAS 40.0 CMC_OUT 43.0 CMC_IN 44.0 VDD 48.0 RST 52.0}
 }
 
 # ----------------------------------------------------------------------------
@@ -35,6 +35,8 @@ proc yc::ota::blocks {pair_l} {
                       {G VDD S X1 D1 R1 B VSS}] \
         [list null2   [list yc_stack type nmos w 2.0 l 1.0 fingers1 2 {*}$single] auto \
                       {G VDD S X2 D1 R2 B VSS}] \
+        [list reset   [list yc_stack type nmos w 2.0 l 0.3 fingers1 2 {*}$single] auto \
+                      {G RST S X1 D1 X2 B VSS}] \
         [list cmload  {yc_stack type nmos w 3.0 l 0.5 fingers1 4 fingers2 4 gates split} auto \
                       {G1 CMC_OUT G2 CMD S VSS D1 CMC_OUT D2 CMD B VSS}] \
         [list rep     [list yc_stack type nmos w 2.0 l 0.5 fingers1 2 {*}$single] auto \

@@ -125,13 +125,9 @@ proc sx::schematic {design name source {symbols ""}} {
     set ports [dict get $design $name ports]
     set lines [list [sx::banner $name.sch "generated from $source"]]
     lappend lines "T {Written by scripts/spice_xschem.tcl from $source, which is the source to edit.} -400 -300 0 0 0.25 0.25 {}"
-    set count 0
-    set column 0
-    set row 0
+    set placed {}
     foreach element [dict get $design $name elements] {
         lassign $element instance master nets params
-        set x [expr {$column * 300}]
-        set y [expr {$row * 300}]
         set pins [sx::kit_pins $master]
         if {$pins ne ""} {
             if {[llength $nets] != [llength $pins]} {
@@ -144,7 +140,7 @@ proc sx::schematic {design name source {symbols ""}} {
                 append attributes "\n$key=[dict get $params $key]"
             }
             append attributes "\nmodel=$master\nspiceprefix=X"
-            lappend lines [format "C {sg13g2_pr/%s.sym} %d %d 0 0 {%s\n}" $master $x $y $attributes]
+            set symbol [list "C {sg13g2_pr/%s.sym} %d %d 0 0 {%s\n}" $master $attributes]
         } else {
             if {[dict size $params] > 0} { sx::fail "$instance in $name passes parameters to $master" }
             set pins {}
@@ -178,18 +174,37 @@ proc sx::schematic {design name source {symbols ""}} {
             if {[llength $nets] != [llength $pins]} {
                 sx::fail "$instance in $name has [llength $nets] nets, $master has [llength $pins] ports"
             }
-            lappend lines [format "C {%s.sym} %d %d 0 0 {name=%s}" $master $x $y $instance]
+            set symbol [list "C {%s.sym} %d %d 0 0 {name=%s}" $master $instance]
         }
-        foreach net $nets pin $pins {
-            lassign $pin dx dy
-            lappend lines [sx::label [expr {$x + $dx}] [expr {$y + $dy}] $net [incr count]]
-        }
-        if {[incr column] == 6} {
-            set column 0
-            incr row
-        }
+        lappend placed [list $symbol $pins $nets]
     }
-    set y [expr {($row + 1) * 300 + 100}]
+
+    # six to a row, each row as tall as its tallest symbol's pins, so that
+    # no label lands on a pin of the row above or below
+    set count 0
+    set top 0
+    for {set first 0} {$first < [llength $placed]} {incr first 6} {
+        set row [lrange $placed $first [expr {$first + 5}]]
+        set reach 100
+        foreach item $row {
+            foreach pin [lindex $item 1] { set reach [expr {max($reach, abs([lindex $pin 1]))}] }
+        }
+        set y [expr {$top + $reach}]
+        set column 0
+        foreach item $row {
+            lassign $item symbol pins nets
+            set x [expr {$column * 300}]
+            lassign $symbol template master attribute
+            lappend lines [format $template $master $x $y $attribute]
+            foreach net $nets pin $pins {
+                lassign $pin dx dy
+                lappend lines [sx::label [expr {$x + $dx}] [expr {$y + $dy}] $net [incr count]]
+            }
+            incr column
+        }
+        set top [expr {$y + $reach + 100}]
+    }
+    set y [expr {$top + 100}]
     set index 0
     foreach port $ports {
         lappend lines [format "C {iopin.sym} -400 %d 0 0 {name=p%d lab=%s}" [expr {$y + 40 * $index}] [incr index] $port]

@@ -362,7 +362,7 @@ test rings-built-ota "the op-amp and the NMOS mirror pass, the op-amp with 15 p-
     close $handle
     set status [catch {exec bash [file join $root scripts rings.sh] yc_ota yc_mirror_n} output]
     list $declared $status [lsort [split $output \n]]
-} -result {{{ptap VSS 15} {ntap VDD 11}} 0 {{rings: yc_mirror_n: pass} {rings: yc_ota: pass}}}
+} -result {{{ptap VSS 16} {ntap VDD 11}} 0 {{rings: yc_mirror_n: pass} {rings: yc_ota: pass}}}
 
 test rings-ota-slot "a one-unit slot through one p-tap ring of the op-amp opens it" -body {
     set folder [file join $root build test_rings]

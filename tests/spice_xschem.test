@@ -172,7 +172,7 @@ test sx-external "a master from the symbol folder gets labels on its pins" -body
     set lines [sx::schematic $design top test [file join $root tests cases sx_symbols]]
     list [lsearch -inline -glob $lines "C {sx_leaf.sym}*"] \
          [lsearch -all -inline -glob $lines "C {lab_pin.sym}*"]
-} -result {{C {sx_leaf.sym} 0 0 0 0 {name=X1}} {{C {lab_pin.sym} -40 -20 0 0 {name=l1 lab=a}} {C {lab_pin.sym} 40 20 0 0 {name=l2 lab=b}}}}
+} -result {{C {sx_leaf.sym} 0 100 0 0 {name=X1}} {{C {lab_pin.sym} -40 80 0 0 {name=l1 lab=a}} {C {lab_pin.sym} 40 120 0 0 {name=l2 lab=b}}}}
 
 test sx-external-count "a wrong net count against a drawn symbol fails" -body {
     set design [sx::parse ".subckt top a\nX1 a sx_leaf\n.ends"]
@@ -190,13 +190,37 @@ test sx-external-bus "a bus pin of a drawn symbol takes one net per name" -body 
     set design [sx::parse ".subckt top a b c\nX1 a a b c sx_bus\n.ends"]
     set lines [sx::schematic $design top test [file join $root tests cases sx_symbols]]
     lsearch -all -inline -glob $lines "C {lab_pin.sym}*"
-} -result {{C {lab_pin.sym} -40 -20 0 0 {name=l1 lab=a,a,b}} {C {lab_pin.sym} 40 20 0 0 {name=l2 lab=c}}}
+} -result {{C {lab_pin.sym} -40 80 0 0 {name=l1 lab=a,a,b}} {C {lab_pin.sym} 40 120 0 0 {name=l2 lab=c}}}
 
 test sx-external-bus-count "a net too many for a bus pin fails" -body {
     set design [sx::parse ".subckt top a\nX1 a a a a a sx_bus\n.ends"]
     catch {sx::schematic $design top test [file join $root tests cases sx_symbols]} message
     set message
 } -result {spice_xschem: X1 in top has 5 nets, sx_bus has 4 ports}
+
+test sx-row-pitch "a tall symbol pushes the next row below its lowest pin, in both orders" -body {
+    set tall ".subckt tall [join [lmap k {1 2 3 4 5 6 7 8 9 10 11 12} { list p$k }] { }]\n.ends"
+    set result {}
+    foreach order {{tall short} {short tall}} {
+        set cards "$tall\n.subckt short a\n.ends\n.subckt top x\n"
+        foreach name $order {
+            for {set k 0} {$k < 6} {incr k} {
+                set nets [expr {$name eq "tall" ? [lrepeat 12 x] : "x"}]
+                append cards "X$name$k [join $nets { }] $name\n"
+            }
+        }
+        append cards ".ends"
+        set lines [sx::schematic [sx::parse $cards] top test]
+        set ys {}
+        foreach line [lsearch -all -inline -glob $lines "C {lab_pin.sym}*"] {
+            lappend ys [lindex $line 3]
+        }
+        # the lowest label of the first row lies above the highest of the second
+        lappend result [expr {[tcl::mathfunc::max {*}[lrange $ys 0 [expr {[lindex $order 0] eq "tall" ? 71 : 5}]]] \
+                              < [tcl::mathfunc::min {*}[lrange $ys [expr {[lindex $order 0] eq "tall" ? 72 : 6}] end]]}]
+    }
+    set result
+} -result {1 1}
 
 test sx-external-missing "a master with no symbol in the folder fails" -body {
     set design [sx::parse ".subckt top a\nX1 a sx_none\n.ends"]

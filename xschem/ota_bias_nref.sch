@@ -9,7 +9,7 @@ T {================================================
  ota_bias_nref.sch  generated from yc_ota.spice
 ================================================} -400 -400 0 0 0.3 0.3 {}
 T {Written by scripts/spice_xschem.tcl from yc_ota.spice, which is the source to edit.} -400 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1
 w=2.0u
 l=1.0u
 ng=1
@@ -17,10 +17,10 @@ m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=D1}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=S}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=B}
+C {lab_pin.sym} 20 70 0 0 {name=l1 lab=D1}
+C {lab_pin.sym} -20 100 0 0 {name=l2 lab=G}
+C {lab_pin.sym} 20 130 0 0 {name=l3 lab=S}
+C {lab_pin.sym} 20 100 0 0 {name=l4 lab=B}
 C {iopin.sym} -400 400 0 0 {name=p1 lab=G}
 C {iopin.sym} -400 440 0 0 {name=p2 lab=S}
 C {iopin.sym} -400 480 0 0 {name=p3 lab=D1}

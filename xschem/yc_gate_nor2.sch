@@ -9,7 +9,7 @@ T {==================================================
  yc_gate_nor2.sch  generated from yc_switch.spice
 ==================================================} -400 -400 0 0 0.3 0.3 {}
 T {Written by scripts/spice_xschem.tcl from yc_switch.spice, which is the source to edit.} -400 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNA
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNA
 w=2.0u
 l=0.3u
 ng=1
@@ -17,11 +17,11 @@ m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=Y}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNB
+C {lab_pin.sym} 20 70 0 0 {name=l1 lab=Y}
+C {lab_pin.sym} -20 100 0 0 {name=l2 lab=A}
+C {lab_pin.sym} 20 130 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 100 0 0 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MNB
 w=2.0u
 l=0.3u
 ng=1
@@ -29,11 +29,11 @@ m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=Y}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=B}
-C {lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPA
+C {lab_pin.sym} 320 70 0 0 {name=l5 lab=Y}
+C {lab_pin.sym} 280 100 0 0 {name=l6 lab=B}
+C {lab_pin.sym} 320 130 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 320 100 0 0 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MPA
 w=6.0u
 l=0.3u
 ng=1
@@ -41,11 +41,11 @@ m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 30 0 0 {name=l9 lab=X}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=A}
-C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=VDD}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPB
+C {lab_pin.sym} 620 130 0 0 {name=l9 lab=X}
+C {lab_pin.sym} 580 100 0 0 {name=l10 lab=A}
+C {lab_pin.sym} 620 70 0 0 {name=l11 lab=VDD}
+C {lab_pin.sym} 620 100 0 0 {name=l12 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MPB
 w=6.0u
 l=0.3u
 ng=1
@@ -53,11 +53,11 @@ m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 30 0 0 {name=l13 lab=Y}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=B}
-C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=X}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNX
+C {lab_pin.sym} 920 130 0 0 {name=l13 lab=Y}
+C {lab_pin.sym} 880 100 0 0 {name=l14 lab=B}
+C {lab_pin.sym} 920 70 0 0 {name=l15 lab=X}
+C {lab_pin.sym} 920 100 0 0 {name=l16 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MNX
 w=2.0u
 l=0.3u
 ng=1
@@ -65,11 +65,11 @@ m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VSS}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=VSS}
-C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPAX
+C {lab_pin.sym} 1220 70 0 0 {name=l17 lab=VSS}
+C {lab_pin.sym} 1180 100 0 0 {name=l18 lab=VSS}
+C {lab_pin.sym} 1220 130 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 1220 100 0 0 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=MPAX
 w=6.0u
 l=0.3u
 ng=1
@@ -77,11 +77,11 @@ m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=VDD}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=VDD}
-C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=VDD}
-C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MPBX
+C {lab_pin.sym} 1520 130 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 1480 100 0 0 {name=l22 lab=VDD}
+C {lab_pin.sym} 1520 70 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 1520 100 0 0 {name=l24 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPBX
 w=6.0u
 l=0.3u
 ng=1
@@ -89,10 +89,10 @@ m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 330 0 0 {name=l25 lab=Y}
-C {lab_pin.sym} -20 300 0 0 {name=l26 lab=Y}
-C {lab_pin.sym} 20 270 0 0 {name=l27 lab=Y}
-C {lab_pin.sym} 20 300 0 0 {name=l28 lab=VDD}
+C {lab_pin.sym} 20 430 0 0 {name=l25 lab=Y}
+C {lab_pin.sym} -20 400 0 0 {name=l26 lab=Y}
+C {lab_pin.sym} 20 370 0 0 {name=l27 lab=Y}
+C {lab_pin.sym} 20 400 0 0 {name=l28 lab=VDD}
 C {iopin.sym} -400 700 0 0 {name=p1 lab=A}
 C {iopin.sym} -400 740 0 0 {name=p2 lab=B}
 C {iopin.sym} -400 780 0 0 {name=p3 lab=Y}

@@ -9,7 +9,7 @@ T {==================================================
  yc_switch_tg.sch  generated from yc_switch.spice
 ==================================================} -400 -400 0 0 0.3 0.3 {}
 T {Written by scripts/spice_xschem.tcl from yc_switch.spice, which is the source to edit.} -400 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN
 w=3.0u
 l=0.3u
 ng=1
@@ -17,11 +17,11 @@ m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=B}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=EN}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=A}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP
+C {lab_pin.sym} 20 70 0 0 {name=l1 lab=B}
+C {lab_pin.sym} -20 100 0 0 {name=l2 lab=EN}
+C {lab_pin.sym} 20 130 0 0 {name=l3 lab=A}
+C {lab_pin.sym} 20 100 0 0 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=MP
 w=4.0u
 l=0.3u
 ng=1
@@ -29,11 +29,11 @@ m=8
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 30 0 0 {name=l5 lab=B}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=ENB}
-C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=A}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MDN
+C {lab_pin.sym} 320 130 0 0 {name=l5 lab=B}
+C {lab_pin.sym} 280 100 0 0 {name=l6 lab=ENB}
+C {lab_pin.sym} 320 70 0 0 {name=l7 lab=A}
+C {lab_pin.sym} 320 100 0 0 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MDN
 w=2.0u
 l=0.3u
 ng=1
@@ -41,11 +41,11 @@ m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=ENB}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=EN}
-C {lab_pin.sym} 620 30 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MDP
+C {lab_pin.sym} 620 70 0 0 {name=l9 lab=ENB}
+C {lab_pin.sym} 580 100 0 0 {name=l10 lab=EN}
+C {lab_pin.sym} 620 130 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 620 100 0 0 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MDP
 w=4.0u
 l=0.3u
 ng=1
@@ -53,11 +53,11 @@ m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 30 0 0 {name=l13 lab=ENB}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=EN}
-C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=VDD}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNX
+C {lab_pin.sym} 920 130 0 0 {name=l13 lab=ENB}
+C {lab_pin.sym} 880 100 0 0 {name=l14 lab=EN}
+C {lab_pin.sym} 920 70 0 0 {name=l15 lab=VDD}
+C {lab_pin.sym} 920 100 0 0 {name=l16 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MNX
 w=3.0u
 l=0.3u
 ng=1
@@ -65,11 +65,11 @@ m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=A}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=A}
-C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=A}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPX
+C {lab_pin.sym} 1220 70 0 0 {name=l17 lab=A}
+C {lab_pin.sym} 1180 100 0 0 {name=l18 lab=A}
+C {lab_pin.sym} 1220 130 0 0 {name=l19 lab=A}
+C {lab_pin.sym} 1220 100 0 0 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=MPX
 w=4.0u
 l=0.3u
 ng=1
@@ -77,11 +77,11 @@ m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=A}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=A}
-C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=A}
-C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MDNX
+C {lab_pin.sym} 1520 130 0 0 {name=l21 lab=A}
+C {lab_pin.sym} 1480 100 0 0 {name=l22 lab=A}
+C {lab_pin.sym} 1520 70 0 0 {name=l23 lab=A}
+C {lab_pin.sym} 1520 100 0 0 {name=l24 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MDNX
 w=2.0u
 l=0.3u
 ng=1
@@ -89,11 +89,11 @@ m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 270 0 0 {name=l25 lab=VSS}
-C {lab_pin.sym} -20 300 0 0 {name=l26 lab=VSS}
-C {lab_pin.sym} 20 330 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 20 300 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=MDPX
+C {lab_pin.sym} 20 370 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} -20 400 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} 20 430 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 20 400 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MDPX
 w=4.0u
 l=0.3u
 ng=1
@@ -101,10 +101,10 @@ m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 330 0 0 {name=l29 lab=VDD}
-C {lab_pin.sym} 280 300 0 0 {name=l30 lab=VDD}
-C {lab_pin.sym} 320 270 0 0 {name=l31 lab=VDD}
-C {lab_pin.sym} 320 300 0 0 {name=l32 lab=VDD}
+C {lab_pin.sym} 320 430 0 0 {name=l29 lab=VDD}
+C {lab_pin.sym} 280 400 0 0 {name=l30 lab=VDD}
+C {lab_pin.sym} 320 370 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 320 400 0 0 {name=l32 lab=VDD}
 C {iopin.sym} -400 700 0 0 {name=p1 lab=A}
 C {iopin.sym} -400 740 0 0 {name=p2 lab=B}
 C {iopin.sym} -400 780 0 0 {name=p3 lab=EN}
