@@ -11,6 +11,8 @@ A PMOS input pair with one PMOS tail drives cascoded NMOS loads. The second stag
 
 A continuous loop holds the first-stage common mode. Two PMOS pairs share one tail (CMT) and compare X1 and X2 against VREF, the gate voltage of a diode-connected replica of the second-stage NMOS at one sixth of its width. The VREF devices drain into an NMOS diode at CMC_OUT, which mirrors into the first-stage loads at CMC_IN. A rise of the first-stage common mode moves tail current to the VREF side, raises CMC_OUT and the load gates, and pulls X1 and X2 down, so the loop is negative. CMC_OUT and CMC_IN are joined outside the cell. The diode is drawn at 3.0 um per finger against 3.2 um in the loads, which sets the first-stage common mode within 4 mV of VREF at every corner (section 4).
 
+An NMOS of 2 x 2 um at 0.3 um (``ota_reset``) joins X1 and X2 while RST is high. In the MDAC RST is PH1, so the first stage leaves each sampling phase balanced. Without it the Miller capacitors keep the previous residue on X1 and X2 through PH1, and the input pair's gate-drain capacitance carries that memory into the summing nodes: on the extracted MDAC the residue of a +0.125 V input came out 3 % high at tt, and a -0.5 V step that followed a +0.5 V step ended 20 mV short. With the reset the same runs gave 0.4990 V and -0.4983 V against 0.5 V.
+
 Every bias comes from IBIAS. The 10 uA enters a stack of two NMOS diodes, so the pin sits at the cascode gate voltage of a cascoded NMOS mirror, which needs no start-up device. Its outputs set the PMOS bias VBT, from which the tail, the CM-loop tail, the VREF replica and the cascode-bias branches are mirrored, and feed the PMOS replica diode at VBP. The cascode gates come from diode branches at 10 uA: VCN (first-stage loads) from two stacked NMOS diodes of unequal density, VCN2 (second-stage NMOS cascodes) from two stacked equal diodes, and VCP from one long PMOS diode. VBP is the PMOS load gate voltage at the design current, the reference that the switched-capacitor CMFB samples in PH1. The replica diode works at a larger Vds than the cascoded loads, so it is drawn at 3.94 um per finger against 4.5 um in the loads, which puts VBP within 7 mV of the gate voltage the loads need (the servo and VBP rows of section 4.1).
 
 The ports are listed below.
@@ -25,6 +27,7 @@ CMC_OUT    output     output of the first-stage common-mode amplifier
 CMC_IN     input      gate of the first-stage NMOS loads
 VBP        output     PMOS load gate voltage at the design current, diode replica
 IBIAS      input      10 uA into the pin
+RST        input      joins X1 and X2 while high (PH1 in the MDAC), low in the AC benches
 VDD, VSS   supply     1.2 V and ground
 =========  =========  =============================================================
 

@@ -231,7 +231,7 @@ The ports are ``A Y VDD VSS`` for the inverter and ``A B Y VDD VSS`` for NAND2 a
 7.3 Cells and on-resistance
 ---------------------------
 
-Each bottom-plate switch drives one 8 um MIM unit of about 100 fF, and its on-resistance must stay at or under 500 ohm over its signal range at ss and 125 C with VDD at 1.2 V. The top-plate VCMI switch drives a whole side of about 1 pF and is held to about 200 ohm, so it is a separate cell. Every device is drawn at 0.3 um, the least length of the row generator (``yc::fet::min_l``). The gate contact is placed on the poly stripe itself, and at the kit's 0.13 um Magic's DRC reports the 0.07 um poly enclosure of that contact as broken on a trial row, so the rows do not support shorter gates.
+Each bottom-plate switch drives one 8 um MIM unit of about 100 fF, and its on-resistance must stay at or under 500 ohm over its signal range at ss and 125 C with VDD at 1.2 V. The top-plate VCMI switch drives a whole side of about 1.4 pF and is a separate cell. It was first drawn at 8 fingers (about 110 ohm), whose turn-off charge pulled the summing nodes 14 mV below VCMI in PH2 on the extracted MDAC. It is now 2 fingers, about 430 ohm, which still settles a side well within PH1. Every device is drawn at 0.3 um, the least length of the row generator (``yc::fet::min_l``). The gate contact is placed on the poly stripe itself, and at the kit's 0.13 um Magic's DRC reports the 0.07 um poly enclosure of that contact as broken on a trial row, so the rows do not support shorter gates.
 
 The cells are listed below. Every driver is 2 x 2.0 um NMOS and 2 x 4.0 um PMOS. Their on-resistance and turn-off charge on the extracted netlists are given in ``doc/switch.rst``.
 
@@ -240,7 +240,7 @@ Cell                Kind   Switch devices                        Signal range
 ==================  =====  ====================================  ======================
 ``yc_switch_tg``    tg     NMOS 4 x 3.0 um, PMOS 8 x 4.0 um      0.35 V to 0.85 V
 ``yc_switch_n``     n      NMOS 4 x 2.0 um                       0.35 V (VREFN, VCMI)
-``yc_switch_ntop``  n      NMOS 8 x 2.5 um                       0.40 V (VCMI, top)
+``yc_switch_ntop``  n      NMOS 2 x 2.5 um                       0.40 V (VCMI, top)
 ``yc_switch_p``     p      PMOS 8 x 4.0 um                       0.85 V (VREFP)
 ``yc_switch_cm``    tg     NMOS 2 x 2.0 um, PMOS 2 x 2.0 um      0.60 V to 0.75 V
 ==================  =====  ====================================  ======================

@@ -42,7 +42,7 @@ ss_hot   411.54  0.690   366.27  164.87  350.84  2426.77  0.750   9.69   -7.61  
 ff_cold  242.22  0.750   173.14  77.45   214.39  1449.15  0.750   10.59  -8.14  19.58
 =======  ======  ======  ======  ======  ======  =======  ======  =====  =====  =====
 
-At ss_hot every bottom-plate switch stays under its 500 ohm target and ``yc_switch_ntop`` under its 200 ohm, on the extracted cells. The largest Ron of ``yc_switch_cm`` lies at the top of its range, 0.75 V, at every corner. The transmission gate leaves positive charge, the sign of its PMOS.
+At ss_hot every bottom-plate switch stays under its 500 ohm target on the extracted cells. The table holds ``yc_switch_ntop`` at 8 fingers, as it was drawn for these runs. It is now 2 fingers (``doc/primitives.rst`` section 7.3), and its Ron is printed by every signoff run. The largest Ron of ``yc_switch_cm`` lies at the top of its range, 0.75 V, at every corner. The transmission gate leaves positive charge, the sign of its PMOS.
 
 3 Hand checks
 =============

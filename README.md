@@ -19,8 +19,9 @@ The cells built so far are listed below.
 | `yc_asm_demo`, `yc_asm_mix` | assembler test cells: a mirror, a load and a capacitor, and every generator over three columns | as in their schematics |
 | `yc_switch_tg`, `yc_switch_n`, `yc_switch_ntop`, `yc_switch_p`, `yc_switch_cm` | switches with their own drivers: input transmission gate, reference and top-plate NMOS, reference PMOS, CMFB transmission gate, closed when EN is high | A, B, EN, VDD, VSS |
 | `yc_gate_inv`, `yc_gate_nand2`, `yc_gate_nor2` | switch-control gates | A (and B), Y, VDD, VSS |
-| `yc_ota` | two-stage fully differential op-amp of the MDAC, 28 primitive groups assembled in one cell | INP, INN, OUTP, OUTN, CMFB, CMC_OUT, CMC_IN, VBP, IBIAS, VDD, VSS |
-| `yc_cmfb` | switched-capacitor CMFB of the op-amp: 5 um x 5 um shielded units (C1 one, C2 four a side) and eight `yc_switch_cm` transmission gates, assembled in four columns | OUTP, OUTN, VCM, VBP, CMFB, PH1, PH2, VDD, VSS |
+| `yc_ota` | two-stage fully differential op-amp of the MDAC, 29 primitive groups assembled in one cell, pins on its lower edge | INP, INN, OUTP, OUTN, CMFB, CMC_OUT, CMC_IN, VBP, IBIAS, RST, VDD, VSS |
+| `yc_cmfb` | switched-capacitor CMFB of the op-amp: 5 um x 5 um shielded units (C1 one, C2 four a side) and eight `yc_switch_cm` transmission gates, assembled in four columns, pins on its lower edge | OUTP, OUTN, VCM, VBP, CMFB, PH1, PH2, VDD, VSS |
+| `yc_mdac3` | the fully differential 3-bit MDAC stage, laid out whole: array, op-amp, CMFB and two mirrored switch banks with their code gates (`doc/mdac.rst`) | VINP, VINN, VOUTP, VOUTN, VREFP, VREFN, VCM, VCMI, IBIAS, PH1, PH1E, PH2, D1..D8, CAL, VDD, VSS |
 
 Units P1 to P8 and N1 to N8 are the sampling units, and P9, P10, N9 and N10 form Cf. The cells with a size suffix hold the capacitor generators clean across their 5 um to 30 um range and take no part in the MDAC. Layouts are built into `build/` and never committed.
 
@@ -59,11 +60,11 @@ The files are laid out as below.
 | `lib/` | generator procedures |
 | `layout/` | one build script per signoff cell |
 | `xschem/` | symbols, schematics and `xschemrc` |
-| `scripts/` | netlisting, and the xschem views written from `design/yc_ota.spice` |
+| `scripts/` | netlisting, the xschem views written from the design netlists, the merged extraction of the MDAC (`extract.tcl`) and its wiring figures (`wiring.tcl`) |
 | `bench/` | ngspice decks and their Tcl post-processing |
 | `checks/` | the guard-ring check, run in Magic (`make rings`) |
 | `hand/` | hand analysis of the stage equations (package `yucap_hand`) and its ideal ngspice stage |
-| `design/` | schematic-level design netlists (`yc_ota.spice`) and their design decks |
+| `design/` | schematic-level design netlists (`yc_ota.spice`, `yc_cmfb.spice`, `yc_switch.spice`, `yc_mdac3.spice`) and design decks run by hand |
 | `signoff/` | `mdac.toml`, the locked limits files and `pending` |
 | `doc/` | layout notes, hand analysis, bench reports and the design review table |
 | `tests/` | tcltest suites, `cases/` and `faults/` (deliberate test bugs applied by signoff) |
