@@ -57,9 +57,9 @@ XC1 D1 C X1 B sg13_lv_pmos w=4.5u l=0.3u ng=1 m=44
 XC2 D2 C X2 B sg13_lv_pmos w=4.5u l=0.3u ng=1 m=44
 .ends
 
-* yc_stack type pmos w 3.94 l 0.5 fingers1 2 fingers2 0
+* yc_stack type pmos w 4.15 l 0.5 fingers1 2 fingers2 0
 .subckt ota_repp G S D1 B
-X1 D1 G S B sg13_lv_pmos w=3.94u l=0.5u ng=1 m=2
+X1 D1 G S B sg13_lv_pmos w=4.15u l=0.5u ng=1 m=2
 .ends
 
 * yc_stack type nmos w 2.0 l 0.3 fingers1 2 fingers2 0

@@ -79,7 +79,7 @@ proc yc::ota::blocks {pair_l} {
                       {G VBT S VDD D1 VREF D2 CMT B VDD}] \
         [list vcp     [list yc_stack type pmos w 1.6 l 2.0 fingers1 2 {*}$single] auto \
                       {G VCP S VDD D1 VCP B VDD}] \
-        [list repp    [list yc_stack type pmos w 3.94 l 0.5 fingers1 2 {*}$single] auto \
+        [list repp    [list yc_stack type pmos w 4.15 l 0.5 fingers1 2 {*}$single] auto \
                       {G VBP S VDD D1 VBP B VDD}] \
         [list cc1     {yc_capunit w 15.0 l 15.0 shield VSS} {column 2} \
                       {TOP R1 BOT OUTP VSS VSS}] \

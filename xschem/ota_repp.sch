@@ -10,7 +10,7 @@ T {===========================================
 ===========================================} -400 -400 0 0 0.3 0.3 {}
 T {Written by scripts/spice_xschem.tcl from yc_ota.spice, which is the source to edit.} -400 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M1
-w=3.94u
+w=4.15u
 l=0.5u
 ng=1
 m=2

@@ -1,0 +1,80 @@
+=================================
+yc_mdac3 MDAC stage
+=================================
+
+1 Design
+========
+
+``yc_mdac3`` is the fully differential 3-bit unit-capacitor MDAC with a gain of 4. Its source is the netlist ``design/yc_mdac3.spice``, and ``scripts/spice_xschem.tcl`` writes ``xschem/yc_mdac3.sch`` and its symbol from it (``make views``). Every instance is a library cell: ``yc_caparray``, ``yc_ota``, ``yc_cmfb``, ``yc_switch_tg``, ``yc_switch_p``, ``yc_switch_n``, ``yc_switch_ntop``, ``yc_gate_inv`` and ``yc_gate_nor2``.
+
+The P top plates form the summing node SUMP, which is INN of the op-amp, and the N top plates form SUMN, which is INP. Units 9 and 10 of each side are Cf. In PH1 every bottom plate follows its input through a transmission gate, the top plates are held at VCMI through ``yc_switch_ntop`` until PH1E falls, Cf returns to VCM and the op-amp outputs are held at VCM. PH1 also drives the op-amp's RST, which joins its first-stage outputs, so that each amplify phase starts from the same state. In PH2 Cf closes the loop through a transmission gate, and each sampling unit's bottom plate goes to VREFP or VREFN. AGG, the aggressor channel of the array, carries PH2.
+
+Each side has its own code gates. The control of a bottom plate is listed below, for unit k of the P side. The N side swaps VREFP and VREFN.
+
+==========================  ===============================================
+Bottom plate connects to    Enable
+==========================  ===============================================
+VINP                        SMP = PH1 and not CAL
+VREFP                       HI = D_k and (PH2 or (PH1 and CAL))
+VREFN                       LO = not D_k and (PH2 or (PH1 and CAL))
+==========================  ===============================================
+
+Two inverters and three NOR2 gates of each side form SMP and AMPB = not (PH2 or (PH1 and CAL)), and for each unit an inverter and two NOR2 gates form HI = NOR(not D_k, AMPB) and LO = NOR(D_k, AMPB).
+
+The ports are listed below.
+
+=============  =========  ==============================================================
+Port           Direction  Description
+=============  =========  ==============================================================
+VINP, VINN     input      differential input, 1.0 Vpp differential, common mode 0.6 V
+VOUTP, VOUTN   output     residue, common mode VCM
+VREFP, VREFN   input      0.85 V and 0.35 V
+VCM            input      output common mode and shield net, 0.6 V
+VCMI           input      summing-node level in PH1, 0.40 V
+IBIAS          input      10 uA into the pin
+PH1, PH1E      input      sampling phase, and its early copy that opens the top plates
+PH2            input      amplify phase
+D1 to D8       input      thermometer code
+CAL            input      calibration mode, the code on the bottom plates in PH1 as well
+VDD, VSS       supply     1.2 V and ground
+=============  =========  ==============================================================
+
+2 Layout
+========
+
+``lib/yc_mdac3.tcl`` builds the stage in one Magic top cell. The array, the op-amp and the CMFB are the library cells, placed from their own builds. The two switch banks are subcells drawn by ``lib/yc_bank.tcl``: each holds one column per sampling unit with its three switches and three gates, a feedback column with the Cf and output switches and the shared gates, and a column with the top-plate switch. Every switch and gate row is drawn at the size of its library cell, and every column has one NMOS and one PMOS block, each in its own guard ring. ``layout/yc_mdac3.tcl`` declares 38 p-tap rings on VSS and 33 n-tap rings on VDD, and the ring check finds them.
+
+The top plates and the bottom plates of the array both leave through its long edges, so the switch banks stand along those edges. The P bank, the op-amp and the CMFB form one row above the array and the N bank, drawn as the mirror image of the P bank, stands below it. Each bottom plate runs straight up or down on Metal3 to its bank. The op-amp is one cell and cannot stand at both edges, so it sits just right of the array, where the two summing nodes reach it over nearly equal lengths (48.0 fF and 52.3 fF of wiring, section 3).
+
+Each summing node runs along its edge of the array on Metal5, 0.21 um wide, over a Metal4 floor on VCM and between two Metal5 guard lines on VCM about 1 um away. Each top plate climbs from its Metal3 exit to the bus through a hole in the floor. The floor abuts the array's own Metal4 wall and is tied to the VCM line of the left bundle, so the array's shield is on VCM. The pins that reach a summing node from the row above (the top-plate switch and INN) come down on Metal3 under a Metal4 strip on VCM, and SUMN reaches INP the same way, so no other wire runs beside or across a summing node without shield between. Between the summing zone and each row, a channel holds one Metal5 track per net, joined to the pins above on Metal4 and to the lines from below on Metal3. The nets that both banks use run down the left side of the array on Metal3, under both floors, and the PH2 line among them drives AGG.
+
+The op-amp and the CMFB bring their ports to pins on their lower edge. ``yc_assemble`` draws a pin as a Metal5 drop from the net's trunk to the lower edge, and its route check holds every drop clear of the other lines. In the bank, the top-plate switch's net SUM has VSS lines on both sides in its channel and its trunk (the assembler's guard option).
+
+drc, lvs and pex of ``yc_mdac3`` run in every signoff run. The shield carries no device, so LVS cannot see it float. ``make test`` therefore checks that the merged extraction of section 3 has no node that only capacitors touch and no array shield apart from VCM, and two planted patches, one without the VCM tie and one whose floor misses the strip over the INP line, must be caught.
+
+3 Extraction
+============
+
+The stage's transients run on a flat extraction with parallel fingers merged, ``build/own/yc_mdac3.spice``, which ``scripts/extract.tcl`` writes with the same Magic settings as signoff's extraction and ``ext2spice merge conservative``, and which ``signoff/mdac.toml`` names for the cell. It holds 684 devices against 2,698 in signoff's netlist, and a conversion cycle runs about three times faster. The test ``extract-second`` holds its total capacitance within 2 % of signoff's extraction and its device count, with M counted, equal to it.
+
+``scripts/wiring.tcl`` reads the top-level wiring of each net from the merged extractions: the capacitance of the net in ``yc_mdac3`` less that of the cell nets that form it. The loop bench carries these values, and the test ``loop-wiring-current`` holds them to a fresh reading within 1 fF. The values are listed below.
+
+========  =========  =======================================================
+Net       Wiring     Pieces taken away
+========  =========  =======================================================
+SUMP      48.0 fF    array TOP_P1 to TOP_P10, op-amp INN, top-plate switch A
+SUMN      52.3 fF    array TOP_N1 to TOP_N10, op-amp INP, top-plate switch A
+VOUTP     109.8 fF   op-amp OUTP, CMFB OUTP, Cf switch B, reset switch A
+VOUTN     146.6 fF   as VOUTP, on the N side
+CFP       56.0 fF    array BOT_P9 and BOT_P10, Cf switch A, Cf reset A
+CFN       52.4 fF    as CFP, on the N side
+========  =========  =======================================================
+
+The test ``wiring-hand`` compares SUMP with a hand figure from the kit's Magic extraction rules: the 141.6 um bus over its floor and between its guards, 30.9 fF, and the drops and climbs under Metal4, 5.1 fF, 36.0 fF in all. The extraction must lie above that figure, since the bank's own SUM lines and the vias are left out of it, and below 1.6 times it.
+
+4 Benches
+=========
+
+Both benches run on the extracted stage under the bench conditions of the plan: 10 MS/s, 0.2 ns clock edges, 1.5 ns between PH1 and PH2 both ways, PH1E 1.0 ns before PH1, 0.4 pF on each output, references through 10 ohm with 100 pF, inputs through 50 ohm, IBIAS from an ideal 10 uA source and five warm-up conversions. Each post step prints the input common mode (the mean of SUMP and SUMN) and the output common mode at the end of each measured PH2, and fails the run when either is more than 10 mV from its target (VCMI and VCM). It also prints the least Vds - Vdsat over the op-amp's devices, taken from a ``show`` table and picked out of the extracted netlist by their nets, with the dummies and the nulling devices left out.
+
+The settle bench (``bench/settle.sp``, ``bench/settle_post.tcl``) follows the warm-up with two conversions at N = 4 whose inputs are +0.125 V and -0.125 V, so the residue steps from zero by +0.5 V and -0.5 V. PH2 of those two lasts 200 ns. ``t_settle_ns`` is the later of the two times from the PH2 edge after which the differential output stays within 0.5 mV of its value at the end of PH2. The supply bench (``bench/supply.sp``) runs eight conversions of a full-scale sine after the warm-up, with the codes of an ideal sub-ADC written in the deck, and prints ``idd_ma``, the mean VDD current.
