@@ -7,7 +7,7 @@ Amplify-phase loop of the MDAC
 
 The loop bench (``bench/loop.sp``) assembles the extracted ``yc_ota``, ``yc_cmfb``, ``yc_caparray`` and switch cells in the state they hold in PH2, with the code N = 4. The P top plates are the summing node SUMP, which is INN of the op-amp, and the N top plates are SUMN, which is INP. Cf (units 9 and 10 of each side) reaches its output through a closed ``yc_switch_tg``. Every sampling unit sits on VREFP or VREFN through its closed reference switch, and its open input and second reference switch are present too. The open top-plate switches (``yc_switch_ntop``), the open Cf reset switches and the open output reset switches load their nodes as in the block. The CMFB cell runs with PH2 high. The references have 10 ohm and 100 pF, and each output carries 0.4 pF.
 
-The MDAC's top level is not laid out yet, so its wiring is a stated estimate of bench capacitors: 15 fF on each summing node (60 um of shielded TopMetal1 at 0.25 fF/um) and 50 fF on each output (100 um of Metal4 at 0.5 fF/um). The layout issue of the MDAC replaces these with extracted values.
+The top-level wiring of ``yc_mdac3`` is added as bench capacitors on each summing node, output and Cf bottom plate. Their values are read from the extraction of the laid-out stage by ``scripts/wiring.tcl`` (``doc/mdac.rst`` section 3): 48.0 fF on SUMP, 52.3 fF on SUMN, 109.8 fF on VOUTP, 146.6 fF on VOUTN, 56.0 fF on CFP and 52.4 fF on CFN. The test ``loop-wiring-current`` holds them to a fresh extraction. The op-amp's RST is held low.
 
 Each summing node is held at VCMI below its output by 1 GH and a VCMI - VCM source, and CMFB by 1 GH from a servo of ideal elements that trims it from VBP until the output common mode is VCM. The servo's gain is 10, so its own loop gain against the CMFB node is 0.2 at 1 kHz and falls as 1/f^2.
 

@@ -13,7 +13,7 @@ A continuous loop holds the first-stage common mode. Two PMOS pairs share one ta
 
 An NMOS of 2 x 2 um at 0.3 um (``ota_reset``) joins X1 and X2 while RST is high. In the MDAC RST is PH1, so the first stage leaves each sampling phase balanced. Without it the Miller capacitors keep the previous residue on X1 and X2 through PH1, and the input pair's gate-drain capacitance carries that memory into the summing nodes: on the extracted MDAC the residue of a +0.125 V input came out 3 % high at tt, and a -0.5 V step that followed a +0.5 V step ended 20 mV short. With the reset the same runs gave 0.4990 V and -0.4983 V against 0.5 V.
 
-Every bias comes from IBIAS. The 10 uA enters a stack of two NMOS diodes, so the pin sits at the cascode gate voltage of a cascoded NMOS mirror, which needs no start-up device. Its outputs set the PMOS bias VBT, from which the tail, the CM-loop tail, the VREF replica and the cascode-bias branches are mirrored, and feed the PMOS replica diode at VBP. The cascode gates come from diode branches at 10 uA: VCN (first-stage loads) from two stacked NMOS diodes of unequal density, VCN2 (second-stage NMOS cascodes) from two stacked equal diodes, and VCP from one long PMOS diode. VBP is the PMOS load gate voltage at the design current, the reference that the switched-capacitor CMFB samples in PH1. The replica diode works at a larger Vds than the cascoded loads, so it is drawn at 3.94 um per finger against 4.5 um in the loads, which puts VBP within 7 mV of the gate voltage the loads need (the servo and VBP rows of section 4.1).
+Every bias comes from IBIAS. The 10 uA enters a stack of two NMOS diodes, so the pin sits at the cascode gate voltage of a cascoded NMOS mirror, which needs no start-up device. Its outputs set the PMOS bias VBT, from which the tail, the CM-loop tail, the VREF replica and the cascode-bias branches are mirrored, and feed the PMOS replica diode at VBP. The cascode gates come from diode branches at 10 uA: VCN (first-stage loads) from two stacked NMOS diodes of unequal density, VCN2 (second-stage NMOS cascodes) from two stacked equal diodes, and VCP from one long PMOS diode. VBP is the PMOS load gate voltage at the design current, the reference that the switched-capacitor CMFB samples in PH1. The replica diode works at a larger Vds than the cascoded loads, so it is drawn narrower than the loads (4.5 um per finger). At 3.94 um VBP lay within 7 mV of the gate voltage the loads need (the servo and VBP rows of section 4.1), but in the MDAC the output common mode then settled 8 mV above VCM at tt and 13 mV above at ss_hot. At 4.15 um it settles 1.5 mV above at tt and 5.2 mV above at ss_hot (``doc/mdac.rst`` section 5).
 
 The ports are listed below.
 
@@ -50,9 +50,10 @@ ota_gain2          yc_stack     nmos, w 2.0, l 0.5, fingers 12 + 12, gates split
 ota_load2          yc_stack     pmos, w 4.5, l 0.5, fingers 44 + 44, gates common,   198 / 0.5,
                                 cascode_w 4.5, cascode_l 0.3                         198 / 0.3
 ota_null (x2)      yc_stack     nmos, w 2.0, l 1.0, fingers1 2                       4 / 1.0
+ota_reset          yc_stack     nmos, w 2.0, l 0.3, fingers1 2                       4 / 0.3
 ota_cc (x2)        yc_capunit   w 15, l 15, shield VSS                               340 fF typical
 ota_rep            yc_stack     nmos, w 2.0, l 0.5, fingers1 2                       4 / 0.5
-ota_repp           yc_stack     pmos, w 3.94, l 0.5, fingers1 2                      7.88 / 0.5
+ota_repp           yc_stack     pmos, w 4.15, l 0.5, fingers1 2                      8.30 / 0.5
 ota_bias_nref      yc_stack     nmos, w 2.0, l 1.0, fingers1 2                       4 / 1.0
 ota_bias_ncas      yc_stack     nmos, w 2.0, l 0.5, fingers1 2                       4 / 0.5
 ota_bias_nsink     yc_stack     nmos, w 2.0, l 1.0, fingers1 2, cascode_w 2.0,       4 / 1.0,
@@ -79,6 +80,7 @@ ota_cmload         G1 and D1 CMC_OUT, G2 and D2 CMD, S VSS
 ota_gain2          G1 X1, G2 X2, C VCN2, S VSS, D1 OUTP, D2 OUTN
 ota_load2          G CMFB, C VCP, S VDD, D1 OUTP, D2 OUTN
 ota_null           G VDD, S X1 (X2), D1 R1 (R2)
+ota_reset          G RST, S X1, D1 X2
 ota_cc             TOP R1 (R2), BOT OUTP (OUTN), shield VSS
 ota_rep            G and D1 VREF, S VSS
 ota_repp           G and D1 VBP, S VDD

@@ -372,7 +372,7 @@ test rings-ota-slot "a one-unit slot through one p-tap ring of the op-amp opens 
     list $status [lsearch -inline -glob $lines {*ptap ring on VSS*}] \
         [expr {[lsearch -glob $lines {rings: ota_slot: FAIL: nmos at (*) um lies in no closed p-tap ring}] >= 0}] \
         [lsearch -all -inline -glob $lines {*n-tap*}]
-} -result {1 {rings: ota_slot: FAIL: ptap ring on VSS: declared 15, found 14} 1 {}}
+} -result {1 {rings: ota_slot: FAIL: ptap ring on VSS: declared 16, found 15} 1 {}}
 
 # Every cell that the Makefile builds, as make rings runs them
 test rings-all-cells "every built cell passes its ring check" -body {
