@@ -36,7 +36,8 @@ proc mdac::common_modes {text labels tag} {
 
 # margin_DEVICE lines, in mV, from the table of a "show n : vds vdss" and the
 # extracted netlist: every device of the op-amp, one with a terminal on a
-# net of xota, but its dummies and its nulling devices on R1 and R2
+# net of xota, but its dummies, its nulling devices on R1 and R2 and its
+# first-stage reset, the switch that PH1 drives
 proc mdac::margin_lines {log netlist tag} {
     set devices [oppoint::devices $netlist yc_mdac3 $tag]
     set points [oppoint::operating_points $log xdut $tag]
@@ -48,6 +49,7 @@ proc mdac::margin_lines {log netlist tag} {
         if {[lsearch -exact {xota.r1 xota.r2} $drain] >= 0 || [lsearch -exact {xota.r1 xota.r2} $source] >= 0} {
             continue
         }
+        if {$gate eq "ph1"} { continue }
         foreach name {vds vdss} {
             if {![dict exists $points $device $name]} {
                 error "$tag: the log has no $name of $device"

@@ -30,15 +30,17 @@ proc ota::common_modes {figures} {
          [list output [dict get $figures vout_cm] $vcm]
 }
 
-# Least Vds - Vdsat in mV over every device but the dummies and those with a
-# drain or source on a triode net.  Returns {margin device nets count}.
-proc ota::least_margin {devices points triode} {
+# Least Vds - Vdsat in mV over every device but the dummies, those with a
+# drain or source on a triode net and the switches, whose gate is on one of
+# the nets in gates.  Returns {margin device nets count}.
+proc ota::least_margin {devices points triode {gates {}}} {
     set least {}
     set count 0
     dict for {device nets} $devices {
         lassign $nets drain gate source
         if {$drain eq $source} { continue }
         if {$drain in $triode || $source in $triode} { continue }
+        if {$gate in $gates} { continue }
         foreach name {vds vdss} {
             if {![dict exists $points $device $name]} {
                 error "ota: the log has no $name of $device"
@@ -66,13 +68,24 @@ proc ota::report {log netlist cell instance triode} {
     set figures [ota::figures $log]
     set devices [oppoint::devices $netlist $cell ota]
     set points [oppoint::operating_points $log $instance ota]
-    set triode [string tolower $triode]
-    foreach net $triode {
-        if {$net ni [concat {*}[dict values $devices]]} {
-            error "ota: triode net [string toupper $net] is on no device of $cell"
+    # an item gate:NET names the gate net of a switch instead
+    set gates {}
+    set nets {}
+    foreach item [string tolower $triode] {
+        if {[string match gate:* $item]} {
+            set net [string range $item 5 end]
+            if {$net ni [lmap terminals [dict values $devices] { lindex $terminals 1 }]} {
+                error "ota: switch gate net [string toupper $net] is on no gate of $cell"
+            }
+            lappend gates $net
+        } else {
+            if {$item ni [concat {*}[dict values $devices]]} {
+                error "ota: triode net [string toupper $item] is on no device of $cell"
+            }
+            lappend nets $item
         }
     }
-    lassign [ota::least_margin $devices $points $triode] margin device nets count
+    lassign [ota::least_margin $devices $points $nets $gates] margin device nets count
 
     set lines {}
     set off {}
@@ -98,7 +111,7 @@ proc ota::report {log netlist cell instance triode} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 2} {
-        puts stderr "usage: ota_post.tcl CELL INSTANCE \[TRIODE_NET ...\]"
+        puts stderr "usage: ota_post.tcl CELL INSTANCE \[TRIODE_NET ...\] \[gate:SWITCH_GATE_NET ...\]"
         exit 1
     }
     set triode [lrange $argv 2 end]

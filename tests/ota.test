@@ -9,7 +9,7 @@ namespace eval otatest {
     variable base {vin_cm 0.4 vo1_cm 0.41 vrep 0.41 vout_cm 0.6 idd_ua 512.0
                    gain_db 81.5 ugf_mhz 230.0 pm_deg 72.0}
     variable margins {x1 {0.31 0.12} x2 {0.30 0.12} x3 {0.32 0.20} x4 {0.42 0.09}
-                      x5 {0.001 0.30} x6 {0.0 0.05} x8 {0.002 0.30}}
+                      x5 {0.001 0.30} x6 {0.0 0.05} x8 {0.002 0.30} x9 {0.0 0.05}}
 }
 
 # Log in the form that the deck prints, every value from base unless given
@@ -38,12 +38,12 @@ proc otatest::log {{changes {}} {drop {}} {points {}}} {
 
 proc otatest::report {args} {
     variable netlist
-    ota::report [otatest::log {*}$args] $netlist yc_ota xota {ZP ZN}
+    ota::report [otatest::log {*}$args] $netlist yc_ota xota {ZP ZN gate:RST}
 }
 
 proc otatest::failure {args} {
     variable netlist
-    if {![catch {ota::report [otatest::log {*}$args] $netlist yc_ota xota {ZP ZN}} message]} {
+    if {![catch {ota::report [otatest::log {*}$args] $netlist yc_ota xota {ZP ZN gate:RST}} message]} {
         return "passed"
     }
     lindex [split $message \n] end
@@ -57,8 +57,8 @@ proc otatest::figure {report name} {
 # ----------------------------------------------------------------------------
 #  Least margin
 # ----------------------------------------------------------------------------
-# x5 and x8 are the nulling resistors (on ZP and ZN) and x6 a dummy, so
-# none of them counts.
+# x5 and x8 are the nulling resistors (on ZP and ZN), x6 a dummy and x9 the
+# first-stage reset switch (gate RST), so none of them counts.
 
 test ota-margin "least margin over the judged devices" -body {
     set report [otatest::report]
@@ -81,6 +81,17 @@ test ota-margin-triode "the nulling resistor is left out by its net" -body {
     list [otatest::figure $report margin_min_mv] [regexp {on x5 } $report]
 } -result {120.00 0}
 
+test ota-margin-switch "the reset switch is left out by its gate net, and counts without it" -body {
+    set without [ota::report [otatest::log] $otatest::netlist yc_ota xota {ZP ZN}]
+    list [otatest::figure [otatest::report] margin_min_mv] \
+         [otatest::figure $without margin_min_mv] [regexp {least margin on x9 } $without]
+} -result {120.00 -50.00 1}
+
+test ota-margin-switch-unknown "a switch gate net that no device has fails" -body {
+    catch {ota::report [otatest::log] $otatest::netlist yc_ota xota {ZP ZN gate:ZQ}} message
+    set message
+} -result {ota: switch gate net ZQ is on no gate of yc_ota}
+
 test ota-margin-triode-unknown "a triode net that no device uses fails" -body {
     catch {ota::report [otatest::log] $otatest::netlist yc_ota xota {ZQ}} message
     set message
@@ -91,8 +102,8 @@ test ota-margin-missing "a device missing from the log fails" -body {
 } -result {ota: the log has no vds of x3}
 
 test ota-margin-extra "a device missing from the netlist fails" -body {
-    otatest::failure {} {} {x9 {0.3 0.1}}
-} -result {ota: the log names device x9, which the netlist lacks}
+    otatest::failure {} {} {x10 {0.3 0.1}}
+} -result {ota: the log names device x10, which the netlist lacks}
 
 test ota-margin-garbled "a garbled operating point fails" -body {
     string match "ota: line * has 0.3#1 for vds of x1" [otatest::failure {} {} {x1 {0.3#1 0.1}}]
@@ -139,12 +150,12 @@ foreach name {vin_cm vo1_cm vrep vout_cm idd_ua gain_db ugf_mhz pm_deg} {
 
 test ota-garbled "a garbled figure fails" -body {
     set text [string map {"gain_db = 8.15000000e+01" "gain_db = 8.1#e+01"} [otatest::log]]
-    catch {ota::report $text $otatest::netlist yc_ota xota {ZP ZN}} message
+    catch {ota::report $text $otatest::netlist yc_ota xota {ZP ZN gate:RST}} message
     set message
 } -result {ota: 'gain_db = 8.1#e+01' is not 'gain_db = number'}
 
 test ota-repeated "a figure printed twice fails" -body {
-    catch {ota::report "[otatest::log]\npm_deg = 60" $otatest::netlist yc_ota xota {ZP ZN}} message
+    catch {ota::report "[otatest::log]\npm_deg = 60" $otatest::netlist yc_ota xota {ZP ZN gate:RST}} message
     set message
 } -result {ota: the log has pm_deg 2 times}
 

@@ -1,9 +1,11 @@
-* margin test: a tail, a cascode, a nulling device, a dummy and a bank device
-.subckt yc_mdac3 VINP VOUTP VDD VSS
+* margin test: a tail, a cascode, a nulling device, a dummy, a bank device
+* and the reset switch
+.subckt yc_mdac3 VINP VOUTP PH1 VDD VSS
 X1 xota.TAIL xota.VBT VDD VDD sg13_lv_pmos w=8u l=1u M=20 pre_layout=0
 X2 VOUTP xota.VCN2 xota.N1 VSS sg13_lv_nmos w=5u l=0.3u M=12 pre_layout=0
 X3 xota.X1 VDD xota.R1 VSS sg13_lv_nmos w=2u l=1u M=2 pre_layout=0
 X4 xota.CMT xota.CMT xota.CMT VDD sg13_lv_pmos w=1.6u l=1u M=8 pre_layout=0
 X5 BP1 xbank_p.SMP VINP VSS sg13_lv_nmos w=3u l=0.3u M=4 pre_layout=0
+X6 xota.X1 PH1 xota.X2 VSS sg13_lv_nmos w=2u l=0.3u M=2 pre_layout=0
 C1 VOUTP VSS 1f
 .ends
