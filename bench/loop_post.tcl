@@ -7,42 +7,13 @@ source [file join [file dirname [info script]] ota_post.tcl]
 namespace eval loop {
     variable loops  {dm loop_dm.txt cm loop_cm.txt cm1 loop_cm1.txt}
     variable names  {vin_cm vo1_cm vrep vout_cm}
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
 # Rows {frequency re im} of a file that ngspice's wrdata wrote with a header
 proc loop::curve {text name} {
-    variable number
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string trim $line] ne ""} { lappend lines [string trim $line] }
-    }
-    if {[llength $lines] < 3} {
-        error "loop: $name holds [expr {max(0, [llength $lines] - 1)}] points, too few for a sweep"
-    }
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {frequency re im}} {
-        error "loop: $name does not start with the header 'frequency re im'"
-    }
-    set rows {}
-    set previous -Inf
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 3} {
-            error "loop: $name line $line_number is not three numbers: $line"
-        }
-        foreach word $words {
-            if {![regexp "^$number\$" $word]} {
-                error "loop: $name line $line_number is not three numbers: $line"
-            }
-        }
-        lassign $words frequency re im
-        if {$frequency <= $previous || $frequency <= 0} {
-            error "loop: $name line $line_number does not rise in frequency"
-        }
-        set previous $frequency
-        lappend rows $words
+    set rows [oppoint::table $text {frequency re im} loop $name "a sweep"]
+    if {[lindex $rows 0 0] <= 0} {
+        error "loop: $name starts at a frequency that is not positive"
     }
     return $rows
 }

@@ -110,3 +110,45 @@ proc oppoint::figure {text name tag} {
     }
     return $value
 }
+
+# Rows of a table that ngspice's wrdata wrote with a header: every line
+# numbers, one per column of the header, the first rising.  what names the
+# table in messages, purpose what it must hold enough points for.
+proc oppoint::table {text header tag what purpose} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} { lappend lines [string trim $line] }
+    }
+    if {[llength $lines] < 3} {
+        error "$tag: $what holds [expr {max(0, [llength $lines] - 1)}] points, too few for $purpose"
+    }
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
+        error "$tag: $what does not start with the header '$header'"
+    }
+    set count [llength $header]
+    set words_text [lindex {zero one two three four five} $count]
+    set rows {}
+    set previous -Inf
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $count} {
+            error "$tag: $what line $line_number is not $words_text numbers: $line"
+        }
+        foreach word $words {
+            if {![regexp "^$number\$" $word]} {
+                error "$tag: $what line $line_number is not $words_text numbers: $line"
+            }
+        }
+        set first [lindex $words 0]
+        if {$first <= $previous} {
+            error "$tag: $what line $line_number does not rise in [lindex $header 0]"
+        }
+        set previous $first
+        lappend rows [lmap word $words { expr {double($word)} }]
+    }
+    return $rows
+}
+

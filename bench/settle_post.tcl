@@ -10,41 +10,11 @@ namespace eval settle {
     variable hold   50e-9
     variable spread 0.2
     variable span   1e-9
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
 # Rows {time vod} of the waveform that the deck's wrdata wrote
 proc settle::wave {text} {
-    variable number
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string trim $line] ne ""} { lappend lines [string trim $line] }
-    }
-    if {[llength $lines] < 3} {
-        error "settle: the waveform holds [expr {max(0, [llength $lines] - 1)}] points, too few for a step"
-    }
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {time vod}} {
-        error "settle: the waveform does not start with the header 'time vod'"
-    }
-    set rows {}
-    set previous -Inf
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2
-                || ![regexp "^$number\$" [lindex $words 0]]
-                || ![regexp "^$number\$" [lindex $words 1]]} {
-            error "settle: waveform line $line_number is not two numbers: $line"
-        }
-        lassign $words time value
-        if {$time <= $previous} {
-            error "settle: waveform line $line_number does not rise in time"
-        }
-        set previous $time
-        lappend rows [list [expr {double($time)}] [expr {double($value)}]]
-    }
-    return $rows
+    oppoint::table $text {time vod} settle "the waveform" "a step"
 }
 
 # Value at time, interpolated between the rows either side

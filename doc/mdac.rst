@@ -78,3 +78,47 @@ The test ``wiring-hand`` compares SUMP with a hand figure from the kit's Magic e
 Both benches run on the extracted stage under the bench conditions of the plan: 10 MS/s, 0.2 ns clock edges, 1.5 ns between PH1 and PH2 both ways, PH1E 1.0 ns before PH1, 0.4 pF on each output, references through 10 ohm with 100 pF, inputs through 50 ohm, IBIAS from an ideal 10 uA source and five warm-up conversions. Each post step prints the input common mode (the mean of SUMP and SUMN) and the output common mode at the end of each measured PH2, and fails the run when either is more than 10 mV from its target (VCMI and VCM). It also prints the least Vds - Vdsat over the op-amp's devices, taken from a ``show`` table and picked out of the extracted netlist by their nets, with the dummies and the nulling devices left out.
 
 The settle bench (``bench/settle.sp``, ``bench/settle_post.tcl``) follows the warm-up with two conversions at N = 4 whose inputs are +0.125 V and -0.125 V, so the residue steps from zero by +0.5 V and -0.5 V. PH2 of those two lasts 200 ns. ``t_settle_ns`` is the later of the two times from the PH2 edge after which the differential output stays within 0.5 mV of its value at the end of PH2. The supply bench (``bench/supply.sp``) runs eight conversions of a full-scale sine after the warm-up, with the codes of an ideal sub-ADC written in the deck, and prints ``idd_ma``, the mean VDD current.
+
+5 Results
+=========
+
+The figures below come from ``signoff sim signoff/mdac.toml settle --corner CORNER`` and the same with ``supply``, on the extracted stage as committed with this section. Times are from the PH2 edge.
+
+===================================  ==============  ==============  ==============
+Figure                               tt              ss_hot          ff_cold
+===================================  ==============  ==============  ==============
+t_settle_ns (row limit 40 ns)        28.42           33.59           30.10
++0.5 V step, settling time           27.90 ns        31.69 ns        29.88 ns
+-0.5 V step, settling time           28.42 ns        33.59 ns        30.10 ns
++0.5 V step, final value             +0.4988 V       +0.4982 V       +0.4990 V
+-0.5 V step, final value             -0.4985 V       -0.4980 V       -0.4987 V
+peak slope of the output             98 V/us         78 V/us         120 V/us
+input common mode, both steps        -3.9 mV         -3.3 mV         -4.9 mV
+output common mode, worst step       +1.5 mV         +4.9 mV         -2.1 mV
+idd_ma (row limit 1.2 mA)            0.814           0.810           0.826
+===================================  ==============  ==============  ==============
+
+The common modes are given against VCMI and VCM. The settling times follow a single pole at the loop crossover (``doc/loop.rst``) after the slewing time that the post step prints: 2.5 + ln(1000) / (2 pi 43.58 MHz) = 27.7 ns at tt and 3.0 + ln(1000) / (2 pi 34.58 MHz) = 34.8 ns at ss_hot. At ff_cold the same estimate gives 23.1 ns against 30.1 ns, because the 56 deg margin there leaves a ringing tail.
+
+Both step ends lie 1 to 2 mV inside 0.5 V, a gain about 0.3 % low. The residue row, which holds every code to equation (4) within 1 mV, is measured by the residue bench, which is not built yet.
+
+The least Vds - Vdsat of the op-amp is negative at the end of each full-scale step, because a residue of 0.5 V puts 0.25 V on each output and the second-stage cascodes leave saturation near the rails. The plan expects this: with a correct code the residue stays within 0.25 V, and the ±0.5 V steps need a code one off. The benches print the margin and gate nothing on it.
+
+6 Attempts
+==========
+
+The first layout failed both benches on its common modes. The changes that led to the figures of section 5 are recorded below, each measured with the benches of section 4 at tt unless named.
+
+=====================================================  ===========================================================
+Layout                                                 Result
+=====================================================  ===========================================================
+first layout, top-plate switch of 8 fingers,           input common mode -14.4 mV, the -0.5 V step that follows
+no first-stage reset, VBP replica at 3.94 um           a +0.5 V step ended at -0.4802 V, t_settle_ns 28.0
+top-plate switch of 2 fingers, first-stage reset       input common mode -3 mV, steps end at +0.4988 V and
+on PH1                                                 -0.4985 V; output common mode +8 mV at tt and +13.4 mV at
+                                                       ss_hot in the supply bench
+VBP replica at 4.15 um                                 output common mode within +1.5 mV at tt, +5.2 mV at ss_hot
+                                                       and -2.1 mV at ff_cold
+=====================================================  ===========================================================
+
+The turn-off charge of the top-plate switch shifts both summing nodes alike, by about q / 1.4 pF, so the 4 times smaller switch cut the shift from 14 mV to 3 mV. The output common mode of the switched-capacitor CMFB settles at VCM - (VBP - V_need), where V_need is the load gate voltage that balances the second stage, so a wider replica raises VBP and lowers the output common mode at every corner.

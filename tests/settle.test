@@ -225,13 +225,13 @@ test settle-wave-garbled "a garbled waveform line fails" -body {
     set wave [split [settletest::wave [settletest::shape 1 3e-9] [settletest::shape -1 3e-9]] \n]
     lset wave 100 " 5.59800000e-07 4.9#e-01"
     settletest::failure [settletest::log] [join $wave \n]
-} -result {settle: waveform line 101 is not two numbers: 5.59800000e-07 4.9#e-01}
+} -result {settle: the waveform line 101 is not two numbers: 5.59800000e-07 4.9#e-01}
 
 test settle-wave-order "a waveform whose time steps back fails" -body {
     set wave [split [settletest::wave [settletest::shape 1 3e-9] [settletest::shape -1 3e-9]] \n]
     lset wave 100 " 5.50000000e-07 4.9e-01"
     settletest::failure [settletest::log] [join $wave \n]
-} -result {settle: waveform line 101 does not rise in time}
+} -result {settle: the waveform line 101 does not rise in time}
 
 test settle-wave-short "a waveform that stops before the last PH2 ends fails" -body {
     set wave [split [settletest::wave [settletest::shape 1 3e-9] [settletest::shape -1 3e-9]] \n]
