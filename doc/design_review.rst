@@ -38,8 +38,8 @@ Each finding of the plan review is listed below with the case that fails, its fi
    * - DR5
      - serious
      - 0.1 % settling takes 43 to 53 ns at ss_hot
-     - design point set at ss_hot, outputs held at VCM in PH1
-     - settle bench at ss_hot and the crossing study (not built yet)
+     - design point set at ss_hot, outputs held at VCM in PH1, first stage reset in PH1
+     - settle bench on the extracted MDAC, 33.6 ns at ss_hot (``doc/mdac.rst`` section 5); the crossing study (not run yet)
    * - DR6
      - serious
      - the residue budget took capacitor mismatch as a pure gain error and had no offset line
@@ -49,7 +49,7 @@ Each finding of the plan review is listed below with the case that fails, its fi
      - serious
      - AC benches biased where the MDAC never runs (input common mode at 0.6 V, floating summing and CMFB nodes)
      - VCMI - VCM source in the DC feedback, CMFB node as a bench net, five warm-up conversions, operating point printed
-     - operating-point lines and the 10 mV common-mode check of the ota and loop benches (``bench/ota_post.tcl``, ``bench/loop_post.tcl``), and ``ota-bench-vcmi``, an ota run with VCMI 0.2 V high that must fail
+     - operating-point lines and the 10 mV common-mode check of the ota, loop, settle and supply benches (``bench/ota_post.tcl``, ``bench/loop_post.tcl``, ``bench/mdac_oppoint.tcl``), and ``ota-bench-vcmi``, an ota run with VCMI 0.2 V high that must fail
    * - DR8
      - serious
      - code_error_match passes on a broken measurement at the 0.02 % weight spread
@@ -74,7 +74,7 @@ Each finding of the plan review is listed below with the case that fails, its fi
      - moderate
      - CI had no time budget
      - fixed counts, cost per cycle in ``doc/ci_budget.rst``, 60 minutes on two cores
-     - CI stage times printed by ``.ci/run``; ``doc/ci_budget.rst`` (not built yet)
+     - CI stage times printed by ``.ci/run``; ``doc/ci_budget.rst`` with the cost per cycle of the extracted MDAC
    * - DR13
      - moderate
      - 8.0 um units need about 6,400 um2, above the 5,000 um2 stretch row

@@ -254,6 +254,10 @@ test loop-step "phase margin against the step response at tt" -body {
     puts $handle $deck
     close $handle
     exec sh -c "cd [file join $folder] && ngspice -b step.sp > step.log 2>&1"
+    if {![file exists [file join $folder step.txt]]} {
+        set lines [lsearch -all -inline -regexp [split [read [open [file join $folder step.log]]] \n] {(?i)error|fail}]
+        error "the step run wrote no step.txt: [join [lrange $lines 0 5] {; }]"
+    }
 
     set times {}
     set values {}
