@@ -35,7 +35,7 @@ supply                                 3         39
 faults that simulate the MDAC          none yet  0
 =====================================  ========  =======================
 
-The six runs of section 2 took 872 s of one core in all, about 14.5 minutes. The plan counts about 660 cycles once the residue, code-error, Verilog-A and Monte Carlo benches and their faults are built. At 15 s a cycle the remaining 590 would take about 150 minutes of one core, which does not fit beside the rest of CI on two cores, so those benches will need short forms in CI and their full counts under a make target.
+The six runs of section 2 took 872 s of one core in all, about 14.5 minutes. About 660 cycles are expected once the residue, code-error, Verilog-A and Monte Carlo benches and their faults are built. At 15 s a cycle the remaining 590 would take about 150 minutes of one core, which does not fit beside the rest of CI on two cores, so those benches will need short forms in CI and their full counts under a make target.
 
 4 Whole run
 ===========

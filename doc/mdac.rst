@@ -75,7 +75,7 @@ The test ``wiring-hand`` compares SUMP with a hand figure from the kit's Magic e
 4 Benches
 =========
 
-Both benches run on the extracted stage under the bench conditions of the plan: 10 MS/s, 0.2 ns clock edges, 1.5 ns between PH1 and PH2 both ways, PH1E 1.0 ns before PH1, 0.4 pF on each output, references through 10 ohm with 100 pF, inputs through 50 ohm, IBIAS from an ideal 10 uA source and five warm-up conversions. Each post step prints the input common mode (the mean of SUMP and SUMN) and the output common mode at the end of each measured PH2, and fails the run when either is more than 10 mV from its target (VCMI and VCM). It also prints the least Vds - Vdsat over the op-amp's devices, taken from a ``show`` table and picked out of the extracted netlist by their nets, with the dummies and the nulling devices left out.
+Both benches run on the extracted stage under the stage's bench conditions: 10 MS/s, 0.2 ns clock edges, 1.5 ns between PH1 and PH2 both ways, PH1E 1.0 ns before PH1, 0.4 pF on each output, references through 10 ohm with 100 pF, inputs through 50 ohm, IBIAS from an ideal 10 uA source and five warm-up conversions. Each post step prints the input common mode (the mean of SUMP and SUMN) and the output common mode at the end of each measured PH2, and fails the run when either is more than 10 mV from its target (VCMI and VCM). It also prints the least Vds - Vdsat over the op-amp's devices, taken from a ``show`` table and picked out of the extracted netlist by their nets, with the dummies, the nulling devices and the first-stage reset switch left out.
 
 The settle bench (``bench/settle.sp``, ``bench/settle_post.tcl``) follows the warm-up with two conversions at N = 4 whose inputs are +0.125 V and -0.125 V, so the residue steps from zero by +0.5 V and -0.5 V. PH2 of those two lasts 200 ns. ``t_settle_ns`` is the later of the two times from the PH2 edge after which the differential output stays within 0.5 mV of its value at the end of PH2. The supply bench (``bench/supply.sp``) runs eight conversions of a full-scale sine after the warm-up, with the codes of an ideal sub-ADC written in the deck, and prints ``idd_ma``, the mean VDD current.
 
@@ -102,7 +102,7 @@ The common modes are given against VCMI and VCM. The settling times follow a sin
 
 Both step ends lie 1 to 2 mV inside 0.5 V, a gain about 0.3 % low. The residue row, which holds every code to equation (4) within 1 mV, is measured by the residue bench, which is not built yet.
 
-The least Vds - Vdsat of the op-amp is negative at the end of each full-scale step, because a residue of 0.5 V puts 0.25 V on each output and the second-stage cascodes leave saturation near the rails. The plan expects this: with a correct code the residue stays within 0.25 V, and the ±0.5 V steps need a code one off. The benches print the margin and gate nothing on it.
+The least Vds - Vdsat of the op-amp is negative at the end of each full-scale step, because a residue of 0.5 V puts 0.25 V on each output and the second-stage cascodes leave saturation near the rails. This is expected, because with a correct code the residue stays within 0.25 V, and the steps of 0.5 V need a code one off. The benches print the margin and gate nothing on it.
 
 6 Attempts
 ==========

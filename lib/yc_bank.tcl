@@ -37,16 +37,7 @@ proc yc::bank::gate_rows {function nets} {
     variable l
     variable gate_w
     lassign [dict get $gate_w $function] wn wp
-    switch -- $function {
-        inv {
-            set nmos [list [yc::gate::row $l $wn 2 A VSS Y]]
-            set pmos [list [yc::gate::row $l $wp 2 A VDD Y]]
-        }
-        nor2 {
-            set nmos [list [yc::gate::row $l $wn 2 A VSS Y] [yc::gate::row $l $wn 2 B VSS Y]]
-            set pmos [list [yc::gate::row $l $wp 2 A VDD X] [yc::gate::row $l $wp 2 B Y X]]
-        }
-    }
+    lassign [yc::gate::rows $function $l $wn $wp 2] nmos pmos
     list [yc::bank::relabel $nmos $nets] [yc::bank::relabel $pmos $nets]
 }
 

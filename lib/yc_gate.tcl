@@ -44,6 +44,25 @@ proc yc::gate::row {l w fingers gate outer middle} {
 # One input per row.  Series devices take the inner node X as the middle
 # region, so it carries the least diffusion.
 
+# {nmos pmos} rows of a gate, lengths in um
+proc yc::gate::rows {function l wn wp fingers} {
+    switch -- $function {
+        inv {
+            set nmos [list [yc::gate::row $l $wn $fingers A VSS Y]]
+            set pmos [list [yc::gate::row $l $wp $fingers A VDD Y]]
+        }
+        nand2 {
+            set nmos [list [yc::gate::row $l $wn $fingers A VSS X] [yc::gate::row $l $wn $fingers B Y X]]
+            set pmos [list [yc::gate::row $l $wp $fingers A VDD Y] [yc::gate::row $l $wp $fingers B VDD Y]]
+        }
+        nor2 {
+            set nmos [list [yc::gate::row $l $wn $fingers A VSS Y] [yc::gate::row $l $wn $fingers B VSS Y]]
+            set pmos [list [yc::gate::row $l $wp $fingers A VDD X] [yc::gate::row $l $wp $fingers B Y X]]
+        }
+    }
+    list $nmos $pmos
+}
+
 proc yc_gate_shapes {args} {
     set cell yc_gate
     set params [yc::parse_args $cell {function inv wn 2.0 wp 4.0 l 0.3 fingers 2 ring 0.5} $args]
@@ -60,20 +79,7 @@ proc yc_gate_shapes {args} {
     yc::check_length $cell ring [dict get $params ring] 0.5 2.0
 
     lassign [lmap value [list $wn $wp $l] { expr {$value / 1000.0} }] wn wp l
-    switch -- $function {
-        inv {
-            set nmos [list [yc::gate::row $l $wn $fingers A VSS Y]]
-            set pmos [list [yc::gate::row $l $wp $fingers A VDD Y]]
-        }
-        nand2 {
-            set nmos [list [yc::gate::row $l $wn $fingers A VSS X] [yc::gate::row $l $wn $fingers B Y X]]
-            set pmos [list [yc::gate::row $l $wp $fingers A VDD Y] [yc::gate::row $l $wp $fingers B VDD Y]]
-        }
-        nor2 {
-            set nmos [list [yc::gate::row $l $wn $fingers A VSS Y] [yc::gate::row $l $wn $fingers B VSS Y]]
-            set pmos [list [yc::gate::row $l $wp $fingers A VDD X] [yc::gate::row $l $wp $fingers B Y X]]
-        }
-    }
+    lassign [yc::gate::rows $function $l $wn $wp $fingers] nmos pmos
     yc::gate::cmos $nmos $pmos [dict get $params ring] [dict get $yc::gate::ports $function]
 }
 

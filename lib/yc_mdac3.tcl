@@ -10,7 +10,7 @@ source [file join [file dirname [info script]] yc_bank.tcl]
 # ----------------------------------------------------------------------------
 #  Floor plan, nm, in the frame of the array
 # ----------------------------------------------------------------------------
-# The P bank, the CMFB and the op-amp stand in one row above the array with
+# The P bank, the op-amp and the CMFB stand in one row above the array with
 # their pins facing down into the P channel, and the N bank stands below the
 # array, drawn as the mirror image of the P bank.  Each summing node runs
 # along its edge of the array on Metal5 over a Metal4 floor, between two
@@ -108,13 +108,6 @@ proc yc::mdac::ports_of {shapes} {
     return $ports
 }
 
-proc yc::mdac::bank_pins_nm {} {
-    variable bank_pins
-    set result {}
-    foreach {net x} $bank_pins { lappend result $net $x }
-    return $result
-}
-
 # Pin centres {net x} in the array frame, and the y of the pin edge, of a
 # cell whose own origin is placed at dx
 proc yc::mdac::pins_of {shapes dx} {
@@ -134,8 +127,8 @@ proc yc::mdac::pins_of {shapes dx} {
 #  Summing zone
 # ----------------------------------------------------------------------------
 # Floor on Metal4 from the array edge e, bus and guards on Metal5, the guards
-# a micrometre from the bus to keep its capacitance low.  The floor reaches
-# to reach as well, where a strip over a riser must meet it.  Each top plate
+# a micrometre from the bus to keep its capacitance low.  The floor also
+# extends to x = reach, where a strip over a riser must meet it.  Each top plate
 # climbs from its Metal3 exit to the bus through a hole in the floor, as do
 # the shielded drops from the row above.
 
@@ -294,7 +287,7 @@ proc yc::mdac::plan {} {
     }
 
     # cells and their pins
-    set bank_pins [yc::mdac::bank_pins_nm]
+    variable bank_pins
     lassign [yc::mdac::pins_of [yc_bank_shapes side P pins $bank_pins] $bank_x] bank bank_edge
     lassign [yc::mdac::pins_of [yc_cmfb_shapes] $cmfb_x] cmfb cmfb_edge
     lassign [yc::mdac::pins_of [yc_ota_shapes] $ota_x] ota ota_edge
