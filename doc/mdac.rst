@@ -55,7 +55,7 @@ drc, lvs and pex of ``yc_mdac3`` run in every signoff run. The shield carries no
 3 Extraction
 ============
 
-The stage's transients run on a flat extraction with parallel fingers merged, ``build/own/yc_mdac3.spice``, which ``scripts/extract.tcl`` writes with the same Magic settings as signoff's extraction and ``ext2spice merge conservative``, and which ``signoff/mdac.toml`` names for the cell. It holds 684 devices against 2,698 in signoff's netlist, and a conversion cycle runs about three times faster. The test ``extract-second`` holds its total capacitance within 2 % of signoff's extraction and its device count, with M counted, equal to it.
+The stage's transients run on a flat extraction with parallel fingers merged, ``build/own/yc_mdac3.spice``, which ``scripts/extract.tcl`` writes with the same Magic settings as signoff's extraction and ``ext2spice merge conservative``, and which ``signoff/mdac.toml`` names for the cell. It holds 686 device lines against 2,690 in the extraction that signoff makes with Magic, the same 2,630 MOS fingers once M is counted, and a conversion cycle runs about four times faster (``doc/ci_budget.rst`` section 2). The test ``extract-second`` holds its total capacitance within 2 % of that extraction (12.11 pF against 12.05 pF) and its finger count equal to it. With ``extracted`` set, ``signoff extract`` returns the project's netlist, so the test asks for Magic's through a configuration of its own.
 
 ``scripts/wiring.tcl`` reads the top-level wiring of each net from the merged extractions: the capacitance of the net in ``yc_mdac3`` less that of the cell nets that form it. The loop bench carries these values, and the test ``loop-wiring-current`` holds them to a fresh reading within 1 fF. The values are listed below.
 
@@ -82,23 +82,26 @@ The settle bench (``bench/settle.sp``, ``bench/settle_post.tcl``) follows the wa
 5 Results
 =========
 
-The figures below come from ``signoff sim signoff/mdac.toml settle --corner CORNER`` and the same with ``supply``, on the extracted stage as committed with this section. Times are from the PH2 edge.
+The figures below come from the ``signoff run signoff/mdac.toml`` of a CI run on a clean clone of commit acac0f0, held to two cores (``doc/ci_budget.rst`` section 4). Times are from the PH2 edge.
 
 ===================================  ==============  ==============  ==============
 Figure                               tt              ss_hot          ff_cold
 ===================================  ==============  ==============  ==============
-t_settle_ns (row limit 40 ns)        28.42           33.59           30.10
-+0.5 V step, settling time           27.90 ns        31.69 ns        29.88 ns
--0.5 V step, settling time           28.42 ns        33.59 ns        30.10 ns
+t_settle_ns (row limit 40 ns)        28.42           33.61           30.10
++0.5 V step, settling time           27.90 ns        31.69 ns        29.86 ns
+-0.5 V step, settling time           28.42 ns        33.61 ns        30.10 ns
 +0.5 V step, final value             +0.4988 V       +0.4982 V       +0.4990 V
 -0.5 V step, final value             -0.4985 V       -0.4980 V       -0.4987 V
 peak slope of the output             98 V/us         78 V/us         120 V/us
 input common mode, both steps        -3.9 mV         -3.3 mV         -4.9 mV
 output common mode, worst step       +1.5 mV         +4.9 mV         -2.1 mV
-idd_ma (row limit 1.2 mA)            0.814           0.810           0.826
+least margin at the step ends        -133.9 mV       -154.0 mV       -110.3 mV
+idd_ma (row limit 1.2 mA)            0.815           0.810           0.826
+supply bench, common modes           -4.3 to -0.2    -3.2 to +5.2    -5.3 to -3.2
+supply bench, least margin           +0.5 mV         -23.6 mV        +32.3 mV
 ===================================  ==============  ==============  ==============
 
-The common modes are given against VCMI and VCM. The settling times follow a single pole at the loop crossover (``doc/loop.rst``) after the slewing time that the post step prints: 2.5 + ln(1000) / (2 pi 43.58 MHz) = 27.7 ns at tt and 3.0 + ln(1000) / (2 pi 34.58 MHz) = 34.8 ns at ss_hot. At ff_cold the same estimate gives 23.1 ns against 30.1 ns, because the 56 deg margin there leaves a ringing tail.
+The common modes are given against VCMI and VCM, in mV, and the supply bench's range covers both over its eight measured conversions. The settling times follow a single pole at the loop crossover (``doc/loop.rst``) after the slewing time that the post step prints: 2.5 + ln(1000) / (2 pi 43.58 MHz) = 27.7 ns at tt and 3.0 + ln(1000) / (2 pi 34.58 MHz) = 34.8 ns at ss_hot. At ff_cold the same estimate gives 23.1 ns against 30.1 ns, because the 56 deg margin there leaves a ringing tail.
 
 Both step ends lie 1 to 2 mV inside 0.5 V, a gain about 0.3 % low. The residue row, which holds every code to equation (4) within 1 mV, is measured by the residue bench, which is not built yet.
 
@@ -118,7 +121,7 @@ top-plate switch of 2 fingers, first-stage reset       input common mode -3 mV, 
 on PH1                                                 -0.4985 V; output common mode +8 mV at tt and +13.4 mV at
                                                        ss_hot in the supply bench
 VBP replica at 4.15 um                                 output common mode within +1.5 mV at tt, +5.2 mV at ss_hot
-                                                       and -2.1 mV at ff_cold
+                                                       and -3.2 mV at ff_cold (section 5)
 =====================================================  ===========================================================
 
 The turn-off charge of the top-plate switch shifts both summing nodes alike, by about q / 1.4 pF, so the 4 times smaller switch cut the shift from 14 mV to 3 mV. The output common mode of the switched-capacitor CMFB settles at VCM - (VBP - V_need), where V_need is the load gate voltage that balances the second stage, so a wider replica raises VBP and lowers the output common mode at every corner.

@@ -140,12 +140,27 @@ proc netlist_totals {path} {
     list $farad $devices
 }
 
+# signoff/mdac.toml names the merged netlist for yc_mdac3, and signoff's
+# extract then hands that back, so signoff's own Magic extraction is asked
+# for through a configuration without that entry.
 test extract-second "the merged extraction holds the capacitance and every finger of signoff's" -body {
-    exec signoff extract [file join $root signoff mdac.toml] yc_mdac3 2>@1
+    set config [file join $root build extract_check.toml]
+    set handle [open $config w]
+    puts $handle "include = \"signoff/mdac.limits.toml\"\nname = \"extract_check\"\n\[library\]"
+    puts $handle "cells = \[\"yc_mdac3\"\]\nlayout = \"build/gds/{cell}.gds\"\nschematic = \"build/netlist/{cell}.spice\""
+    close $handle
+    set saved [pwd]
+    cd $root
+    set status [catch {exec signoff extract $config yc_mdac3 2>@1} message]
+    cd $saved
+    if {$status} { error $message }
+    set magic [file join $root build extracted yc_mdac3.spice]
+    set header [gets [open $magic]]
     lassign [netlist_totals [file join $root build own yc_mdac3.spice]] own_farad own_devices
-    lassign [netlist_totals [file join $root build extracted yc_mdac3.spice]] farad devices
-    list [expr {abs($own_farad / $farad - 1.0) < 0.02}] [expr {$own_devices == $devices}] [expr {$devices > 2000}]
-} -result {1 1 1}
+    lassign [netlist_totals $magic] farad devices
+    list [string match "*extracted by Magic*" $header] [expr {abs($own_farad / $farad - 1.0) < 0.02}] \
+         [expr {$own_devices == $devices}] [expr {$devices > 2000}]
+} -result {1 1 1 1}
 
 test extract-missing "extraction of a cell that was not built fails" -body {
     set out [file join $root build own no_such_cell.spice]
