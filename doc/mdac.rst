@@ -46,7 +46,7 @@ VDD, VSS       supply     1.2 V and ground
 
 The top plates and the bottom plates of the array both leave through its long edges, so the switch banks stand along those edges. The P bank, the op-amp and the CMFB form one row above the array and the N bank, drawn as the mirror image of the P bank, stands below it. Each bottom plate runs straight up or down on Metal3 to its bank. The op-amp is one cell and cannot stand at both edges, so it sits just right of the array, where the two summing nodes reach it over nearly equal lengths (48.0 fF and 52.3 fF of wiring, section 3).
 
-Each summing node runs along its edge of the array on Metal5, 0.21 um wide, over a Metal4 floor on VCM and between two Metal5 guard lines on VCM about 1 um away. Each top plate climbs from its Metal3 exit to the bus through a hole in the floor. The floor abuts the array's own Metal4 wall and is tied to the VCM line of the left bundle, so the array's shield is on VCM. The pins that reach a summing node from the row above (the top-plate switch and INN) come down on Metal3 under a Metal4 strip on VCM, and SUMN reaches INP the same way, so no other wire runs beside or across a summing node without shield between. Between the summing zone and each row, a channel holds one Metal5 track per net, joined to the pins above on Metal4 and to the lines from below on Metal3. The nets that both banks use run down the left side of the array on Metal3, under both floors, and the PH2 line among them drives AGG.
+Each summing node runs along its edge of the array on Metal5, 0.21 um wide, over a Metal4 floor on VCM and between two Metal5 guard lines on VCM about 1 um away. Each top plate climbs from its Metal3 exit to the bus through a hole in the floor. The floor abuts the array's own Metal4 wall and is tied to the VCM line of the left bundle, so the array's shield is on VCM. The pins that reach a summing node from the row above (the top-plate switch and INN) come down on Metal3 under a Metal4 strip on VCM, and SUMN reaches INP the same way. No other wire then runs beside or across a summing node without shield between, except that each top plate's exit climbs its last 1.5 um beside its own bottom-plate exit, 0.7 um away, as it runs inside the array. Between the summing zone and each row, a channel holds one Metal5 track per net, joined to the pins above on Metal4 and to the lines from below on Metal3. The nets that both banks use run down the left side of the array on Metal3, under both floors, and the PH2 line among them drives AGG.
 
 The op-amp and the CMFB bring their ports to pins on their lower edge. ``yc_assemble`` draws a pin as a Metal5 drop from the net's trunk to the lower edge, and its route check holds every drop clear of the other lines. In the bank, the top-plate switch's net SUM has VSS lines on both sides in its channel and its trunk (the assembler's guard option).
 
