@@ -112,22 +112,22 @@ In PH1 the loop runs on C1 alone, with a divider of 77 / (77 + 1150) = 0.06 agai
 4.3 Extracted cells in signoff
 ------------------------------
 
-``signoff run signoff/mdac.toml`` runs the recovery bench as ``cm_recover`` on the extracted ``yc_ota`` and ``yc_cmfb``, with the drawn switches and the op-amp's second stage at 12 + 12 and 44 + 44 fingers. The figures of that run are given below. The stretch row ``cm_recover`` carries the five warm-up conversions of the bench conditions.
+``signoff run signoff/mdac.toml`` runs the recovery bench as ``cm_recover`` on the extracted ``yc_ota`` and ``yc_cmfb``, with the drawn switches and the op-amp's second stage at 12 + 12 and 44 + 44 fingers. The stretch row ``cm_recover`` carries the five warm-up conversions of the bench conditions. The figures below come from the CI run of commit d229097 on a clean clone, with the VBP replica at 4.15 um and the op-amp's RST held low. The run before, with the replica at 3.94 um, took 10 conversions at tt and ff_cold and left the output common mode 13 mV above VCM at ss_hot.
 
 ===========================================  ==============  ==============  ==============
 Figure                                       tt              ss_hot          ff_cold
 ===========================================  ==============  ==============  ==============
-conversions (post step)                      10              none, fails     10
-output common mode, conversion 7             0.7940 V        0.7123 V        1.0104 V
-output common mode, conversion 8             0.6422 V        0.6312 V        0.7171 V
-output common mode, conversion 10            0.6083 V        0.6137 V        0.6082 V
-output common mode, conversion 15            0.6068 V        0.6130 V        0.6035 V
-CMFB at conversion 15                        0.7309 V        0.7395 V        0.7536 V
-VBP                                          0.7287 V        0.7333 V        0.7537 V
-input common mode at conversion 15           0.4006 V        0.4015 V        0.4002 V
+conversions (post step)                      9               9               10
+output common mode, conversion 7             0.7941 V        0.7068 V        1.0154 V
+output common mode, conversion 8             0.6369 V        0.6239 V        0.7171 V
+output common mode, conversion 10            0.6018 V        0.6060 V        0.6026 V
+output common mode, conversion 15            0.6002 V        0.6052 V        0.5977 V
+CMFB at conversion 15                        0.7309 V        0.7396 V        0.7536 V
+VBP                                          0.7324 V        0.7378 V        0.7568 V
+input common mode at conversion 15           0.4019 V        0.4026 V        0.4017 V
 ===========================================  ==============  ==============  ==============
 
-The row is missed at every corner and stands in ``signoff/pending`` as ``yucap:miss:cm_recover_five``. The loops leave the rail at every corner. Before the second stage was widened, whose 44 + 44 load fingers add gate capacitance on CMFB, the same bench on the extracted cells took 7 conversions at tt (``signoff sim signoff/mdac.toml cm_recover --corner tt``). At ss_hot the output common mode settles 13 mV above VCM, where CMFB ends 6.2 mV above VBP. The rest of that offset was not traced. The recorded attempts are the C2 sizes of section 3, the VBP replica trim of ``doc/ota.rst``, and this run after the second stage was widened for the loop margin (``doc/loop.rst``).
+The row is missed at every corner and stands in ``signoff/pending`` as ``yucap:miss:cm_recover_five``. The loops leave the rail at every corner, and the outputs stay near it for the first five or six conversions while C2 walks CMFB down. Before the second stage was widened, whose 44 + 44 load fingers add gate capacitance on CMFB, the same bench on the extracted cells took 7 conversions at tt (``signoff sim signoff/mdac.toml cm_recover --corner tt``). The recorded attempts are the C2 sizes of section 3, the VBP replica trims of ``doc/ota.rst``, and the run after the second stage was widened for the loop margin (``doc/loop.rst``).
 
 5 Layout
 ========
