@@ -31,17 +31,17 @@ The recorded ``loop-step`` run gave a step of 1.99 mV with 8.3 % of overshoot, w
 3 Results
 =========
 
-The figures below come from ``signoff run signoff/mdac.toml`` with the bench as described in section 1. The first attempts and the change between them are given after the table.
+The figures below come from the ``signoff run signoff/mdac.toml`` of the CI run of commit d229097 on a clean clone, with the bench as described in section 1 and the wiring read from the MDAC's extraction. The first attempts and the changes between them are given after the table.
 
 =============================  ==============  ==============  ==============
 Figure                         tt              ss_hot          ff_cold
 =============================  ==============  ==============  ==============
-pm_deg (row limit 55 deg)      61.85 deg       66.15 deg       57.68 deg
-ugf_mhz                        46.25 MHz       36.68 MHz       56.07 MHz
-gm_db                          24.80 dB        24.08 dB        24.28 dB
-output common-mode margin      89.74 deg       91.34 deg       89.43 deg
-first-stage CM margin          78.56 deg       79.28 deg       77.54 deg
-cm_pm_deg (stretch, 45 deg)    78.56 deg       79.28 deg       77.54 deg
+pm_deg (row limit 55 deg)      60.03 deg       64.07 deg       56.09 deg
+ugf_mhz                        43.58 MHz       34.58 MHz       52.70 MHz
+gm_db                          25.00 dB        24.43 dB        24.29 dB
+output common-mode margin      89.56 deg       91.01 deg       89.35 deg
+first-stage CM margin          78.54 deg       79.13 deg       77.56 deg
+cm_pm_deg (stretch, 45 deg)    78.54 deg       79.13 deg       77.56 deg
 =============================  ==============  ==============  ==============
 
 Every loop has a positive gain at 1 mHz at every corner, so all three are negative feedback.
@@ -53,6 +53,8 @@ Layout and sizes                                     tt              ss_hot     
 ===================================================  ==============  ==============  ==============
 second stage 155 uA a side (8 + 8 fingers)           55.4 deg        59.1 deg        51.9 deg
 second stage 1.5 times wider (12 + 12, 44 + 44)      61.9 deg        66.1 deg        57.7 deg
+same, with the MDAC's extracted wiring, the          60.0 deg        64.1 deg        56.1 deg
+op-amp's pins and its first-stage reset
 ===================================================  ==============  ==============  ==============
 
 The CMFB cell and the Cf switch add about 380 fF and a few hundred ohm to each output, against the ideal capacitors of the design deck in ``doc/ota.rst`` section 4.3, and took 8 deg from the margin at ff_cold. The wider second stage raises gm2 and the second pole, at about 150 uA of supply current.
