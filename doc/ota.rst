@@ -121,7 +121,7 @@ About 11 fF of the X1 to X2 coupling that remains lies inside the input pair, wh
 4.1 Extracted op-amp
 --------------------
 
-The ota bench (``bench/ota.sp``, post step ``bench/ota_post.tcl``) runs on the extracted cell. Each output feeds the opposite input through 1 GH and a VCMI - VCM source, so the input common mode is VCMI (0.40 V). The AC drive comes through 1 F. CMC_OUT is joined to CMC_IN, and a servo of ideal bench elements trims CMFB from VBP until the output common mode is VCM. The gain is read at 1 Hz with 0.4 pF on each output, the unity-gain frequency and phase margin with 0.6 pF. The post step fails the run when the input, first-stage or output common mode is more than 10 mV from its target (VCMI, VREF and VCM), and prints the least Vds - Vdsat over every device but the dummies and the nulling devices at R1 and R2. The figures below come from ``signoff run signoff/mdac.toml`` on the layout described in section 3, with the second stage at 12 + 12 and 44 + 44 fingers.
+The ota bench (``bench/ota.sp``, post step ``bench/ota_post.tcl``) runs on the extracted cell. Each output feeds the opposite input through 1 GH and a VCMI - VCM source, so the input common mode is VCMI (0.40 V). The AC drive comes through 1 F. CMC_OUT is joined to CMC_IN, and a servo of ideal bench elements trims CMFB from VBP until the output common mode is VCM. The gain is read at 1 Hz with 0.4 pF on each output, the unity-gain frequency and phase margin with 0.6 pF. The post step fails the run when the input, first-stage or output common mode is more than 10 mV from its target (VCMI, VREF and VCM), and prints the least Vds - Vdsat over every device but the dummies, the nulling devices at R1 and R2 and the reset switch, whose gate RST is held low (``gate:RST`` on the post step's command line). The figures below come from ``signoff run signoff/mdac.toml`` in the CI run of commit d229097 on a clean clone, on the layout described in section 3 with the second stage at 12 + 12 and 44 + 44 fingers, the pins and the reset switch. The unity-gain frequency, phase margin and current are those of the run before the pins and the reset switch were added, and the later run printed them equal to the last figure given.
 
 =============================  ==============  ==============  ==============
 Figure                         tt              ss_hot          ff_cold
@@ -137,7 +137,7 @@ first-stage common mode        0.4553 V        0.4802 V        0.4246 V
 VREF                           0.4580 V        0.4838 V        0.4274 V
 output common mode             0.6000 V        0.6000 V        0.6000 V
 CMFB from the servo            0.7309 V        0.7396 V        0.7536 V
-VBP                            0.7287 V        0.7334 V        0.7537 V
+VBP, replica at 4.15 um         0.7324 V        0.7378 V        0.7568 V
 =============================  ==============  ==============  ==============
 
 The amplifier is compensated for beta = 0.17, so it is not stable as a unity-gain buffer, and the unity-gain phase margin is printed for characterisation only.
