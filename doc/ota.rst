@@ -121,14 +121,14 @@ About 11 fF of the X1 to X2 coupling that remains lies inside the input pair, wh
 4.1 Extracted op-amp
 --------------------
 
-The ota bench (``bench/ota.sp``, post step ``bench/ota_post.tcl``) runs on the extracted cell. Each output feeds the opposite input through 1 GH and a VCMI - VCM source, so the input common mode is VCMI (0.40 V). The AC drive comes through 1 F. CMC_OUT is joined to CMC_IN, and a servo of ideal bench elements trims CMFB from VBP until the output common mode is VCM. The gain is read at 1 Hz with 0.4 pF on each output, the unity-gain frequency and phase margin with 0.6 pF. The post step fails the run when the input, first-stage or output common mode is more than 10 mV from its target (VCMI, VREF and VCM), and prints the least Vds - Vdsat over every device but the dummies, the nulling devices at R1 and R2 and the reset switch, whose gate RST is held low (``gate:RST`` on the post step's command line). The figures below come from ``signoff run signoff/mdac.toml`` in the CI run of commit d229097 on a clean clone, on the layout described in section 3 with the second stage at 12 + 12 and 44 + 44 fingers, the pins and the reset switch. The unity-gain frequency, phase margin and current are those of the run before the pins and the reset switch were added, and the later run printed them equal to the last figure given.
+The ota bench (``bench/ota.sp``, post step ``bench/ota_post.tcl``) runs on the extracted cell. Each output feeds the opposite input through 1 GH and a VCMI - VCM source, so the input common mode is VCMI (0.40 V). The AC drive comes through 1 F. CMC_OUT is joined to CMC_IN, and a servo of ideal bench elements trims CMFB from VBP until the output common mode is VCM. The gain is read at 1 Hz with 0.4 pF on each output, the unity-gain frequency and phase margin with 0.6 pF. The post step fails the run when the input, first-stage or output common mode is more than 10 mV from its target (VCMI, VREF and VCM), and prints the least Vds - Vdsat over every device but the dummies, the nulling devices at R1 and R2 and the reset switch, whose gate RST is held low (``gate:RST`` on the post step's command line). The figures below come from ``signoff run signoff/mdac.toml`` in the CI run of commit d229097 on a clean clone, on the layout described in section 3 with the second stage at 12 + 12 and 44 + 44 fingers, the pins and the reset switch.
 
 =============================  ==============  ==============  ==============
 Figure                         tt              ss_hot          ff_cold
 =============================  ==============  ==============  ==============
 gain_db (row limit 66 dB)      85.8            81.5            88.1
-unity-gain frequency, 0.6 pF   260.1 MHz       221.4 MHz       293.8 MHz
-phase margin at unity gain     17.2 deg        14.6 deg        13.6 deg
+unity-gain frequency, 0.6 pF   253.2 MHz       214.7 MHz       286.9 MHz
+phase margin at unity gain     16.8 deg        14.4 deg        13.2 deg
 supply current, IBIAS removed  668.7 uA        661.6 uA        675.8 uA
 least Vds - Vdsat              85.5 mV         56.9 mV         79.0 mV
 device                         gain2 cascode   vcnb diode      load2 lower
