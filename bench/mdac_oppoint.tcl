@@ -41,15 +41,12 @@ proc mdac::common_modes {text labels tag} {
 proc mdac::margin_lines {log netlist tag} {
     set devices [oppoint::devices $netlist yc_mdac3 $tag]
     set points [oppoint::operating_points $log xdut $tag]
-    set lines {}
+    set amplifier [dict create]
     dict for {device nets} $devices {
-        if {[lsearch -glob $nets xota.*] < 0} { continue }
-        lassign $nets drain gate source
-        if {$drain eq $source} { continue }
-        if {[lsearch -exact {xota.r1 xota.r2} $drain] >= 0 || [lsearch -exact {xota.r1 xota.r2} $source] >= 0} {
-            continue
-        }
-        if {$gate eq "ph1"} { continue }
+        if {[lsearch -glob $nets xota.*] >= 0} { dict set amplifier $device $nets }
+    }
+    set lines {}
+    dict for {device nets} [oppoint::judged $amplifier {xota.r1 xota.r2} ph1] {
         foreach name {vds vdss} {
             if {![dict exists $points $device $name]} {
                 error "$tag: the log has no $name of $device"

@@ -45,6 +45,21 @@ proc oppoint::devices {text cell tag} {
     return $devices
 }
 
+# Devices whose margin is judged: every one but the dummies, those with a
+# drain or source on a triode net and the switches, whose gate is on one of
+# the nets in gates
+proc oppoint::judged {devices triode gates} {
+    set result [dict create]
+    dict for {device nets} $devices {
+        lassign $nets drain gate source
+        if {$drain eq $source} { continue }
+        if {$drain in $triode || $source in $triode} { continue }
+        if {$gate in $gates} { continue }
+        dict set result $device $nets
+    }
+    return $result
+}
+
 # Columns of "show n : ...", DEVICE -> {NAME value ...} for the rows in names.
 # With instance "*" every instance is read, INSTANCE -> DEVICE -> {...}.
 proc oppoint::operating_points {text instance tag {names {vds vdss}}} {

@@ -30,17 +30,12 @@ proc ota::common_modes {figures} {
          [list output [dict get $figures vout_cm] $vcm]
 }
 
-# Least Vds - Vdsat in mV over every device but the dummies, those with a
-# drain or source on a triode net and the switches, whose gate is on one of
-# the nets in gates.  Returns {margin device nets count}.
+# Least Vds - Vdsat in mV over the devices of oppoint::judged.  Returns
+# {margin device nets count}.
 proc ota::least_margin {devices points triode {gates {}}} {
     set least {}
     set count 0
-    dict for {device nets} $devices {
-        lassign $nets drain gate source
-        if {$drain eq $source} { continue }
-        if {$drain in $triode || $source in $triode} { continue }
-        if {$gate in $gates} { continue }
+    dict for {device nets} [oppoint::judged $devices $triode $gates] {
         foreach name {vds vdss} {
             if {![dict exists $points $device $name]} {
                 error "ota: the log has no $name of $device"

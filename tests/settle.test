@@ -359,6 +359,13 @@ test settle-command-device-lost "a device of the op-amp missing from the table f
     file delete $log $wave
 } -result {1 {settle: the log has no vds of x2}}
 
+test settle-margin-no-amplifier "a netlist without a device of the op-amp fails" -body {
+    set netlist ".subckt yc_mdac3 VINP VSS\nX5 BP1 xbank_p.SMP VINP VSS sg13_lv_nmos w=3u l=0.3u M=4\n.ends"
+    set log "     device n.xdut.x5.nsg13_lv_nm\n        vds 0.01\n       vdss 0.05"
+    catch {mdac::margin_lines $log $netlist settle} message
+    set message
+} -result {settle: the netlist has no device of the op-amp}
+
 test settle-command-no-input "the command fails with neither file named nor SIGNOFF_DIR" -setup {
     set saved [array get ::env]
     unset -nocomplain ::env(SIGNOFF_DIR) ::env(SETTLE_LOG) ::env(SETTLE_WAVE) ::env(SETTLE_NETLIST)
