@@ -104,3 +104,31 @@ proc mdac::report {text labels tag} {
     }
     list $lines $reason
 }
+
+# ----------------------------------------------------------------------------
+#  Post-step inputs
+# ----------------------------------------------------------------------------
+# Texts of the files named in pairs {VARIABLE file ...}: the file in
+# $VARIABLE where that is set, else the file of that name in $SIGNOFF_DIR.
+proc mdac::inputs {tag pairs} {
+    global env
+    set texts [dict create]
+    foreach {name file} $pairs {
+        if {[info exists env($name)]} {
+            set path $env($name)
+        } elseif {[info exists env(SIGNOFF_DIR)]} {
+            set path [file join $env(SIGNOFF_DIR) $file]
+        } else {
+            error "$tag: neither $name nor SIGNOFF_DIR is set"
+        }
+        set handle [open $path r]
+        dict set texts $name [read $handle]
+        close $handle
+    }
+    return $texts
+}
+
+# The deck's log with the op-amp margins of its show table appended
+proc mdac::with_margins {log netlist tag} {
+    return "$log\n[join [mdac::margin_lines $log $netlist $tag] \n]"
+}

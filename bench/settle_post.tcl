@@ -140,24 +140,10 @@ proc settle::report {log wave} {
 # settle_wave.txt and cells.spice in $SIGNOFF_DIR.
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    foreach {name file} {SETTLE_LOG run.log SETTLE_WAVE settle_wave.txt SETTLE_NETLIST cells.spice} {
-        if {[info exists env($name)]} {
-            set path($name) $env($name)
-        } elseif {[info exists env(SIGNOFF_DIR)]} {
-            set path($name) [file join $env(SIGNOFF_DIR) $file]
-        } else {
-            puts stderr "settle: neither $name nor SIGNOFF_DIR is set"
-            exit 1
-        }
-    }
     if {[catch {
-        foreach name {SETTLE_LOG SETTLE_WAVE SETTLE_NETLIST} {
-            set handle [open $path($name) r]
-            set text($name) [read $handle]
-            close $handle
-        }
-        set log "$text(SETTLE_LOG)\n[join [mdac::margin_lines $text(SETTLE_LOG) $text(SETTLE_NETLIST) settle] \n]"
-        puts [settle::report $log $text(SETTLE_WAVE)]
+        set texts [mdac::inputs settle {SETTLE_LOG run.log SETTLE_WAVE settle_wave.txt SETTLE_NETLIST cells.spice}]
+        set log [mdac::with_margins [dict get $texts SETTLE_LOG] [dict get $texts SETTLE_NETLIST] settle]
+        puts [settle::report $log [dict get $texts SETTLE_WAVE]]
     } message]} {
         puts stderr $message
         exit 1

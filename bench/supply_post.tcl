@@ -30,24 +30,9 @@ proc supply::report {log} {
 # $SIGNOFF_DIR.
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    foreach {name file} {SUPPLY_LOG run.log SUPPLY_NETLIST cells.spice} {
-        if {[info exists env($name)]} {
-            set path($name) $env($name)
-        } elseif {[info exists env(SIGNOFF_DIR)]} {
-            set path($name) [file join $env(SIGNOFF_DIR) $file]
-        } else {
-            puts stderr "supply: neither $name nor SIGNOFF_DIR is set"
-            exit 1
-        }
-    }
     if {[catch {
-        foreach name {SUPPLY_LOG SUPPLY_NETLIST} {
-            set handle [open $path($name) r]
-            set text($name) [read $handle]
-            close $handle
-        }
-        set log "$text(SUPPLY_LOG)\n[join [mdac::margin_lines $text(SUPPLY_LOG) $text(SUPPLY_NETLIST) supply] \n]"
-        puts [supply::report $log]
+        set texts [mdac::inputs supply {SUPPLY_LOG run.log SUPPLY_NETLIST cells.spice}]
+        puts [supply::report [mdac::with_margins [dict get $texts SUPPLY_LOG] [dict get $texts SUPPLY_NETLIST] supply]]
     } message]} {
         puts stderr $message
         exit 1

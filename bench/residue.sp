@@ -1,0 +1,164 @@
+Residue of yc_mdac3 on every code, both ends and the middle of each code range
+* ============================================================================
+*  residue.sp  Residue error of the MDAC against the ideal stage
+* ============================================================================
+
+.param vcmi  = 0.40
+.param vcm   = 0.60
+.param vrefp = 0.85
+.param vrefn = 0.35
+.param cl    = 0.4p
+
+Xdut vinp vinn voutp voutn vrefp vrefn vcm vcmi ibias ph1 ph1e ph2
++    d1 d2 d3 d4 d5 d6 d7 d8 0 vdd 0 yc_mdac3
+
+* ----------------------------------------------------------------------------
+*  Supplies, references and loads
+* ----------------------------------------------------------------------------
+
+Vdd     vdd     0       dc {vdd}
+Vbsup   bsup    0       dc {vdd}
+Ibias   bsup    ibias   dc 10u
+Vcm     vcm     0       dc {vcm}
+Vcmi    vcmi    0       dc {vcmi}
+Vrp     rp      0       dc {vrefp}
+Rrp     rp      vrefp   10
+Crp     vrefp   0       100p
+Vrn     rn      0       dc {vrefn}
+Rrn     rn      vrefn   10
+Crn     vrefn   0       100p
+Clp     voutp   0       {cl}
+Cln     voutn   0       {cl}
+
+* ----------------------------------------------------------------------------
+*  Clocks, 100 ns per conversion
+* ----------------------------------------------------------------------------
+* PH1 and PH1E start high so that the operating point has the stage reset.
+
+Vph1    ph1     0       pulse({vdd} 0 48.3n 0.2n 0.2n 51.5n 100n)
+Vph1e   ph1e    0       pulse({vdd} 0 47.3n 0.2n 0.2n 52.5n 100n)
+Vph2    ph2     0       pulse(0 {vdd} 50n 0.2n 0.2n 48.1n 100n)
+
+* ----------------------------------------------------------------------------
+*  Input and code
+* ----------------------------------------------------------------------------
+* Conversions 0 to 4 are the warm-up, with the ideal sub-ADC's codes (3 at
+* -0.125 V, 5 at +0.125 V).  Conversions 5 to 31 take each code N = 0..8 at
+* the top, the middle and the bottom of its range, whose ends are the
+* sub-ADC thresholds (2k - 9) VREF / 8 clipped to +/-0.5 V.  The input moves
+* 1 ns after PH1 rises and the code as PH1 falls.
+
+Vvin    vin     0       pwl(
++   0n      -0.125
++   100n    -0.125      101n    0.125
++   200n    0.125       201n    -0.125
++   300n    -0.125      301n    0.125
++   400n    0.125       401n    -0.125
++   500n    -0.125      501n    -0.4375
++   600n    -0.4375     601n    -0.46875
++   700n    -0.46875    701n    -0.5
++   800n    -0.5        801n    -0.3125
++   900n    -0.3125     901n    -0.375
++   1000n   -0.375      1001n   -0.4375
++   1100n   -0.4375     1101n   -0.1875
++   1200n   -0.1875     1201n   -0.25
++   1300n   -0.25       1301n   -0.3125
++   1400n   -0.3125     1401n   -0.0625
++   1500n   -0.0625     1501n   -0.125
++   1600n   -0.125      1601n   -0.1875
++   1700n   -0.1875     1701n   0.0625
++   1800n   0.0625      1801n   0
++   1900n   0           1901n   -0.0625
++   2000n   -0.0625     2001n   0.1875
++   2100n   0.1875      2101n   0.125
++   2200n   0.125       2201n   0.0625
++   2300n   0.0625      2301n   0.3125
++   2400n   0.3125      2401n   0.25
++   2500n   0.25        2501n   0.1875
++   2600n   0.1875      2601n   0.4375
++   2700n   0.4375      2701n   0.375
++   2800n   0.375       2801n   0.3125
++   2900n   0.3125      2901n   0.5
++   3000n   0.5         3001n   0.46875
++   3100n   0.46875     3101n   0.4375)
+Ecmp    sp      vcm     vin     0       0.5
+Ecmn    sn      vcm     vin     0       -0.5
+Rsp     sp      vinp    50
+Rsn     sn      vinn    50
+
+Vcode   ncode   0       pwl(
++   0n      3
++   148.3n  3       148.5n  5
++   248.3n  5       248.5n  3
++   348.3n  3       348.5n  5
++   448.3n  5       448.5n  3
++   548.3n  3       548.5n  0
++   848.3n  0       848.5n  1
++   1148.3n 1       1148.5n 2
++   1448.3n 2       1448.5n 3
++   1748.3n 3       1748.5n 4
++   2048.3n 4       2048.5n 5
++   2348.3n 5       2348.5n 6
++   2648.3n 6       2648.5n 7
++   2948.3n 7       2948.5n 8)
+
+* thermometer code, D1 to DN high
+Bd1     d1      0       v = v(ncode) > 0.5 ? {vdd} : 0
+Bd2     d2      0       v = v(ncode) > 1.5 ? {vdd} : 0
+Bd3     d3      0       v = v(ncode) > 2.5 ? {vdd} : 0
+Bd4     d4      0       v = v(ncode) > 3.5 ? {vdd} : 0
+Bd5     d5      0       v = v(ncode) > 4.5 ? {vdd} : 0
+Bd6     d6      0       v = v(ncode) > 5.5 ? {vdd} : 0
+Bd7     d7      0       v = v(ncode) > 6.5 ? {vdd} : 0
+Bd8     d8      0       v = v(ncode) > 7.5 ? {vdd} : 0
+
+.control
+set num_threads = 1
+set numdgt = 8
+
+* ----------------------------------------------------------------------------
+*  Thirty-two conversions
+* ----------------------------------------------------------------------------
+
+tran 0.05n 3198.2n 0 0.25n
+let vod = v(voutp) - v(voutn)
+let out_cm = (v(voutp) + v(voutn)) / 2
+let in_cm = (v(xdut.sump) + v(xdut.sumn)) / 2
+let vdiff = v(sp) - v(sn)
+let vref = v(rp) - v(rn)
+let vsum = v(xdut.sump) - v(xdut.sumn)
+echo "conversions_run = 27"
+echo "first_conversion = 5"
+meas tran vref_set find vref at = 0
+
+* ----------------------------------------------------------------------------
+*  Each conversion
+* ----------------------------------------------------------------------------
+* The input is read as PH1E falls, the code in PH2 and the residue and
+* common modes 0.1 ns before PH2 falls.
+
+let k = 5
+while k < 32
+  set label = "$&k"
+  let t_sample = k * 100e-9 + 47.3e-9
+  let t_code = k * 100e-9 + 75e-9
+  let t_end = k * 100e-9 + 98.2e-9
+  meas tran vin_$label find vdiff at = $&t_sample
+  meas tran code_$label find v(ncode) at = $&t_code
+  meas tran vres_$label find vod at = $&t_end
+  meas tran vsum_$label find vsum at = $&t_end
+  meas tran vin_cm_$label find in_cm at = $&t_end
+  meas tran vout_cm_$label find out_cm at = $&t_end
+  let k = k + 1
+end
+
+* ----------------------------------------------------------------------------
+*  Margins at the end of the last PH2
+* ----------------------------------------------------------------------------
+* The last conversion leaves a -0.25 V residue.  The post step picks the
+* op-amp's devices out of this table by their nets.
+
+show n : vds vdss
+.endc
+
+.end

@@ -1,0 +1,234 @@
+# ============================================================================
+#  residue.test  Residue post step of the MDAC
+# ============================================================================
+
+source [file join $root bench residue_post.tcl]
+
+namespace eval residuetest {
+    variable first 5
+}
+
+# Inputs and codes of the deck's 27 conversions, in its order
+proc residuetest::plan {} {
+    set plan {}
+    for {set code 0} {$code <= 8} {incr code} {
+        lassign [residue::range $code 0.5] low high
+        foreach vin [list $high [expr {($low + $high) / 2.0}] $low] {
+            lappend plan [list $code $vin]
+        }
+    }
+    return $plan
+}
+
+# Log in the deck's form for a stage of gain g, offset in volts, summing-node
+# gain a, with extra {label volts} added to chosen residues and every line
+# in changes replacing or adding one
+proc residuetest::log {{g 4.0} {offset 0.0} {a 20000.0} {extra {}} {changes {}}} {
+    variable first
+    set lines [list "Circuit: residue"]
+    set figures [dict create conversions_run 27 first_conversion $first vref_set 0.5]
+    set label $first
+    foreach item [residuetest::plan] {
+        lassign $item code vin
+        set vres [expr {$g * ($vin + (4 - $code) * 0.125) + $offset}]
+        if {[dict exists $extra $label]} { set vres [expr {$vres + [dict get $extra $label]}] }
+        dict set figures vin_$label $vin
+        dict set figures code_$label $code
+        dict set figures vres_$label $vres
+        dict set figures vsum_$label [expr {-$vres / $a}]
+        dict set figures vin_cm_$label 0.40
+        dict set figures vout_cm_$label 0.60
+        incr label
+    }
+    dict set figures margin_devices 2
+    dict set figures margin_tail 120
+    dict set figures margin_gain2_c1 80
+    set figures [dict merge $figures $changes]
+    dict for {name value} $figures {
+        if {$value eq "-"} { continue }
+        if {[string is integer -strict $value]} {
+            lappend lines "$name = $value"
+        } elseif {[string is double -strict $value]} {
+            lappend lines [format "%-20s=  %.9e" $name $value]
+        } else {
+            lappend lines "$name = $value"
+        }
+    }
+    join $lines \n
+}
+
+proc residuetest::figure {report name} {
+    regexp -line "^$name = (\\S+)\$" $report - value
+    return $value
+}
+
+proc residuetest::failure {log} {
+    if {![catch {residue::report $log} message]} { return passed }
+    lindex [split $message \n] end
+}
+
+# ----------------------------------------------------------------------------
+#  Errors against equation (4)
+# ----------------------------------------------------------------------------
+
+test residue-ideal "an ideal stage has no error on any code" -body {
+    set report [residue::report [residuetest::log]]
+    list [residuetest::figure $report err_max_mv] [residuetest::figure $report err_code4_mv] \
+         [residuetest::figure $report stage_gain]
+} -result {0.0000 0.0000 4.000000}
+
+test residue-offset "an offset of 0.3 mV shows on every code" -body {
+    set report [residue::report [residuetest::log 4.0 0.0003]]
+    list [residuetest::figure $report err_max_mv] [residuetest::figure $report err_code0_mv] \
+         [residuetest::figure $report err_code8_mv]
+} -result {0.3000 0.3000 0.3000}
+
+# Conversion 17 is code 4 at the top of its range, conversion 12 code 2 in
+# its middle.
+test residue-one-code-past "1.001 mV on one code only fails that code alone" -body {
+    set report [residue::report [residuetest::log 4.0 0.0 20000.0 {17 0.001001}]]
+    set codes {}
+    for {set code 0} {$code <= 8} {incr code} {
+        lappend codes [residuetest::figure $report err_code${code}_mv]
+    }
+    list [residuetest::figure $report err_max_mv] $codes
+} -result {1.0010 {0.0000 0.0000 0.0000 0.0000 1.0010 0.0000 0.0000 0.0000 0.0000}}
+
+test residue-one-code-inside "0.999 mV on one code stays under the row" -body {
+    residuetest::figure [residue::report [residuetest::log 4.0 0.0 20000.0 {17 -0.000999}]] err_max_mv
+} -result 0.9990
+
+test residue-worst-order-a "the larger error is picked when it comes last" -body {
+    set report [residue::report [residuetest::log 4.0 0.0 20000.0 {12 0.0006 17 -0.0008}]]
+    list [residuetest::figure $report err_max_mv] [residuetest::figure $report err_code2_mv] \
+         [residuetest::figure $report err_code4_mv]
+} -result {0.8000 0.6000 -0.8000}
+
+test residue-worst-order-b "the larger error is picked when it comes first" -body {
+    set report [residue::report [residuetest::log 4.0 0.0 20000.0 {12 -0.0008 17 0.0006}]]
+    list [residuetest::figure $report err_max_mv] [residuetest::figure $report err_code2_mv] \
+         [residuetest::figure $report err_code4_mv]
+} -result {0.8000 -0.8000 0.6000}
+
+test residue-worst-within-code "within a code the error of largest magnitude is kept with its sign" -body {
+    list [residue::worst {0.2 -0.5 0.4}] [residue::worst {-0.5 0.2 0.4}] [residue::worst {0.4 0.2 -0.5}]
+} -result {-0.5 -0.5 -0.5}
+
+test residue-worst-empty "no error to pick fails" -body {
+    residue::worst {}
+} -returnCodes error -result {residue: no error to pick the worst of}
+
+# ----------------------------------------------------------------------------
+#  Stage gain and summing-node gain
+# ----------------------------------------------------------------------------
+# With G = 3.994 the error at the top of a code's range, 0.25 V of ideal
+# residue, is -0.006 x 0.0625 V = -0.375 mV, and -0.006 x -0.0625 V at the
+# bottom.
+
+test residue-gain "a gain of 3.994 and a summing-node gain of 80 dB" -body {
+    set report [residue::report [residuetest::log 3.994 0.0 10000.0]]
+    list [residuetest::figure $report stage_gain] [residuetest::figure $report summing_gain_db] \
+         [residuetest::figure $report err_max_mv]
+} -result {3.994000 80.00 0.3750}
+
+test residue-summing-sign "summing nodes that follow the output fail" -body {
+    residuetest::failure [residuetest::log 4.0 0.0 -20000.0]
+} -match glob -result {residue: the summing nodes move with the output*}
+
+# ----------------------------------------------------------------------------
+#  Missing and garbled logs
+# ----------------------------------------------------------------------------
+
+test residue-missing-residue "a conversion without its residue fails" -body {
+    residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} {vres_20 -}]
+} -result {residue: the log has no vres_20 line}
+
+test residue-missing-code "a code never applied fails" -body {
+    residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} {code_14 4 code_15 4 code_16 4}]
+} -result {residue: code 3 is never applied}
+
+test residue-code-twice "a code applied four times fails" -body {
+    residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} {code_14 2}]
+} -match glob -result {residue: code 2 * not 3}
+
+test residue-garbled "a garbled residue line fails" -body {
+    residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} {vres_9 0.2x}]
+} -result {residue: 'vres_9 = 0.2x' is not 'vres_9 = number'}
+
+test residue-count "a log of 26 conversions fails" -body {
+    residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} {conversions_run 26}]
+} -result {residue: the log holds 26 conversions, not 27}
+
+test residue-fraction-code "a code between two integers fails" -body {
+    residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} {code_9 1.4}]
+} -result {residue: conversion 9 has code 1.4, not one of 0..8}
+
+test residue-input-off "an input away from its range end fails" -body {
+    residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} {vin_17 0.061}]
+} -result {residue: code 4 takes +0.06100 V where the top of its range is +0.06250 V}
+
+test residue-no-vref "a log without the reference fails" -body {
+    residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} {vref_set -}]
+} -result {residue: the log has no vref_set line}
+
+# ----------------------------------------------------------------------------
+#  Operating point
+# ----------------------------------------------------------------------------
+
+test residue-cm-inside "an output common mode 9 mV off passes" -body {
+    residuetest::figure [residue::report [residuetest::log 4.0 0.0 20000.0 {} {vout_cm_22 0.609}]] err_max_mv
+} -result 0.0000
+
+test residue-cm-past "an input common mode 11 mV off fails" -body {
+    residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} {vin_cm_22 0.389}]
+} -result {residue: the 22 input common mode is more than 10.0 mV from its target}
+
+test residue-margin-printed "the least margin is printed with its device" -body {
+    set report [residue::report [residuetest::log]]
+    list [residuetest::figure $report margin_min_mv] [regexp {least margin .* on gain2_c1} $report]
+} -result {80.00 1}
+
+# ----------------------------------------------------------------------------
+#  Equation (4) by hand on the tt run
+# ----------------------------------------------------------------------------
+# tests/cases/residue_tt.out holds the measured lines of the tt run on the
+# extracted stage (signoff sim, see doc/hand.rst).  Conversion 16 is code 3
+# at the bottom of its range: V_res = 4 (-0.1875) + (4 - 3) 0.5 = -0.25 V,
+# and the run left -0.249483 V, an error of +0.517 mV.
+
+test residue-hand-tt "one code of the tt run against equation (4) by hand" -body {
+    set handle [open [file join $root tests cases residue_tt.out] r]
+    set log [read $handle]
+    close $handle
+    append log "\nmargin_devices = 1\nmargin_stand_in = 50"
+    set report [residue::report $log]
+    regexp -line {^conversion 16: code 3, input -0\.18750 V, residue (\S+) V, error (\S+) mV$} $report - vres error
+    set hand [expr {($vres - (4 * -0.1875 + (4 - 3) * 0.5)) * 1e3}]
+    list $vres $error [format %+.3f $hand]
+} -result {-0.249483 +0.517 +0.517}
+
+# ----------------------------------------------------------------------------
+#  Command line
+# ----------------------------------------------------------------------------
+
+test residue-command-missing "the command fails on a missing log" -setup {
+    set saved [array get ::env]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    set ::env(RESIDUE_LOG) [file join [tcltest::temporaryDirectory] no_such.log]
+    set ::env(RESIDUE_NETLIST) [file join $root tests cases mdac_margin.spice]
+} -body {
+    list [catch {exec tclsh [file join $root bench residue_post.tcl]} message] \
+         [string match {*no_such.log*} $message]
+} -cleanup {
+    unset -nocomplain ::env(RESIDUE_LOG) ::env(RESIDUE_NETLIST)
+    array set ::env $saved
+} -result {1 1}
+
+test residue-command-no-input "the command fails with neither file named nor SIGNOFF_DIR" -setup {
+    set saved [array get ::env]
+    unset -nocomplain ::env(SIGNOFF_DIR) ::env(RESIDUE_LOG) ::env(RESIDUE_NETLIST)
+} -body {
+    list [catch {exec tclsh [file join $root bench residue_post.tcl]} message] $message
+} -cleanup {
+    array set ::env $saved
+} -result {1 {residue: neither RESIDUE_LOG nor SIGNOFF_DIR is set}}
