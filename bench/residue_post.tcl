@@ -126,6 +126,9 @@ proc residue::code_gains {conversions code} {
     if {$dvsum == 0} {
         error "residue: the summing nodes of code $code do not move"
     }
+    if {$dvres == 0} {
+        error "residue: the residue of code $code does not move"
+    }
     list [expr {$dvres / $dvin}] [expr {-$dvres / $dvsum}]
 }
 

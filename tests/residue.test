@@ -192,7 +192,7 @@ test residue-margin-printed "the least margin is printed with its device" -body 
 #  Equation (4) by hand on the tt run
 # ----------------------------------------------------------------------------
 # tests/cases/residue_tt.out holds the measured lines of the tt run on the
-# extracted stage (signoff sim, see doc/hand.rst).  Conversion 16 is code 3
+# extracted stage (signoff sim, see doc/hand.rst section 5).  Conversion 16 is code 3
 # at the bottom of its range: V_res = 4 (-0.1875) + (4 - 3) 0.5 = -0.25 V,
 # and the run left -0.249483 V, an error of +0.517 mV.
 
@@ -206,6 +206,83 @@ test residue-hand-tt "one code of the tt run against equation (4) by hand" -body
     set hand [expr {($vres - (4 * -0.1875 + (4 - 3) * 0.5)) * 1e3}]
     list $vres $error [format %+.3f $hand]
 } -result {-0.249483 +0.517 +0.517}
+
+# ----------------------------------------------------------------------------
+#  Equation (2) against the tt run
+# ----------------------------------------------------------------------------
+# Capacitances on SUMP, fF: the MIM of 8 um x 8 um at tt from ngspice, the
+# other capacitors on SUMP in build/own/yc_mdac3.spice, and the input
+# device's cgg, cgsol and cgdol from the device table of the tt run
+# (doc/hand.rst section 5).  A0 is the extracted op-amp's gain in the same
+# run, read from the summing-node swing.  The input device's gate-drain
+# capacitance ties SUMP to X2, which follows VOUTP at the ratio of
+# d(X2 - X1) to dVres, so it adds that fraction of itself to Cf.  The hand
+# run measured X1 - X2 as vx12, which the bench deck cannot probe through
+# signoff.
+
+namespace eval residuetest {
+    variable mim       97.28
+    variable to_bp     15.47
+    variable to_cfp    3.858
+    variable to_x2     3.12
+    variable wiring    76.44
+    variable cgg       284.63
+    variable cgsol     44.18
+    variable cgdol     42.32
+}
+
+# Mean over the nine codes of d(X2 - X1) / dVres between the ends of each
+# code's range
+proc residuetest::x2_swing {log} {
+    set sum 0.0
+    for {set code 0} {$code <= 8} {incr code} {
+        set top [expr {5 + 3 * $code}]
+        set bottom [expr {$top + 2}]
+        set dx [expr {[oppoint::figure $log vx12_$bottom test] - [oppoint::figure $log vx12_$top test]}]
+        set dres [expr {[oppoint::figure $log vres_$top test] - [oppoint::figure $log vres_$bottom test]}]
+        set sum [expr {$sum + $dx / $dres}]
+    }
+    format %.6f [expr {$sum / 9.0}]
+}
+
+proc residuetest::eq2 {stage swing a0} {
+    variable mim
+    variable to_bp
+    variable to_cfp
+    variable to_x2
+    variable wiring
+    variable cgg
+    variable cgsol
+    variable cgdol
+    set cs [expr {8 * $mim + $to_bp}]
+    set cf [expr {2 * $mim + $to_cfp + $swing * ($cgdol + $to_x2)}]
+    set cp [expr {$wiring + $to_x2 + $cgg + $cgsol + $cgdol}]
+    set g [hand::gain $cs $cf $cp $a0]
+    list $g [expr {$cs / $cf - $g}]
+}
+
+# The gain must lie within half the finite-gain term of equation (2), and
+# the same equation with that term doubled must miss it.
+test residue-eq2-tt "the tt stage gain against equation (2), and a doubled finite-gain term caught" -body {
+    set handle [open [file join $root tests cases residue_tt.out] r]
+    set log [read $handle]
+    close $handle
+    append log "\nmargin_devices = 1\nmargin_stand_in = 50"
+    set report [residue::report $log]
+    set stage [residuetest::figure $report stage_gain]
+    set swing [residuetest::x2_swing $log]
+    set a0 [expr {10 ** ([residuetest::figure $report summing_gain_db] / 20.0)}]
+    lassign [residuetest::eq2 $stage $swing $a0] g term
+    lassign [residuetest::eq2 $stage $swing [expr {$a0 / 2}]] doubled
+    list $stage $swing [format %.5f $g] [format %.5f $term] \
+        [expr {abs($stage - $g) < 0.5 * $term}] [format %.5f $doubled] \
+        [expr {abs($stage - $doubled) < 0.5 * $term}]
+} -result {3.994310 0.004251 3.99455 0.00175 1 3.99280 0}
+
+test residue-eq2-no-overlap "without the gate-drain term the tt gain lies outside equation (2)" -body {
+    lassign [residuetest::eq2 3.994310 0.0 [expr {10 ** (84.40 / 20.0)}]] g term
+    list [format %.5f $g] [expr {abs(3.994310 - $g) < 0.5 * $term}]
+} -result {3.99844 0}
 
 # ----------------------------------------------------------------------------
 #  Command line
