@@ -44,7 +44,7 @@ Each finding of the plan review is listed below with the case that fails, its fi
      - serious
      - the residue budget took capacitor mismatch as a pure gain error and had no offset line
      - targets of 0.02 % weight spread and 78 dB gain, an offset line, new sum of 0.79 mV
-     - ``hand-dr6`` test (1.0 mV at code 4), spread bench weights; residue bench (not built yet)
+     - ``hand-dr6`` test (1.0 mV at code 4), spread bench weights, and the residue bench on the extracted stage, err_max_mv 0.55, 0.64 and 0.56 mV at tt, ss_hot and ff_cold (``doc/mdac.rst`` section 5)
    * - DR7
      - serious
      - AC benches biased where the MDAC never runs (input common mode at 0.6 V, floating summing and CMFB nodes)

@@ -75,9 +75,11 @@ The test ``wiring-hand`` compares SUMP with a hand figure from the kit's Magic e
 4 Benches
 =========
 
-Both benches run on the extracted stage under the stage's bench conditions: 10 MS/s, 0.2 ns clock edges, 1.5 ns between PH1 and PH2 both ways, PH1E 1.0 ns before PH1, 0.4 pF on each output, references through 10 ohm with 100 pF, inputs through 50 ohm, IBIAS from an ideal 10 uA source and five warm-up conversions. Each post step prints the input common mode (the mean of SUMP and SUMN) and the output common mode at the end of each measured PH2, and fails the run when either is more than 10 mV from its target (VCMI and VCM). It also prints the least Vds - Vdsat over the op-amp's devices, taken from a ``show`` table and picked out of the extracted netlist by their nets, with the dummies, the nulling devices and the first-stage reset switch left out.
+Every bench of this section runs on the extracted stage under the stage's bench conditions: 10 MS/s, 0.2 ns clock edges, 1.5 ns between PH1 and PH2 both ways, PH1E 1.0 ns before PH1, 0.4 pF on each output, references through 10 ohm with 100 pF, inputs through 50 ohm, IBIAS from an ideal 10 uA source and five warm-up conversions. Each post step prints the input common mode (the mean of SUMP and SUMN) and the output common mode at the end of each measured PH2, and fails the run when either is more than 10 mV from its target (VCMI and VCM). It also prints the least Vds - Vdsat over the op-amp's devices, taken from a ``show`` table and picked out of the extracted netlist by their nets, with the dummies, the nulling devices and the first-stage reset switch left out.
 
 The settle bench (``bench/settle.sp``, ``bench/settle_post.tcl``) follows the warm-up with two conversions at N = 4 whose inputs are +0.125 V and -0.125 V, so the residue steps from zero by +0.5 V and -0.5 V. PH2 of those two lasts 200 ns. ``t_settle_ns`` is the later of the two times from the PH2 edge after which the differential output stays within 0.5 mV of its value at the end of PH2. The supply bench (``bench/supply.sp``) runs eight conversions of a full-scale sine after the warm-up, with the codes of an ideal sub-ADC written in the deck, and prints ``idd_ma``, the mean VDD current.
+
+The residue bench (``bench/residue.sp``, ``bench/residue_post.tcl``) follows the warm-up with 27 conversions, each code N = 0 to 8 at the top, the middle and the bottom of its range. The ends of a range are the sub-ADC thresholds (2k - 9) V_REF / 8, clipped to the +/-0.5 V full scale, so the ideal residue runs over +/-0.25 V. The residue at the end of each PH2 is compared with equation (4) with every e_i = 0, computed by ``hand::residue``, and ``err_max_mv`` is the largest error in magnitude. The post step prints the error of every conversion, the signed worst error of each code (``err_codeN_mv``), the stage gain between the ends of each range averaged over the codes (``stage_gain``) and the op-amp gain seen at the summing nodes (``summing_gain_db``). It fails when a code is missing, taken other than three times or away from its range ends by more than 0.1 mV.
 
 5 Results
 =========
@@ -103,7 +105,29 @@ supply bench, least margin           +0.5 mV         -23.6 mV        +32.3 mV
 
 The common modes are given against VCMI and VCM, in mV, and the supply bench's range covers both over its eight measured conversions. The settling times follow a single pole at the loop crossover (``doc/loop.rst``) after the slewing time that the post step prints: 2.5 + ln(1000) / (2 pi 43.58 MHz) = 27.7 ns at tt and 3.0 + ln(1000) / (2 pi 34.58 MHz) = 34.8 ns at ss_hot. At ff_cold the same estimate gives 23.1 ns against 30.1 ns, because the 56 deg margin there leaves a ringing tail.
 
-Both step ends lie 1 to 2 mV inside 0.5 V, a gain about 0.3 % low. The residue row, which holds every code to equation (4) within 1 mV, is measured by the residue bench, which is not built yet.
+Both step ends lie 1 to 2 mV inside 0.5 V, a gain about 0.3 % low. At 0.5 V the second stage is near the edge of its swing, and within the +/-0.25 V of a correct code the gain is 0.14 % low, as the residue bench shows below.
+
+The residue figures below are from the same configuration, run with ``signoff sim signoff/mdac.toml residue`` at each corner on commit 1ccc6a9.
+
+===================================  ==============  ==============  ==============
+Figure                               tt              ss_hot          ff_cold
+===================================  ==============  ==============  ==============
+err_max_mv (row limit 1.0 mV)        0.5523          0.6425          0.5559
+worst code                           7               7               7
+error at +0.25 V residue, code 4     -0.208 mV       -0.344 mV       -0.110 mV
+error at -0.25 V residue, code 4     +0.521 mV       +0.586 mV       +0.492 mV
+stage_gain                           3.99431         3.99262         3.99533
+summing_gain_db                      84.40           81.50           87.80
+input common mode                    -4.4 to -4.1    -3.3 to -2.9    -5.4 to -5.1
+output common mode                   -1.8 to +0.0    +3.1 to +5.2    -4.9 to -3.1
+least margin after the last PH2      -33.5 mV        -53.5 mV        -4.5 mV
+===================================  ==============  ==============  ==============
+
+The error of each conversion is close to an offset of about +0.15 mV plus a gain error of -0.14 % of the residue, so the worst errors sit at the bottom of each range, where the ideal residue is -0.25 V. Equation (2) accounts for -0.044 % of the gain at tt, and the gate-drain capacitance of the op-amp's input pair for -0.097 %, since it couples the summing node to a first-stage output that follows the residue (``doc/hand.rst`` section 5). The errors grow slowly with the code, by about 0.01 mV per code at the bottom of the range.
+
+The last conversion leaves -0.25 V, so VOUTP sits at 0.475 V. There the second-stage NMOS cascode on VOUTP has a Vds of 0.127 V against a Vdsat of 0.180 V at ss_hot, and its margin is negative at all three corners. The summing-node gain of 81.5 to 87.8 dB, measured between residues of +0.25 V and -0.25 V, shows that the stage still holds its gain there. The margin is printed and gates nothing.
+
+Two faults guard the array inside the stage. ``cap_enlarged_residue`` draws unit P3 2 % larger. Signoff then refuses the merged extraction, whose P3 no longer matches the schematic, and the residue row gives no value, so that fault is listed in ``signoff/pending`` with a reason starting 'tool:'. The fault ``cap_enlarged_residue_own`` applies the same patch and runs the same deck and post step at tt on the merged extraction with ngspice alone (``checks/own_residue.tcl``). On a patched copy it gave an ``err_max_mv`` of 2.98 mV, at code 3, against 0.5520 mV on the clean stage, where signoff printed 0.5523 mV. The fault ``edge_unit_moved`` is described in ``doc/spread.rst`` section 4.
 
 The least Vds - Vdsat of the op-amp is negative at the end of each full-scale step, because a residue of 0.5 V puts 0.25 V on each output and the second-stage cascodes leave saturation near the rails. This is expected, because with a correct code the residue stays within 0.25 V, and the steps of 0.5 V need a code one off. The benches print the margin and gate nothing on it.
 

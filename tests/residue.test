@@ -279,6 +279,17 @@ test residue-eq2-tt "the tt stage gain against equation (2), and a doubled finit
         [expr {abs($stage - $doubled) < 0.5 * $term}]
 } -result {3.994310 0.004251 3.99455 0.00175 1 3.99280 0}
 
+# The ota bench gives the extracted op-amp 85.8 dB at tt.  A factor of 2 in
+# the summing-node gain would be 6 dB.
+test residue-summing-ota "the tt summing-node gain within 3 dB of the ota bench" -body {
+    set handle [open [file join $root tests cases residue_tt.out] r]
+    set log [read $handle]
+    close $handle
+    append log "\nmargin_devices = 1\nmargin_stand_in = 50"
+    set gain [residuetest::figure [residue::report $log] summing_gain_db]
+    list $gain [expr {abs($gain - 85.8) < 3.0}]
+} -result {84.40 1}
+
 test residue-eq2-no-overlap "without the gate-drain term the tt gain lies outside equation (2)" -body {
     lassign [residuetest::eq2 3.994310 0.0 [expr {10 ** (84.40 / 20.0)}]] g term
     list [format %.5f $g] [expr {abs(3.994310 - $g) < 0.5 * $term}]
