@@ -76,6 +76,10 @@ test unit_spread-two "two units fail together, the rest pass" -body {
     unit_verdict [unit_log {P3 0.3 N6 -0.3}]
 } -result {{P3 N6} {unit_spread: tt: FAIL: P3 N6 (2 of 20 units)}}
 
+test unit_spread-two-reversed "two units fail together with the signs swapped" -body {
+    unit_verdict [unit_log {P3 -0.3 N6 0.3}]
+} -result {{P3 N6} {unit_spread: tt: FAIL: P3 N6 (2 of 20 units)}}
+
 # A unit 2 % low puts every other unit about 2/19 % above the mean of its
 # own others, so all 20 fail.
 test unit_spread-pull "one unit far off pulls every other unit past the limit" -body {
