@@ -132,3 +132,19 @@ proc mdac::inputs {tag pairs} {
 proc mdac::with_margins {log netlist tag} {
     return "$log\n[join [mdac::margin_lines $log $netlist $tag] \n]"
 }
+
+# Command line of a post step: its report on the log with the margins
+# appended, then on the texts of the extra {VARIABLE file} pairs
+proc mdac::main {tag report {extra {}}} {
+    set prefix [string toupper $tag]
+    if {[catch {
+        set pairs [concat [list ${prefix}_LOG run.log ${prefix}_NETLIST cells.spice] $extra]
+        set texts [mdac::inputs $tag $pairs]
+        set log [mdac::with_margins [dict get $texts ${prefix}_LOG] [dict get $texts ${prefix}_NETLIST] $tag]
+        set more [lmap {name file} $extra {dict get $texts $name}]
+        puts [$report $log {*}$more]
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}

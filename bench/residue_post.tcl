@@ -192,11 +192,5 @@ proc residue::report {log} {
 # $SIGNOFF_DIR.
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        set texts [mdac::inputs residue {RESIDUE_LOG run.log RESIDUE_NETLIST cells.spice}]
-        puts [residue::report [mdac::with_margins [dict get $texts RESIDUE_LOG] [dict get $texts RESIDUE_NETLIST] residue]]
-    } message]} {
-        puts stderr $message
-        exit 1
-    }
+    mdac::main residue residue::report
 }

@@ -140,12 +140,5 @@ proc settle::report {log wave} {
 # settle_wave.txt and cells.spice in $SIGNOFF_DIR.
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        set texts [mdac::inputs settle {SETTLE_LOG run.log SETTLE_WAVE settle_wave.txt SETTLE_NETLIST cells.spice}]
-        set log [mdac::with_margins [dict get $texts SETTLE_LOG] [dict get $texts SETTLE_NETLIST] settle]
-        puts [settle::report $log [dict get $texts SETTLE_WAVE]]
-    } message]} {
-        puts stderr $message
-        exit 1
-    }
+    mdac::main settle settle::report {SETTLE_WAVE settle_wave.txt}
 }

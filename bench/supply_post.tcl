@@ -30,11 +30,5 @@ proc supply::report {log} {
 # $SIGNOFF_DIR.
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        set texts [mdac::inputs supply {SUPPLY_LOG run.log SUPPLY_NETLIST cells.spice}]
-        puts [supply::report [mdac::with_margins [dict get $texts SUPPLY_LOG] [dict get $texts SUPPLY_NETLIST] supply]]
-    } message]} {
-        puts stderr $message
-        exit 1
-    }
+    mdac::main supply supply::report
 }
