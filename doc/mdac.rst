@@ -107,27 +107,27 @@ The common modes are given against VCMI and VCM, in mV, and the supply bench's r
 
 Both step ends lie 1 to 2 mV inside 0.5 V, a gain about 0.3 % low. At 0.5 V the second stage is near the edge of its swing, and within the +/-0.25 V of a correct code the gain is 0.14 % low, as the residue bench shows below.
 
-The residue figures below are from the same configuration, run with ``signoff sim signoff/mdac.toml residue`` at each corner on commit 1ccc6a9.
+The residue figures below come from ``signoff run signoff/mdac.toml`` in the CI run of commit 1ccc6a9 on a clean clone held to two cores (``doc/ci_budget.rst`` section 4).
 
 ===================================  ==============  ==============  ==============
 Figure                               tt              ss_hot          ff_cold
 ===================================  ==============  ==============  ==============
-err_max_mv (row limit 1.0 mV)        0.5523          0.6425          0.5559
+err_max_mv (row limit 1.0 mV)        0.5526          0.6443          0.5556
 worst code                           7               7               7
-error at +0.25 V residue, code 4     -0.208 mV       -0.344 mV       -0.110 mV
-error at -0.25 V residue, code 4     +0.521 mV       +0.586 mV       +0.492 mV
-stage_gain                           3.99431         3.99262         3.99533
-summing_gain_db                      84.40           81.50           87.80
+error at +0.25 V residue, code 4     -0.210 mV       -0.344 mV       -0.110 mV
+error at -0.25 V residue, code 4     +0.521 mV       +0.580 mV       +0.492 mV
+stage_gain                           3.99431         3.99261         3.99532
+summing_gain_db                      84.37           81.48           87.72
 input common mode                    -4.4 to -4.1    -3.3 to -2.9    -5.4 to -5.1
-output common mode                   -1.8 to +0.0    +3.1 to +5.2    -4.9 to -3.1
-least margin after the last PH2      -33.5 mV        -53.5 mV        -4.5 mV
+output common mode                   -1.8 to -0.1    +3.1 to +5.2    -4.9 to -3.1
+least margin after the last PH2      -33.5 mV        -53.4 mV        -4.5 mV
 ===================================  ==============  ==============  ==============
 
 The error of each conversion is close to an offset of about +0.15 mV plus a gain error of -0.14 % of the residue, so the worst errors sit at the bottom of each range, where the ideal residue is -0.25 V. Equation (2) accounts for -0.044 % of the gain at tt, and the gate-drain capacitance of the op-amp's input pair for -0.097 %, since it couples the summing node to a first-stage output that follows the residue (``doc/hand.rst`` section 5). The errors grow slowly with the code, by about 0.01 mV per code at the bottom of the range.
 
 The last conversion leaves -0.25 V, so VOUTP sits at 0.475 V. There the second-stage NMOS cascode on VOUTP has a Vds of 0.127 V against a Vdsat of 0.180 V at ss_hot, and its margin is negative at all three corners. The summing-node gain of 81.5 to 87.8 dB, measured between residues of +0.25 V and -0.25 V, shows that the stage still holds its gain there. The margin is printed and gates nothing.
 
-Two faults guard the array inside the stage. ``cap_enlarged_residue`` draws unit P3 2 % larger. Signoff then refuses the merged extraction, whose P3 no longer matches the schematic, and the residue row gives no value, so that fault is listed in ``signoff/pending`` with a reason starting 'tool:'. The fault ``cap_enlarged_residue_own`` applies the same patch and runs the same deck and post step at tt on the merged extraction with ngspice alone (``checks/own_residue.tcl``). On a patched copy it gave an ``err_max_mv`` of 2.98 mV, at code 3, against 0.5520 mV on the clean stage, where signoff printed 0.5523 mV. The fault ``edge_unit_moved`` is described in ``doc/spread.rst`` section 4.
+Two faults guard the array inside the stage. ``cap_enlarged_residue`` draws unit P3 2 % larger. Signoff then refuses the merged extraction, whose P3 no longer matches the schematic, and the residue row gives no value, so that fault is listed in ``signoff/pending`` with a reason starting 'tool:'. The fault ``cap_enlarged_residue_own`` applies the same patch and runs the same deck and post step at tt on the merged extraction with ngspice alone (``checks/own_residue.tcl``). In the CI run above it gave an ``err_max_mv`` of 2.9804 mV on the patched copy and 0.5526 mV on the clean copy, the figure that signoff printed for the row at tt. A run by hand on a patched copy put the worst error at code 3. The fault ``edge_unit_moved`` is described in ``doc/spread.rst`` section 4.
 
 The least Vds - Vdsat of the op-amp is negative at the end of each full-scale step, because a residue of 0.5 V puts 0.25 V on each output and the second-stage cascodes leave saturation near the rails. This is expected, because with a correct code the residue stays within 0.25 V, and the steps of 0.5 V need a code one off. The benches print the margin and gate nothing on it.
 
