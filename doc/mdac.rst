@@ -123,6 +123,8 @@ output common mode                   -1.8 to -0.1    +3.1 to +5.2    -4.9 to -3.
 least margin after the last PH2      -33.5 mV        -53.4 mV        -4.5 mV
 ===================================  ==============  ==============  ==============
 
+The CI run of commit 90efd15, on eight cores, gave 0.5521, 0.6416 and 0.5547 mV for err_max_mv from the same sources, so the figure moves by up to 0.003 mV between runs. The cause was not traced.
+
 The error of each conversion is close to an offset of about +0.15 mV plus a gain error of -0.14 % of the residue, so the worst errors sit at the bottom of each range, where the ideal residue is -0.25 V. Equation (2) accounts for -0.044 % of the gain at tt, and the gate-drain capacitance of the op-amp's input pair for -0.097 %, since it couples the summing node to a first-stage output that follows the residue (``doc/hand.rst`` section 5). The errors grow slowly with the code, by about 0.01 mV per code at the bottom of the range.
 
 The last conversion leaves -0.25 V, so VOUTP sits at 0.475 V. There the second-stage NMOS cascode on VOUTP has a Vds of 0.127 V against a Vdsat of 0.180 V at ss_hot, and its margin is negative at all three corners. The summing-node gain of 81.5 to 87.8 dB, measured between residues of +0.25 V and -0.25 V, shows that the stage still holds its gain there. The margin is printed and gates nothing.
