@@ -129,7 +129,11 @@ proc residue::code_gains {conversions code} {
     if {$dvres == 0} {
         error "residue: the residue of code $code does not move"
     }
-    list [expr {$dvres / $dvin}] [expr {-$dvres / $dvsum}]
+    set summing [expr {-$dvres / $dvsum}]
+    if {$summing <= 0} {
+        error "residue: the summing nodes of code $code move with the output, gain $summing"
+    }
+    list [expr {$dvres / $dvin}] $summing
 }
 
 # ----------------------------------------------------------------------------
@@ -168,11 +172,7 @@ proc residue::report {log} {
     set stage_gain [expr {[tcl::mathop::+ {*}$gains] / double($codes)}]
     set summing_gain [expr {[tcl::mathop::+ {*}$amplifier] / double($codes)}]
     lappend lines [format "stage_gain = %.6f" $stage_gain]
-    if {$summing_gain > 0} {
-        lappend lines [format "summing_gain_db = %.2f" [expr {20.0 * log10($summing_gain)}]]
-    } else {
-        error "residue: the summing nodes move with the output, gain $summing_gain"
-    }
+    lappend lines [format "summing_gain_db = %.2f" [expr {20.0 * log10($summing_gain)}]]
 
     set labels [lmap conversion $conversions {dict get $conversion label}]
     lassign [mdac::report $log $labels residue] oppoint reason

@@ -20,7 +20,7 @@ namespace eval own_residue {
 proc own_residue::limit {text} {
     variable row
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
+    foreach block [regexp -all -inline -indices {\[\[spec\]\]} $text] {
         set start [lindex $block 1]
         set rest [string range $text [expr {$start + 1}] end]
         set next [string first {[[} $rest]

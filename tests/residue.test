@@ -133,7 +133,12 @@ test residue-gain "a gain of 3.994 and a summing-node gain of 80 dB" -body {
 
 test residue-summing-sign "summing nodes that follow the output fail" -body {
     residuetest::failure [residuetest::log 4.0 0.0 -20000.0]
-} -match glob -result {residue: the summing nodes move with the output*}
+} -match glob -result {residue: the summing nodes of code 0 move with the output*}
+
+# Code 5 runs over conversions 20 to 22, so its ends are 20 and 22.
+test residue-summing-one-code "one code whose summing nodes follow the output fails alone" -body {
+    residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} {vsum_20 0.0001 vsum_22 -0.0001}]
+} -match glob -result {residue: the summing nodes of code 5 move with the output*}
 
 # ----------------------------------------------------------------------------
 #  Missing and garbled logs
