@@ -8,23 +8,31 @@ namespace eval unit_spread {
     variable limit_pct 0.1
 }
 
-# Deviation in % of each unit's C from the mean of every other unit
+# Deviation in % of each unit's C from the median of every other unit.  The
+# median keeps one unit far off from pulling the reference of all the others.
 proc unit_spread::deviations {figures units} {
     set count [llength $units]
     if {$count < 2} {
         error "unit_spread: $count units given, at least 2 are needed"
     }
-    set total 0.0
-    foreach unit $units { set total [expr {$total + [dict get $figures $unit]}] }
     set result [dict create]
     foreach unit $units {
         set value [dict get $figures $unit]
-        set mean [expr {($total - $value) / ($count - 1)}]
-        # written so that a NaN mean fails too
-        if {!($mean > 0.0)} {
-            error "unit_spread: the mean C of the units other than $unit is $mean fF, not positive"
+        set others [lsort -real [lmap other $units {
+            if {$other eq $unit} continue
+            dict get $figures $other
+        }]]
+        set middle [expr {([llength $others] - 1) / 2}]
+        if {[llength $others] % 2} {
+            set median [expr {double([lindex $others $middle])}]
+        } else {
+            set median [expr {([lindex $others $middle] + [lindex $others $middle+1]) / 2.0}]
         }
-        dict set result $unit [expr {($value - $mean) / $mean * 100.0}]
+        # written so that a NaN median fails too
+        if {!($median > 0.0)} {
+            error "unit_spread: the median C of the units other than $unit is $median fF, not positive"
+        }
+        dict set result $unit [expr {($value - $median) / $median * 100.0}]
     }
     return $result
 }
@@ -48,7 +56,7 @@ proc unit_spread::judge {text label} {
         }
         if {abs($deviation) > $limit_pct} {
             lappend failing $unit
-            lappend lines [format "unit_spread: %s: %s at %+.5f %% from the mean of the other %d, limit %g %%" \
+            lappend lines [format "unit_spread: %s: %s at %+.5f %% from the median of the other %d, limit %g %%" \
                 $label $unit $deviation $others $limit_pct]
         }
     }

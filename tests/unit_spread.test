@@ -1,11 +1,12 @@
 # ============================================================================
-#  unit_spread.test  Unit check against the mean of the other units
+#  unit_spread.test  Unit check against the median of the other units
 # ============================================================================
 
 source [file join $root checks unit_spread.tcl]
 
 # Spread log as ngspice prints it, every C equal to base unless given as
-# UNIT PERCENT from base.  With one unit given, base is the mean of the others.
+# UNIT PERCENT from base.  With up to nine units given, base is the median
+# of the others.
 proc unit_log {{offsets {}} {drop {}} {base 105.2}} {
     set lines {}
     foreach kind {c_top w_bot c_agg} value [list $base 98.4 0.0] {
@@ -54,7 +55,7 @@ test unit_spread-low-last "the last unit low fails alone" -body {
 test unit_spread-line "a failing unit's line gives its deviation" -body {
     lassign [unit_spread::judge [unit_log {P8 -0.5}] ss_hot] failing lines
     lindex [split $lines \n] 0
-} -result {unit_spread: ss_hot: P8 at -0.50000 % from the mean of the other 19, limit 0.1 %}
+} -result {unit_spread: ss_hot: P8 at -0.50000 % from the median of the other 19, limit 0.1 %}
 
 test unit_spread-inside-high "0.099 % above the others passes" -body {
     unit_verdict [unit_log {P5 0.099}]
@@ -80,18 +81,46 @@ test unit_spread-two-reversed "two units fail together with the signs swapped" -
     unit_verdict [unit_log {P3 -0.3 N6 0.3}]
 } -result {{P3 N6} {unit_spread: tt: FAIL: P3 N6 (2 of 20 units)}}
 
-# A unit 2 % low puts every other unit about 2/19 % above the mean of its
-# own others, so all 20 fail.
-test unit_spread-pull "one unit far off pulls every other unit past the limit" -body {
-    llength [lindex [unit_verdict [unit_log {P8 -2.0}]] 0]
+# Against the mean of the other 19, a unit 2.6 % low put every other unit
+# about 2.6/19 % above its own reference, so all 20 failed.  The median
+# leaves the other 19 on base.
+test unit_spread-far-first "the first unit 2.6 % low fails alone" -body {
+    unit_verdict [unit_log {P1 -2.6}]
+} -result {P1 {unit_spread: tt: FAIL: P1 (1 of 20 units)}}
+
+test unit_spread-far-last "the last unit 2.6 % low fails alone" -body {
+    unit_verdict [unit_log {N10 -2.6}]
+} -result {N10 {unit_spread: tt: FAIL: N10 (1 of 20 units)}}
+
+test unit_spread-far-edge "the moved edge unit P8 2.64 % low fails alone" -body {
+    lassign [unit_spread::judge [unit_log {P8 -2.64}] tt] failing lines
+    list $failing [split $lines \n]
+} -result {P8 {{unit_spread: tt: P8 at -2.64000 % from the median of the other 19, limit 0.1 %} {unit_spread: tt: FAIL: P8 (1 of 20 units)}}}
+
+test unit_spread-far-two "two units 2.6 % low fail, the other 18 pass" -body {
+    unit_verdict [unit_log {P2 -2.6 N9 -2.6}]
+} -result {{P2 N9} {unit_spread: tt: FAIL: P2 N9 (2 of 20 units)}}
+
+test unit_spread-far-two-unequal "two units low by unequal amounts fail in both orders" -body {
+    list [lindex [unit_verdict [unit_log {P2 -2.6 N9 -1.3}]] 0] \
+         [lindex [unit_verdict [unit_log {P2 -1.3 N9 -2.6}]] 0]
+} -result {{P2 N9} {P2 N9}}
+
+# Ten units 0.2 % high: a high unit's other 19 have ten units on base, so
+# its median is base, and a low unit's have ten high units, so its median is
+# high.  Every unit then lies 0.2 % from its reference and all 20 fail.
+test unit_spread-split "ten units high against ten on base fail together" -body {
+    set offsets {}
+    foreach unit {P1 P2 P3 P4 P5 P6 P7 P8 P9 P10} { lappend offsets $unit 0.2 }
+    llength [lindex [unit_verdict [unit_log $offsets]] 0]
 } -result 20
 
-# N3 at -0.08 % of base against the other 19 at a mean of base x 19.0005 / 19
-# is -0.08263 %, and the same with the signs swapped for P2.
+# The median of the other 19 stays on base, so each unit's deviation is
+# its own offset.
 test unit_spread-farthest "the farthest passing unit is named in both orders" -body {
     list [lindex [unit_verdict [unit_log {P2 0.05 N3 -0.08}]] 1] \
          [lindex [unit_verdict [unit_log {P2 0.08 N3 -0.05}]] 1]
-} -result {{unit_spread: tt: pass, farthest unit N3 at -0.08263 %} {unit_spread: tt: pass, farthest unit P2 at +0.08263 %}}
+} -result {{unit_spread: tt: pass, farthest unit N3 at -0.08000 %} {unit_spread: tt: pass, farthest unit P2 at +0.08000 %}}
 
 # ----------------------------------------------------------------------------
 #  Logs that cannot be judged
@@ -113,10 +142,10 @@ test unit_spread-nan "a NaN value fails" -body {
     list [catch {unit_spread::judge $text tt}]
 } -result 1
 
-test unit_spread-zero "a non-positive mean fails" -body {
+test unit_spread-zero "a non-positive median fails" -body {
     catch {unit_spread::judge [unit_log {} {} 0.0] tt} message
     set message
-} -result {unit_spread: the mean C of the units other than P1 is 0.0 fF, not positive}
+} -result {unit_spread: the median C of the units other than P1 is 0.0 fF, not positive}
 
 # ----------------------------------------------------------------------------
 #  Command
@@ -150,7 +179,7 @@ test unit_spread-command-pass "the command exits 0 on equal units" -body {
 
 test unit_spread-command-fail "the command exits 1 and names the failing unit" -body {
     unit_command [unit_log_file [unit_log {N7 0.2}]] ff_cold
-} -result {1 {unit_spread: ff_cold: N7 at +0.20000 % from the mean of the other 19, limit 0.1 %
+} -result {1 {unit_spread: ff_cold: N7 at +0.20000 % from the median of the other 19, limit 0.1 %
 unit_spread: ff_cold: FAIL: N7 (1 of 20 units)}}
 
 test unit_spread-command-garbled "the command exits 1 on a garbled log" -body {

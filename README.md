@@ -62,7 +62,7 @@ The files are laid out as below.
 | `xschem/` | symbols, schematics and `xschemrc` |
 | `scripts/` | netlisting, the xschem views written from the design netlists, the merged extraction of the MDAC (`extract.tcl`) and its wiring figures (`wiring.tcl`) |
 | `bench/` | ngspice decks and their Tcl post-processing |
-| `checks/` | the guard-ring check, run in Magic (`make rings`), the check of each array unit against the others (`unit_spread.tcl`, run over the corners by `scripts/unit_spread.sh`) and the residue run at tt on the merged extraction (`own_residue.tcl`), which stands in for the residue row under a layout fault |
+| `checks/` | the guard-ring check, run in Magic (`make rings`), and the check of each array unit against the median of the others (`unit_spread.tcl`, run over the corners by `scripts/unit_spread.sh`) |
 | `hand/` | hand analysis of the stage equations (package `yucap_hand`) and its ideal ngspice stage |
 | `design/` | schematic-level design netlists (`yc_ota.spice`, `yc_cmfb.spice`, `yc_switch.spice`, `yc_mdac3.spice`) and design decks run by hand |
 | `signoff/` | `mdac.toml`, the locked limits files and `pending` |
