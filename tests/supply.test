@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join $root bench supply_post.tcl]
+source [file join $root tests deck.tcl]
 
 namespace eval supplytest {
     variable vref 0.5
@@ -167,6 +168,14 @@ test supply-negative-current "a current into VDD fails" -body {
     supplytest::failure [supplytest::log {idd_ma -0.52}]
 } -result {supply: idd_ma = -5.200000e-01 is not a current drawn from VDD}
 
+test supply-zero-current "no current at all fails" -body {
+    supplytest::failure [supplytest::log {idd_ma 0.0}]
+} -result {supply: idd_ma = 0.000000e+00 is not a current drawn from VDD}
+
+test supply-small-current "1 nA drawn from VDD passes" -body {
+    supplytest::failure [supplytest::log {idd_ma 1e-6}]
+} -result passed
+
 test supply-missing-cm "a lost common-mode line fails" -body {
     supplytest::failure [regsub -line {^vout_cm_9 .*$} [supplytest::log] ""]
 } -result {supply: the log has no vout_cm_9 line}
@@ -214,3 +223,134 @@ test supply-command-margin "the command takes the op-amp's margins from the tabl
     array set ::env $saved
     file delete $path
 } -result {0 {margin_min_mv = 60.00}}
+
+# ----------------------------------------------------------------------------
+#  Current measure of the deck
+# ----------------------------------------------------------------------------
+# idd_ma must be the mean of i() of the source on the stage's VDD pin, 1 mA
+# for each mA drawn, over whole periods that hold exactly the PH2s of the
+# common-mode reads.
+
+proc supplytest::current {path} {
+    set cards [deck::cards [deck::read $path]]
+    set net [deck::pin $::root $cards yc_mdac3 vdd]
+    set source [lindex [deck::driver $cards $net] 0]
+    set control [deck::control $cards]
+    if {[llength [dict get $control means]] != 1} {
+        error "supply: the deck takes [llength [dict get $control means]] means, not one"
+    }
+    lassign [lindex [dict get $control means] 0] name vector from to
+    if {$vector ne "i($source)"} {
+        error "supply: $name is the mean of $vector, not of i($source) on the stage's VDD pin"
+    }
+    if {![dict exists $control lets idd_ma]} {
+        error "supply: the deck does not compute idd_ma"
+    }
+    set scale [deck::evaluate [dict get $control lets idd_ma] [dict create $name -1e-3]]
+    if {abs($scale - 1.0) > 1e-9} {
+        error [format "supply: idd_ma is %.4g for 1 mA drawn from VDD" $scale]
+    }
+
+    lassign [deck::read_times $::root $path yc_mdac3 {}] count first last
+    lassign [deck::clock $::root $cards yc_mdac3 ph2 [dict get $control stop]] intervals period
+    set inside {}
+    set index 0
+    foreach interval $intervals {
+        incr index
+        if {[lindex $interval 0] > $from && [lindex $interval 1] < $to} { lappend inside $index }
+    }
+    set measured {}
+    for {set index $first} {$index <= $last} {incr index} { lappend measured $index }
+    set periods [expr {($to - $from) / $period}]
+    if {$inside ne $measured || abs($periods - [llength $measured]) > 1e-6} {
+        error [format "supply: the mean runs over %.3f periods holding PH2 %s, not the measured PH2 %d to %d" \
+                   $periods [join $inside ,] $first $last]
+    }
+    format "%s of %s, %.3f mA per mA, PH2 %d to %d" $vector $source $scale $first $last
+}
+
+proc supplytest::current_patched {patch} {
+    set copy [file join [tcltest::temporaryDirectory] supply_copy]
+    file delete -force $copy
+    file mkdir [file join $copy bench]
+    file copy [file join $::root bench supply.sp] [file join $copy bench supply.sp]
+    exec patch -s -p1 -d $copy -i [file join $::root tests cases $patch.patch]
+    catch {supplytest::current [file join $copy bench supply.sp]} message
+    file delete -force $copy
+    return $message
+}
+
+# Copy of the deck with one line changed or dropped, for a missing input
+proc supplytest::current_edited {line replacement} {
+    set text [deck::read [file join $::root bench supply.sp]]
+    set edited [string map [list $line $replacement] $text]
+    if {$edited eq $text} { error "supplytest: supply.sp has no line '$line'" }
+    set path [file join [tcltest::temporaryDirectory] supply_edited.sp]
+    set handle [open $path w]
+    puts -nonewline $handle $edited
+    close $handle
+    catch {supplytest::current $path} message
+    file delete $path
+    return $message
+}
+
+test supply-current-source "idd_ma is the mean current of VDD's source over the measured conversions" -body {
+    supplytest::current [file join $root bench supply.sp]
+} -result {i(vdd) of vdd, 1.000 mA per mA, PH2 6 to 13}
+
+test supply-current-bias "a deck that averages the IBIAS supply fails" -body {
+    supplytest::current_patched supply_bias_source
+} -result {supply: idd_mean is the mean of i(vbsup), not of i(vdd) on the stage's VDD pin}
+
+test supply-current-halved "a deck that halves the current fails" -body {
+    supplytest::current_patched supply_halved
+} -result {supply: idd_ma is 0.5 for 1 mA drawn from VDD}
+
+test supply-current-window "a deck that averages seven of the eight conversions fails" -body {
+    supplytest::current_patched supply_short_window
+} -result {supply: the mean runs over 7.000 periods holding PH2 7,8,9,10,11,12,13, not the measured PH2 6 to 13}
+
+test supply-current-no-mean "a deck without the mean fails" -body {
+    supplytest::current_edited "meas tran idd_mean avg i(vdd) from = 500e-9 to = 1300e-9\n" ""
+} -result {supply: the deck takes 0 means, not one}
+
+test supply-current-no-figure "a deck that does not compute idd_ma fails" -body {
+    supplytest::current_edited "let idd_ma = -idd_mean * 1e3\n" ""
+} -result {supply: the deck does not compute idd_ma}
+
+test supply-current-no-source "a deck without a source on VDD fails" -body {
+    supplytest::current_edited "Vdd     vdd     0       dc {vdd}\n" ""
+} -result {deck: 0 voltage sources drive vdd from ground, not one}
+
+# ----------------------------------------------------------------------------
+#  Against a second figure
+# ----------------------------------------------------------------------------
+# supply_tt.out holds the measured lines of the supply bench at tt on the
+# extracted stage (see its header).  The second figure is the op-amp's own
+# current, 668.74 uA from `signoff sim signoff/mdac.toml ota --corner tt` on
+# the extracted op-amp of the same commit, plus the current of the gates,
+# switch drivers and CMFB switches, which supply_split.sh measures on the
+# schematic stage with the op-amp on a source of its own
+# (supply_split_tt.out).  That run gave the op-amp 674.4 uA in the stage,
+# within 1 % of its static figure.  The schematic leaves out the wiring
+# that the gates drive, so the sum lies a few percent low.  A ratio inside
+# 0.85 to 1.15 still catches a factor of 2 either way, and a reading of the
+# 10 uA IBIAS supply.
+
+test supply-hand-current "idd_ma at tt against the op-amp's and the gates' currents" -body {
+    set texts {}
+    foreach name {supply_tt.out supply_split_tt.out} {
+        set handle [open [file join $root tests cases $name] r]
+        lappend texts [read $handle]
+        close $handle
+    }
+    lassign $texts log split
+    supply::report "$log\nmargin_devices = 1\nmargin_stand_in = 50"
+    set idd [oppoint::figure $log idd_ma supply]
+    if {![regexp -line {^idd_mean\s*=\s*(\S+)\s} $split - gates]} {
+        error "supplytest: supply_split_tt.out has no idd_mean line"
+    }
+    set estimate [expr {(668.74 - $gates * 1e6) * 1e-3}]
+    list [format %.4f $idd] [format %.4f $estimate] \
+         [expr {$idd / $estimate > 0.85 && $idd / $estimate < 1.15}]
+} -result {0.8146 0.7763 1}
