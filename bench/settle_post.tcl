@@ -9,6 +9,7 @@ namespace eval settle {
     variable band   0.0005
     variable hold   50e-9
     variable spread 0.2
+    variable start  0.5
     variable span   1e-9
 }
 
@@ -40,6 +41,7 @@ proc settle::step {rows rise end sign name} {
     variable band
     variable hold
     variable spread
+    variable start
     variable span
     if {$end <= $rise} {
         error "settle: the $name step ends before its PH2 edge"
@@ -52,6 +54,16 @@ proc settle::step {rows rise end sign name} {
     if {abs($final - $target) > $spread * $step} {
         error [format "settle: the %s step ends at %+.4f V, not within %.0f %% of %+.2f V" \
                    $name $final [expr {$spread * 100}] $target]
+    }
+
+    # A wave that already sits at its final value on the PH2 edge would
+    # report a settling time of zero, so the step must start at least half
+    # of its size away, on the side it comes from.
+    set distance [expr {$sign * ($final - [settle::value_at $rows $rise])}]
+    if {$distance < $start * $step} {
+        error [format "settle: the %s step starts %+.1f mV from its final value at the PH2 edge,\
+                       less than %.0f %% of the %.2f V step" \
+                   $name [expr {$distance * 1e3}] [expr {$start * 100}] $step]
     }
 
     # last exit from the band

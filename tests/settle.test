@@ -26,15 +26,29 @@ proc settletest::log {{changes {}}} {
 }
 
 # Step of sign * 0.5 V from the edge with time constant tau, plus a bump of
-# height volts from start to start + width after the edge (times in s)
-proc settletest::shape {sign tau {bump {}}} {
-    list $sign $tau $bump
+# height volts from start to start + width after the edge (times in s).
+# from is the part of the step still ahead at the edge.
+proc settletest::shape {sign tau {bump {}} {from 1.0}} {
+    list $sign $tau $bump $from
+}
+
+# Ramp of slope V/s up to knee s after the edge, then an exponential to
+# sign * 0.5 V whose slope at the knee is the ramp's
+proc settletest::ramp {sign slope knee} {
+    list ramp $sign $slope $knee
 }
 
 proc settletest::value {shape dt} {
-    lassign $shape sign tau bump
-    if {$dt <= 0} { return 0.0 }
-    set v [expr {$sign * 0.5 * (1.0 - exp(-$dt / $tau))}]
+    if {[lindex $shape 0] eq "ramp"} {
+        lassign $shape - sign slope knee
+        if {$dt <= 0} { return 0.0 }
+        if {$dt < $knee} { return [expr {$sign * $slope * $dt}] }
+        set rest [expr {0.5 - $slope * $knee}]
+        return [expr {$sign * (0.5 - $rest * exp(-($dt - $knee) * $slope / $rest))}]
+    }
+    lassign $shape sign tau bump from
+    if {$dt <= 0} { return [expr {$sign * 0.5 * (1.0 - $from)}] }
+    set v [expr {$sign * 0.5 * (1.0 - $from * exp(-$dt / $tau))}]
     if {$bump ne ""} {
         lassign $bump start width height
         if {$dt >= $start && $dt <= $start + $width} { set v [expr {$v + $height}] }
@@ -135,6 +149,77 @@ test settle-wrong-sign "a step of the wrong sign fails" -body {
     settletest::failure [settletest::log] \
         [settletest::wave [settletest::shape 1 3e-9] [settletest::shape 1 3e-9]]
 } -result {settle: the neg step ends at +0.5000 V, not within 20 % of -0.50 V}
+
+# ----------------------------------------------------------------------------
+#  Start of the step
+# ----------------------------------------------------------------------------
+# The step must start at least 50 % of 0.5 V, 250 mV, short of its final
+# value at the PH2 edge.
+
+test settle-flat "a wave already at its final value on the edge fails" -body {
+    settletest::failure [settletest::log] \
+        [settletest::wave [settletest::shape 1 3e-9 {} 0.0] [settletest::shape -1 3e-9]]
+} -result {settle: the pos step starts +0.0 mV from its final value at the PH2 edge, less than 50 % of the 0.50 V step}
+
+test settle-flat-neg "a flat negative step fails" -body {
+    settletest::failure [settletest::log] \
+        [settletest::wave [settletest::shape 1 3e-9] [settletest::shape -1 3e-9 {} 0.0]]
+} -result {settle: the neg step starts -0.0 mV from its final value at the PH2 edge, less than 50 % of the 0.50 V step}
+
+test settle-start-short "a step that starts 49 % of the way short fails" -body {
+    settletest::failure [settletest::log] \
+        [settletest::wave [settletest::shape 1 3e-9] [settletest::shape -1 3e-9 {} 0.49]]
+} -result {settle: the neg step starts +245.0 mV from its final value at the PH2 edge, less than 50 % of the 0.50 V step}
+
+# With 51 % of the step ahead, the band of 0.5 mV is reached after
+# 3 ln(0.255 / 0.0005) = 18.70 ns.
+test settle-start-enough "a step that starts 51 % of the way short passes" -body {
+    set report [settle::report [settletest::log] \
+        [settletest::wave [settletest::shape 1 3e-9 {} 0.51] [settletest::shape -1 3e-9]]]
+    list [format %.2f [settletest::figure $report t_settle_pos_ns]] \
+         [format %.2f [settletest::figure $report t_settle_ns]]
+} -result {18.70 20.72}
+
+test settle-start-beyond "a wave that starts beyond its final value fails" -body {
+    settletest::failure [settletest::log] \
+        [settletest::wave [settletest::shape 1 3e-9 {} -0.6] [settletest::shape -1 3e-9]]
+} -result {settle: the pos step starts -300.0 mV from its final value at the PH2 edge, less than 50 % of the 0.50 V step}
+
+# ----------------------------------------------------------------------------
+#  Slew rate against a ramp
+# ----------------------------------------------------------------------------
+# The positive step ramps at 100 V/us for 3 ns, the negative one at 60 V/us
+# for 5 ns, and each then closes the last 0.2 V exponentially with the same
+# slope at the knee (tau = 2 ns and 3.33 ns).  The printed slew rate must be
+# the ramp's within 0.5 %.  The slope over 1 ns stays within 10 % of the
+# ramp's until the window reaches x past the knee, where
+# tau (1 - exp(-x / tau)) - x = -0.1 ns, so the slewing time is
+# knee - 1 ns + x, to within the 0.1 ns of the samples.
+
+proc settletest::slewing {slope knee} {
+    set tau [expr {(0.5 - $slope * $knee) / $slope}]
+    set low 0.0
+    set high 1e-9
+    for {set count 0} {$count < 60} {incr count} {
+        set x [expr {($low + $high) / 2}]
+        if {$tau * (1 - exp(-$x / $tau)) - $x >= -0.1e-9} { set low $x } else { set high $x }
+    }
+    expr {$knee - 1e-9 + $low}
+}
+
+test settle-slew-ramp "the slew rates and times of two unequal ramps" -body {
+    set report [settle::report [settletest::log] \
+        [settletest::wave [settletest::ramp 1 100e6 3e-9] [settletest::ramp -1 60e6 5e-9]]]
+    set result {}
+    foreach {name slope knee} {pos 100e6 3e-9 neg 60e6 5e-9} {
+        set rate [settletest::figure $report sr_${name}_v_us]
+        set time [settletest::figure $report t_slew_${name}_ns]
+        set hand [expr {[settletest::slewing $slope $knee] * 1e9}]
+        lappend result $rate [expr {abs($rate * 1e6 / $slope - 1) < 0.005}] \
+            [format %.2f $hand] [expr {abs($time - $hand) <= 0.1}]
+    }
+    return $result
+} -result {100.0 1 2.67 1 60.0 1 4.85 1}
 
 # ----------------------------------------------------------------------------
 #  Common modes and margins
