@@ -78,7 +78,7 @@ let in_cm = (v(inp) + v(inn)) / 2
 let first_cm = (v(xota.x1) + v(xota.x2)) / 2
 echo "conversions_run = 15"
 
-* output common mode 1.8 ns before PH2 falls
+* output common mode 0.1 ns before each PH2 falls
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let t_end = $k * 100e-9 - 1.8e-9
   meas tran cm_end_$k find out_cm at = $&t_end

@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join $root bench cm_recover_post.tcl]
+source [file join $root tests deck.tcl]
 
 namespace eval cmtest {
     variable settles {1.1770 0.7877 0.6050 0.5981 0.6012 0.5996 0.6003 0.6001 0.5999 0.6000}
@@ -186,3 +187,42 @@ test cm-recover-command-never "the command exits non-zero when the log never set
     unset -nocomplain ::env(CM_RECOVER_LOG)
     array set ::env $saved
 } -result {1 {cm_recover: the output common mode is more than 10.0 mV from VCM after conversion 3}}
+
+# ----------------------------------------------------------------------------
+#  Read time of the deck
+# ----------------------------------------------------------------------------
+# The comment above the recovery reads gives their time before PH2 starts
+# to fall, and every cm_end read must lie that far from its fall, within
+# 1 ps, on the deck's own clock.
+
+proc cmtest::read_comment {path} {
+    set text [deck::read $path]
+    if {![regexp -line {^\* output common mode (\S+) ns before each PH2 falls$} $text - stated]} {
+        error "cmtest: [file tail $path] has no comment on the read time"
+    }
+    set misses 0
+    set count 0
+    foreach read [deck::placed $::root $path yc_cmfb {}] {
+        lassign $read name time index fall
+        if {![string match cm_end_* $name]} { continue }
+        incr count
+        if {abs(($fall - $time) * 1e9 - $stated) > 1e-3} { incr misses }
+    }
+    list $stated $count $misses
+}
+
+test cm-recover-read-comment "the reads lie where the comment says" -body {
+    cmtest::read_comment [file join $root bench cm_recover.sp]
+} -result {0.1 15 0}
+
+test cm-recover-read-comment-wrong "a comment of 1.8 ns misses every read" -setup {
+    set path [file join [tcltest::temporaryDirectory] cm_recover_comment.sp]
+    set handle [open $path w]
+    puts -nonewline $handle [string map {"common mode 0.1 ns before" "common mode 1.8 ns before"} \
+        [deck::read [file join $root bench cm_recover.sp]]]
+    close $handle
+} -body {
+    cmtest::read_comment $path
+} -cleanup {
+    file delete $path
+} -result {1.8 15 15}
