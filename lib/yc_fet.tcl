@@ -1,5 +1,5 @@
 # ============================================================================
-#  yc_fet.tcl  Transistor rows, straps and guard rings
+#  yc_fet.tcl  Transistor rows, straps, guard rings and tap rows
 # ============================================================================
 
 source [file join [file dirname [info script]] yc_geom.tcl]
@@ -34,6 +34,9 @@ namespace eval yc::fet {
     variable max_l        10000
     variable min_w         1000
     variable max_w        20000
+    variable lu_reach     20000
+    variable lu_margin      500
+    variable tap_start      400
 }
 
 # Narrowest row that holds its Metal2 tracks over the diffusion, in um
@@ -210,18 +213,36 @@ proc yc::fet::row {type l w units} {
 #  Block of rows with Metal3 straps on the left
 # ----------------------------------------------------------------------------
 # rows: list of {l w units}, stacked upward.  Every net reaches its own
-# vertical Metal3 strap through a Metal2 line and Via2.
+# vertical Metal3 strap through a Metal2 line and Via2.  taps lists the gaps
+# that hold a tap row, gap k lying above row k (from 0); such a gap opens by
+# the tap width and a second row gap.
 
-proc yc::fet::block {type rows} {
+proc yc::fet::stacking {rows taps tap_width} {
     variable row_gap
+    set bottoms {}
+    set bands {}
+    set y 0
+    set index 0
+    foreach spec $rows {
+        lappend bottoms $y
+        set y [expr {$y + [lindex $spec 1] + $row_gap}]
+        if {$index in $taps} {
+            lappend bands [list $y [expr {$y + $tap_width}]]
+            set y [expr {$y + $tap_width + $row_gap}]
+        }
+        incr index
+    }
+    dict create bottoms $bottoms bands $bands
+}
+
+proc yc::fet::block {type rows {taps {}} {tap_width 0}} {
     variable strap_offset
     variable strap_pitch
     variable via
     variable endcap
     set shapes {}
     set links {}
-    set y 0
-    foreach spec $rows {
+    foreach spec $rows y [dict get [yc::fet::stacking $rows $taps $tap_width] bottoms] {
         lassign $spec l w units
         set row [yc::fet::row $type $l $w $units]
         foreach entry [dict get $row shapes] {
@@ -237,7 +258,6 @@ proc yc::fet::block {type rows} {
             lassign $bus net by right
             lappend links [list $net [expr {$by + $y}] $right]
         }
-        set y [expr {$y + $w + $row_gap}]
     }
 
     set straps {}
@@ -278,16 +298,14 @@ proc yc::fet::block {type rows} {
 # kind ptap: p+ tap in the substrate; kind ntap: n+ tap inside an n-well that
 # also covers everything within.  inner is the clear box inside the ring.
 
+proc yc::fet::tap_layers {kind} {
+    expr {$kind eq "ptap" ? {psd psc} : {nsd nsc}}
+}
+
 proc yc::fet::ring {kind inner width} {
     variable contact
     variable well_enclosure
-    if {$kind eq "ptap"} {
-        set tap psd
-        set tapcontact psc
-    } else {
-        set tap nsd
-        set tapcontact nsc
-    }
+    lassign [yc::fet::tap_layers $kind] tap tapcontact
     set shapes {}
     set outer [yc::grow $inner $width]
     foreach side [yc::ring $outer $inner] {
@@ -301,6 +319,118 @@ proc yc::fet::ring {kind inner width} {
         lappend shapes [list nwell [yc::grow $outer $well_enclosure]]
     }
     return $shapes
+}
+
+# Tap row of the ring's width over the band y0 y1, from x0 into the ring's
+# right side at x1, with its contact strip held clear of that side's strip.
+# It is joined to the ring on one side only, so a cut ring still shows as
+# open to the guard-ring check.
+proc yc::fet::tap_row {kind x0 y0 x1 y1 width} {
+    variable contact
+    lassign [yc::fet::tap_layers $kind] tap tapcontact
+    set inset [expr {($width - $contact) / 2}]
+    set rect [list $x0 $y0 [expr {$x1 + $width}] $y1]
+    list [list $tap $rect] [list m1 $rect] \
+         [list $tapcontact [list [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]]]
+}
+
+# ----------------------------------------------------------------------------
+#  Latch-up reach
+# ----------------------------------------------------------------------------
+# LU.a wants every point of P+ diffusion in the n-well within 20 um of an
+# n-tap, and LU.b some point of every N+ diffusion island in the substrate
+# within 20 um of a p-tap.  The taps here are the ring's inner edges and the
+# tap rows, so a distance is the nearer of two walls across x, or of the tap
+# faces below and above in y.  A tap row goes in only where a row would
+# otherwise pass 20 um less lu_margin.
+
+# Largest distance from a point of [from, to] to the nearer of the walls low
+# and high
+proc yc::fet::farthest {low high from to} {
+    if {2 * $from <= $low + $high && $low + $high <= 2 * $to} {
+        return [expr {($high - $low) / 2.0}]
+    }
+    expr {max(min($from - $low, $high - $from), min($to - $low, $high - $to))}
+}
+
+# Gaps that take a tap row, lowest first.  body is the block drawn without
+# tap rows, and every distance is taken in its coordinates: a tap row in gap
+# k faces down from row_gap above row k and up from row_gap below row k + 1.
+# Each tap row is set as high as the lowest row still out of reach allows,
+# which gives the fewest.
+proc yc::fet::tap_gaps {cell type rows body} {
+    variable row_gap
+    variable ring_clear
+    variable lu_reach
+    variable lu_margin
+    if {[llength $rows] == 0} { error "$cell: no rows" }
+    set limit [expr {$lu_reach - $lu_margin}]
+    set rule [expr {$type eq "pmos" ? "LU.a" : "LU.b"}]
+    array set layer [yc::fet::layers $type]
+    lassign [yc::grow [yc::fet::extent $body] $ring_clear] left bottom right top
+
+    # rows that the ring's sides leave out of reach
+    set bottoms [dict get [yc::fet::stacking $rows {} 0] bottoms]
+    set tops [lmap spec $rows y $bottoms { expr {$y + [lindex $spec 1]} }]
+    set far {}
+    set found {}
+    foreach entry $body {
+        lassign $entry name rect
+        if {$name ne $layer(diff)} { continue }
+        lassign $rect x0 y0 x1 y1
+        if {$type eq "pmos"} {
+            set out [expr {[yc::fet::farthest $left $right $x0 $x1] > $limit}]
+        } else {
+            set out [expr {min($x0 - $left, $right - $x1) > $limit}]
+        }
+        set index [lsearch -exact -integer $bottoms $y0]
+        if {$index < 0} {
+            error [format "%s: diffusion at y = %.3f um starts no row" $cell [expr {$y0 / 1000.0}]]
+        }
+        lappend found $index
+        if {$out && $index ni $far} { lappend far $index }
+    }
+    for {set index 0} {$index < [llength $rows]} {incr index} {
+        if {$index ni $found} { error "$cell: row [expr {$index + 1}] has no diffusion" }
+    }
+
+    # P+ wants every point in reach; an N+ island, its lower or its upper edge
+    set taps {}
+    set below $bottom
+    set last -1
+    foreach index [lsort -integer $far] {
+        set y0 [lindex $bottoms $index]
+        set y1 [lindex $tops $index]
+        while {1} {
+            if {$type eq "pmos"} {
+                if {$y1 - $below <= $limit} { break }
+                set lower [expr {max($y0, $below + $limit)}]
+                set upper $lower
+            } else {
+                if {$y0 - $below <= $limit} { break }
+                set lower $y0
+                set upper $y1
+            }
+            if {$top - $upper <= $limit} { return $taps }
+            set chosen -1
+            for {set gap [expr {$last + 1}]} {$gap < [llength $rows] - 1} {incr gap} {
+                if {$gap >= $index} {
+                    set distance [expr {[lindex $tops $gap] + $row_gap - $upper}]
+                } else {
+                    set distance [expr {$lower - [lindex $bottoms $gap+1] + $row_gap}]
+                }
+                if {$distance <= $limit} { set chosen $gap }
+            }
+            if {$chosen < 0} {
+                yc::fail $cell [format "row %d lies beyond %.1f um of every tap that a tap row can give (%s)" \
+                                    [expr {$index + 1}] [expr {$limit / 1000.0}] $rule]
+            }
+            lappend taps $chosen
+            set last $chosen
+            set below [expr {[lindex $bottoms $chosen+1] - $row_gap}]
+        }
+    }
+    return $taps
 }
 
 # Box around every shape of a list (labels and straps included)
@@ -322,8 +452,13 @@ proc yc::fet::extent {shapes} {
 # Block inside its ring; straps become labels, the ports among them in order
 proc yc::fet::enclosed {cell type rows ports ring_net ring_width} {
     variable ring_clear
+    variable tap_start
     set kind [expr {$type eq "nmos" ? "ptap" : "ntap"}]
     set body [yc::fet::block $type $rows]
+    set taps [yc::fet::tap_gaps $cell $type $rows $body]
+    if {[llength $taps]} {
+        set body [yc::fet::block $type $rows $taps $ring_width]
+    }
     set inner [yc::grow [yc::fet::extent $body] $ring_clear]
     set shapes {}
     set labels [dict create]
@@ -335,6 +470,12 @@ proc yc::fet::enclosed {cell type rows ports ring_net ring_width} {
         }
     }
     lappend shapes {*}[yc::fet::ring $kind $inner $ring_width]
+
+    # tap rows start 0.4 um left of the rows, clear of the ring net's Metal1 drop
+    foreach band [dict get [yc::fet::stacking $rows $taps $ring_width] bands] {
+        lassign $band y0 y1
+        lappend shapes {*}[yc::fet::tap_row $kind [expr {-$tap_start}] $y0 [lindex $inner 2] $y1 $ring_width]
+    }
 
     # a strap on the ring net drops to Metal1 below its last link and joins the ring
     if {[dict exists $labels $ring_net]} {

@@ -328,6 +328,9 @@ foreach {name expected} {
     ring_deleted     {1 {rings: ring_deleted: FAIL: ptap ring on VSS: declared 1, found 0}}
     ring_wrong_kind  {1 {rings: ring_wrong_kind: FAIL: ptap ring on VSS: declared 1, found 0}}
     ring_gap         {1 {rings: ring_gap: FAIL: ptap ring on VSS: declared 1, found 0}}
+    tap_row_ok       {0 {rings: tap_row_ok: pass}}
+    tap_row_gap      {1 {rings: tap_row_gap: FAIL: ntap ring on B: declared 1, found 0}}
+    tap_row_cut      {0 {rings: tap_row_cut: pass}}
     hv_nmos          {1 {rings: hv_nmos: FAIL: hvnmos at (*) um has no ring rule}}
     hv_pmos          {1 {rings: hv_pmos: FAIL: hvpmos at (*) um has no ring rule}}
     mim_only         {0 {rings: mim_only: pass}}

@@ -17,6 +17,8 @@ proc case {name shapes declared {slot {}}} {
         box values {*}$slot
         erase psd
         erase psc
+        erase nsd
+        erase nsc
         erase m1
     }
     save $name
@@ -51,6 +53,15 @@ case ring_wrong_kind $wrong {{ptap VSS 1}}
 lassign $ring_box x0 y0 x1 y1
 set middle [expr {($y0 + $y1) / 2}]
 case ring_gap $decap {{ptap VSS 1}} [list [yc::um [expr {$x0 - 100}]] [yc::um $middle] [yc::um [expr {$x0 + 600}]] [yc::um [expr {$middle + 5}]]]
+
+# PMOS pair with an n-tap row between its rows, whole, with a 5 nm slot
+# through the ring's left side beside the lower row, and with the tap row cut
+set pair [yc_diffpair_shapes type pmos w 18.7 l 7 fingers 4 pattern ab]
+lassign [yc::fet::extent [lsearch -all -inline -index 0 $pair nsd]] pair_x0 - pair_x1
+case tap_row_ok $pair {{ntap B 1}}
+case tap_row_gap $pair {{ntap B 1}} [list [yc::um [expr {$pair_x0 - 100}]] [yc::um 9000] [yc::um [expr {$pair_x0 + 600}]] [yc::um 9005]]
+set pair_middle [expr {($pair_x0 + $pair_x1) / 2}]
+case tap_row_cut $pair {{ntap B 1}} [list [yc::um $pair_middle] [yc::um 19600] [yc::um [expr {$pair_middle + 5}]] [yc::um 20300]]
 
 # the kit's own thick-oxide devices beside the ring, and a MIM capacitor alone
 foreach {name device params shapes declared} [list \
