@@ -261,3 +261,51 @@ The schematics are written by ``make views`` from ``design/yc_switch.spice``, wh
 -------------
 
 ``yc_fetrows`` (``lib/yc_fetrows.tcl``) is the half of both cells. It takes rows as ``{l w units}`` in um, each unit as in section 1 (``{gate outer middle top|bottom}``), and draws them in one ring on ``net``. Every net of the rows becomes a port. A row needs w of at least 0.58 um plus 0.42 um for each of its source and drain nets. The strap of the ring net drops to the ring 0.6 um below its lowest Metal2 link, so when the ring net is a source or drain the first row must open with it as the outer net and be gated on top. Otherwise the drop would meet another net's Metal2.
+
+8 Tap rows and latch-up
+=======================
+
+The kit's rule LU.a allows at most 20 um from any point of P+ diffusion in an n-well to an n-tap, and LU.b requires some point of every N+ diffusion island in the substrate to lie within 20 um of a p-tap. Signoff's DRC runs both. Inside a guard ring the only taps are the ring's inner edges, so two long PMOS rows near the 20 um width limit leave the diffusion between them out of reach (review finding R4.4).
+
+``yc::fet::enclosed`` therefore takes the distance from each diffusion rectangle of a block to the ring's sides and to the nearest tap below and above it, and places a tap row in the gap between two rows wherever a distance would exceed 19.5 um, the rule's 20 um less a margin of 0.5 um (``lu_reach`` and ``lu_margin`` in ``lib/yc_fet.tcl``). A PMOS row is judged by its farthest point and an NMOS island by its nearest edge, as the two rules are written. Tap rows are chosen from the bottom up, each in the highest gap that still serves the lowest row out of reach, which gives the fewest rows. Every generator that draws transistor rows in a ring goes through this procedure, so it covers ``yc_diffpair``, ``yc_mirror``, ``yc_stack``, ``yc_guardring``, ``yc_fetrows`` and the switches and gates built on it. A block that needs no tap row is drawn exactly as before, and no cell of the Makefile's ``CELLS`` list takes one.
+
+The tap row is drawn as listed below.
+
+=======================================  ===========================================================
+Item                                     Value
+=======================================  ===========================================================
+tap                                      nSD in the ring's n-well for PMOS rows, pSD for NMOS rows
+height                                   the ring width
+space to the diffusion below and above   1.00 um each
+contact strip                            0.16 um, centred, ending 0.34 um from the ring's strip at a 0.5 um ring
+left end                                 0.40 um left of the rows
+right end                                joined to the ring's right side on the tap and Metal1
+=======================================  ===========================================================
+
+A tap row adds the ring width and 1.00 um to the height of its block. Its left end stays clear of the Metal1 that joins the ring net's strap to the ring, and the Metal2 and Metal3 straps pass over it. Because the tap row joins the ring on one side only, the ring check of section 4 sees it as a spur of the same ring, so the ring count is unchanged, a cut anywhere in the ring still opens it, and a cut across the tap row leaves the ring closed (cases ``tap_row_ok``, ``tap_row_gap`` and ``tap_row_cut`` of ``tests/cases/rings_cases.tcl``). A row that no tap row could bring within reach would stop the generator with an error naming LU.a or LU.b. With rows of at most 20 um a tap row in the gap next to any row brings it within reach, so no accepted parameter set meets that error.
+
+The points at which a tap row is first drawn, as held by ``tests/latchup.test``, are listed below.
+
+=====================================================================  ======================  ======================
+Set                                                                    No tap row              One tap row
+=====================================================================  ======================  ======================
+``yc_diffpair`` pmos, l 7 um, 4 fingers, ab                            w 18.125 um             w 18.13 um
+``yc_mirror`` pmos, l 10 um both rows, 1:2, main row 17.7 um           cascode_w 17.125 um     cascode_w 17.13 um
+``yc_mirror`` pmos, l 10 um both rows, 1:2, cascode row 17.7 um        w 16.745 um             w 16.75 um
+``yc_switch`` p, wp 20 um, 2 fingers, l 10 um                          driver_wp 15.4 um       driver_wp 15.45 um
+``yc_fetrows`` nmos, N+ islands over a row of                          17.32 um                17.325 um
+``yc_fetrows`` nmos, N+ islands under a row of                         17.125 um               17.13 um
+=====================================================================  ======================  ======================
+
+The six smallest failing sets of R4.4 are built by ``tests/cases/latchup_cells.tcl`` and judged in one run, ``signoff run tests/cases/latchup.toml --only drc,faults -j 2``. Each takes one n-tap row and passes DRC. The configuration's fault ``no_tap_rows`` plants ``tests/cases/latchup_no_taps.patch``, which leaves every tap row out, and under it each cell fails LU.a and no other rule. The markers that this run reported at commit 2bc84e0 are listed below. The run took 46 s on two cores, and the whole of ``tests/latchup.test`` took 51 s.
+
+================================  ===========================================================  ===============
+Cell                              Set                                                          LU.a markers
+================================  ===========================================================  ===============
+``yc_lu_pair_abba``               ``yc_diffpair`` pmos, w 18.65 um, l 10 um, 8 fingers, abba   2
+``yc_lu_pair_ab``                 ``yc_diffpair`` pmos, w 18.7 um, l 7 um, 4 fingers, ab       2
+``yc_lu_mirror``                  ``yc_mirror`` pmos, w 17.7 um, cascode_w 18.7 um, l 10 um    3
+``yc_lu_stack``                   ``yc_stack`` pmos, fingers1 2, w 18.7 um, cascode_w 17.7 um  3
+``yc_lu_switch``                  ``yc_switch`` p, wp 20 um, driver_wp 18.0 um, l 10 um        1
+``yc_lu_nand2``                   ``yc_gate`` nand2, wp 18.7 um, l 4 um, 8 fingers             1
+================================  ===========================================================  ===============
