@@ -8,6 +8,12 @@ namespace eval mdac {
     variable vcmi      0.40
     variable vcm       0.60
     variable tolerance 0.010
+    variable instance  xota
+    variable left_out  {R1 R2 gate:RST}
+    variable ports     {INP SUMN INN SUMP OUTP VOUTP OUTN VOUTN CMFB CMFB CMC_OUT CMC CMC_IN CMC
+                        VBP VBP IBIAS IBIAS RST PH1 VDD VDD VSS VSS}
+    variable own_ota   [file join [file dirname [file dirname [file normalize [info script]]]] build own yc_ota.spice]
+    variable steps     100000
 }
 
 # Common modes at the end of each PH2 named in labels, read from the lines
@@ -34,19 +40,183 @@ proc mdac::common_modes {text labels tag} {
     list $lines $off
 }
 
-# margin_DEVICE lines, in mV, from the table of a "show n : vds vdss" and the
-# extracted netlist: every device of the op-amp, one with a terminal on a
-# net of xota, but its dummies, its nulling devices on R1 and R2 and its
-# first-stage reset, the switch that PH1 drives
-proc mdac::margin_lines {log netlist tag} {
-    set devices [oppoint::devices $netlist yc_mdac3 $tag]
-    set points [oppoint::operating_points $log xdut $tag]
-    set amplifier [dict create]
-    dict for {device nets} $devices {
-        if {[lsearch -glob $nets xota.*] >= 0} { dict set amplifier $device $nets }
+# ----------------------------------------------------------------------------
+#  Op-amp devices in the flat extraction
+# ----------------------------------------------------------------------------
+
+# Transistors of a subcircuit, DEVICE -> {model {w l} m drain gate source bulk}
+proc mdac::transistors {text cell tag} {
+    set result [dict create]
+    foreach card [lindex [oppoint::subcircuit $text $cell $tag] 1] {
+        set words [string tolower $card]
+        if {![string match x* [lindex $words 0]] || "cap_cmim" in $words} { continue }
+        if {[llength $words] < 6} {
+            error "$tag: device card is too short: $card"
+        }
+        set parameters [dict create m 1]
+        foreach word [lrange $words 6 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word - key value]} { dict set parameters $key $value }
+        }
+        foreach key {w l} {
+            if {![dict exists $parameters $key]} { error "$tag: device card has no $key: $card" }
+        }
+        dict set result [lindex $words 0] [list [lindex $words 5] \
+            [list [dict get $parameters w] [dict get $parameters l]] [dict get $parameters m] {*}[lrange $words 1 4]]
     }
+    return $result
+}
+
+# The state with the op-amp's nets bound to those of the MDAC, or "" on a
+# clash.  The ports are bound before the search.  An unnamed net (NAME#)
+# goes to an unnamed net not yet taken, any other net to INSTANCE.NAME.
+proc mdac::bind {state nets others} {
+    variable instance
+    foreach net $nets other $others {
+        if {[dict exists $state nets $net]} {
+            if {[dict get $state nets $net] ne $other} { return "" }
+            continue
+        }
+        if {[string match *# $net]} {
+            if {![string match *# $other] || [dict exists $state taken $other]} { return "" }
+            dict set state taken $other $net
+        } elseif {$other ne "$instance.$net"} {
+            return ""
+        }
+        dict set state nets $net $other
+    }
+    return $state
+}
+
+# MDAC devices that one op-amp device can be, each with the state it leaves
+proc mdac::fits {context device state} {
+    dict with context {}
+    set card [dict get $ota $device]
+    set kind [lrange $card 0 2]
+    set result {}
+    if {![dict exists $by_kind $kind]} { return $result }
+    foreach other [dict get $by_kind $kind] {
+        if {[dict exists $state used $other]} { continue }
+        lassign [lrange [dict get $mdac $other] 3 6] drain gate source bulk
+        foreach order [list [list $drain $gate $source $bulk] [list $source $gate $drain $bulk]] {
+            set bound [mdac::bind $state [lrange $card 3 6] $order]
+            if {$bound ne ""} {
+                dict set bound used $other 1
+                dict set bound matched $device $other
+                lappend result $bound
+            }
+        }
+    }
+    return $result
+}
+
+# Depth-first search, the device with the fewest fits first
+proc mdac::place {context left state} {
+    variable visits
+    if {[llength $left] == 0} { return $state }
+    if {[incr visits -1] < 0} {
+        error "[dict get $context tag]: the op-amp's devices were not placed within $mdac::steps steps"
+    }
+    set best ""
+    foreach device $left {
+        set fits [mdac::fits $context $device $state]
+        if {$best eq "" || [llength $fits] < [llength [lindex $best 1]]} {
+            set best [list $device $fits]
+            if {[llength $fits] < 2} { break }
+        }
+    }
+    lassign $best device fits
+    set rest [lsearch -all -inline -exact -not $left $device]
+    foreach fit $fits {
+        set result [mdac::place $context $rest $fit]
+        if {$result ne ""} { return $result }
+    }
+    return ""
+}
+
+# MDAC device of every op-amp device but the dummies, whose drain and
+# source are one net and which the extraction merges across cells.
+# Returns the search state: matched holds OTA_DEVICE -> MDAC_DEVICE and
+# nets OTA_NET -> MDAC_NET.
+proc mdac::amplifier {mdac ota ports tag} {
+    variable steps
+    variable visits $steps
+    set by_kind [dict create]
+    dict for {device card} $mdac {
+        dict lappend by_kind [lrange $card 0 2] $device
+    }
+    set wanted {}
+    set missing {}
+    dict for {device card} $ota {
+        if {[lindex $card 3] eq [lindex $card 5]} { continue }
+        lappend wanted $device
+        if {![dict exists $by_kind [lrange $card 0 2]]} { lappend missing $device }
+    }
+    if {[llength $missing] == [llength $wanted]} {
+        error "$tag: the netlist has no device of the op-amp"
+    }
+    if {[llength $missing] > 0} {
+        set card [dict get $ota [lindex $missing 0]]
+        error [format "%s: the netlist lacks %d of the op-amp's %d devices, the first %s (%s w=%s l=%s m=%s)" \
+                   $tag [llength $missing] [llength $wanted] [lindex $missing 0] [lindex $card 0] \
+                   {*}[lindex $card 1] [lindex $card 2]]
+    }
+    set map [string tolower $mdac::ports]
+    set nets [dict create]
+    foreach port $ports {
+        if {![dict exists $map $port]} {
+            error "$tag: port [string toupper $port] of yc_ota has no net in the MDAC"
+        }
+        dict set nets $port [dict get $map $port]
+    }
+    set context [dict create mdac $mdac ota $ota by_kind $by_kind tag $tag]
+    set state [mdac::place $context $wanted [dict create nets $nets taken {} used {} matched {}]]
+    if {$state eq ""} {
+        error "$tag: the op-amp's [llength $wanted] devices do not fit the nets of the netlist"
+    }
+    return $state
+}
+
+# yc_ota from the bench's netlist where it defines one, as the test cases
+# do, else from the extraction that make own writes with the MDAC's
+proc mdac::reference {netlist tag} {
+    variable own_ota
+    if {[regexp -nocase -line {^\s*\.subckt\s+yc_ota\s} $netlist]} { return $netlist }
+    if {[catch {open $own_ota r} handle]} {
+        error "$tag: cannot read the op-amp's extraction: $handle"
+    }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Judged devices of the op-amp, as the ota bench picks them from yc_ota,
+# OTA_DEVICE -> MDAC_DEVICE
+proc mdac::judged {netlist tag} {
+    variable left_out
+    set reference [mdac::reference $netlist $tag]
+    set ports [lindex [oppoint::subcircuit $reference yc_ota $tag] 0]
+    set state [mdac::amplifier [mdac::transistors $netlist yc_mdac3 $tag] \
+                   [mdac::transistors $reference yc_ota $tag] $ports $tag]
+    set devices [oppoint::devices $reference yc_ota $tag]
+    lassign [oppoint::left_out $devices yc_ota $left_out $tag] triode gates
+    set result [dict create]
+    foreach device [dict keys [oppoint::judged $devices $triode $gates]] {
+        dict set result $device [dict get $state matched $device]
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+#  Margins
+# ----------------------------------------------------------------------------
+
+# margin_DEVICE lines, in mV, from the table of a "show n : vds vdss" and the
+# extracted netlist, DEVICE named as in the MDAC
+proc mdac::margin_lines {log netlist tag} {
+    set judged [mdac::judged $netlist $tag]
+    set points [oppoint::operating_points $log xdut $tag]
     set lines {}
-    dict for {device nets} [oppoint::judged $amplifier {xota.r1 xota.r2} ph1] {
+    foreach device [dict values $judged] {
         foreach name {vds vdss} {
             if {![dict exists $points $device $name]} {
                 error "$tag: the log has no $name of $device"
@@ -54,9 +224,6 @@ proc mdac::margin_lines {log netlist tag} {
         }
         set margin [expr {([dict get $points $device vds] - [dict get $points $device vdss]) * 1e3}]
         lappend lines [format "margin_%s = %.3f" $device $margin]
-    }
-    if {[llength $lines] == 0} {
-        error "$tag: the netlist has no device of the op-amp"
     }
     linsert $lines 0 "margin_devices = [llength $lines]"
 }

@@ -4,9 +4,8 @@
 
 namespace eval oppoint {}
 
-# MOS cards of one subcircuit, DEVICE -> {drain gate source}; MIM cards are
-# passed over
-proc oppoint::devices {text cell tag} {
+# Ports and cards of one subcircuit, continuation lines joined
+proc oppoint::subcircuit {text cell tag} {
     set cards {}
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -17,27 +16,42 @@ proc oppoint::devices {text cell tag} {
         }
     }
     set inside 0
+    set ports {}
     set found 0
-    set devices [dict create]
+    set result {}
     foreach card $cards {
         set words [string tolower $card]
         if {![string is list $words] || [llength $words] == 0} { continue }
         set keyword [lindex $words 0]
         if {$keyword eq ".subckt" && [lindex $words 1] eq [string tolower $cell]} {
             set inside 1
+            if {!$found} { set ports [lrange $words 2 end] }
             set found 1
         } elseif {$inside && $keyword eq ".ends"} {
             set inside 0
-        } elseif {$inside && [string match x* $keyword]} {
-            if {[lsearch -regexp $words {^cap_cmim$}] >= 0} { continue }
-            if {[llength $words] < 6} {
-                error "$tag: device card is too short: $card"
-            }
-            dict set devices $keyword [lrange $words 1 3]
+        } elseif {$inside} {
+            lappend result $card
         }
     }
     if {!$found} {
         error "$tag: the netlist has no subcircuit $cell"
+    }
+    list $ports $result
+}
+
+# MOS cards of one subcircuit, DEVICE -> {drain gate source}; MIM cards are
+# passed over
+proc oppoint::devices {text cell tag} {
+    set devices [dict create]
+    foreach card [lindex [oppoint::subcircuit $text $cell $tag] 1] {
+        set words [string tolower $card]
+        set keyword [lindex $words 0]
+        if {![string match x* $keyword]} { continue }
+        if {[lsearch -regexp $words {^cap_cmim$}] >= 0} { continue }
+        if {[llength $words] < 6} {
+            error "$tag: device card is too short: $card"
+        }
+        dict set devices $keyword [lrange $words 1 3]
     }
     if {[dict size $devices] == 0} {
         error "$tag: subcircuit $cell has no devices"
@@ -58,6 +72,29 @@ proc oppoint::judged {devices triode gates} {
         dict set result $device $nets
     }
     return $result
+}
+
+# Triode and switch gate nets from a bench's list of items, NET or
+# gate:NET, each checked against the devices.  Returns {triode gates} in
+# lower case.
+proc oppoint::left_out {devices cell items tag} {
+    set triode {}
+    set gates {}
+    foreach item [string tolower $items] {
+        if {[string match gate:* $item]} {
+            set net [string range $item 5 end]
+            if {$net ni [lmap terminals [dict values $devices] { lindex $terminals 1 }]} {
+                error "$tag: switch gate net [string toupper $net] is on no gate of $cell"
+            }
+            lappend gates $net
+        } else {
+            if {$item ni [concat {*}[dict values $devices]]} {
+                error "$tag: triode net [string toupper $item] is on no device of $cell"
+            }
+            lappend triode $item
+        }
+    }
+    list $triode $gates
 }
 
 # Columns of "show n : ...", DEVICE -> {NAME value ...} for the rows in names.

@@ -63,23 +63,7 @@ proc ota::report {log netlist cell instance triode} {
     set figures [ota::figures $log]
     set devices [oppoint::devices $netlist $cell ota]
     set points [oppoint::operating_points $log $instance ota]
-    # an item gate:NET names the gate net of a switch instead
-    set gates {}
-    set nets {}
-    foreach item [string tolower $triode] {
-        if {[string match gate:* $item]} {
-            set net [string range $item 5 end]
-            if {$net ni [lmap terminals [dict values $devices] { lindex $terminals 1 }]} {
-                error "ota: switch gate net [string toupper $net] is on no gate of $cell"
-            }
-            lappend gates $net
-        } else {
-            if {$item ni [concat {*}[dict values $devices]]} {
-                error "ota: triode net [string toupper $item] is on no device of $cell"
-            }
-            lappend nets $item
-        }
-    }
+    lassign [oppoint::left_out $devices $cell $triode ota] nets gates
     lassign [ota::least_margin $devices $points $nets $gates] margin device nets count
 
     set lines {}

@@ -4,6 +4,7 @@
 
 source [file join $root scripts wiring.tcl]
 source [file join $root lib yc_mdac3.tcl]
+source [file join $root bench mdac_oppoint.tcl]
 
 set magic_rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
@@ -230,3 +231,138 @@ test mdac-bank-pins "every bank port has a pin, and no pin lies within 0.7 um of
     }
     list $missing $close
 } -result {{} {}}
+
+# ----------------------------------------------------------------------------
+#  Op-amp devices in the merged extraction
+# ----------------------------------------------------------------------------
+# The MDAC benches must judge the margins of exactly the yc_ota devices that
+# the ota bench judges.  tests/cases/mdac_opamp.spice holds op-amp devices on
+# top-level nets only, one on an unnamed net and devices of other cells of
+# the same sizes.
+
+# A "show n : vds vdss" table over every device of yc_mdac3 in a netlist,
+# each at 200 mV of margin unless margins gives DEVICE {vds vdss}
+proc opamp_log {text {margins {}}} {
+    set header device
+    set vds vds
+    set vdss vdss
+    foreach device [dict keys [oppoint::devices $text yc_mdac3 test]] {
+        set pair {0.3 0.1}
+        if {[dict exists $margins $device]} { set pair [dict get $margins $device] }
+        append header " n.xdut.$device.nsg13_lv_nm"
+        append vds " [lindex $pair 0]"
+        append vdss " [lindex $pair 1]"
+    }
+    join [list $header $vds $vdss] \n
+}
+
+proc opamp_text {name} {
+    set handle [open [case $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Count and sorted names of the margin lines of a netlist
+proc opamp_judged {text} {
+    set lines [mdac::margin_lines [opamp_log $text] $text test]
+    set names {}
+    foreach line [lrange $lines 1 end] {
+        regexp {^margin_(\S+) =} $line - name
+        lappend names $name
+    }
+    list [lindex $lines 0] [lsort -dictionary $names]
+}
+
+test mdac-opamp-top-level "op-amp devices on top-level and unnamed nets are judged, other cells' are not" -body {
+    opamp_judged [opamp_text mdac_opamp.spice]
+} -result {{margin_devices = 5} {x1 x5 x6 x7 x8}}
+
+test mdac-opamp-least "the least margin on a device with top-level nets only, in both orders" -body {
+    set text [opamp_text mdac_opamp.spice]
+    set first [mdac::with_margins [opamp_log $text {x6 {0.25 0.20} x8 {0.30 0.22}}] $text test]
+    set second [mdac::with_margins [opamp_log $text {x6 {0.30 0.22} x8 {0.25 0.20}}] $text test]
+    list [mdac::least_margin $first test] [mdac::least_margin $second test]
+} -result {{50.000 x6} {50.000 x8}}
+
+proc ota_bench_items {} {
+    set handle [open [file join $::root signoff mdac.toml] r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^post\s*=\s*"tclsh bench/ota_post.tcl yc_ota xota ([^"]*)"} $text - items]} {
+        error "signoff/mdac.toml has no post line of the ota bench"
+    }
+    return $items
+}
+
+test mdac-opamp-count "the MDAC benches judge as many op-amp devices as the ota bench" -body {
+    set text [read [open [file join $root build own yc_mdac3.spice]]]
+    set ota [read [open [file join $root build own yc_ota.spice]]]
+    set devices [oppoint::devices $ota yc_ota ota]
+    lassign [oppoint::left_out $devices yc_ota [ota_bench_items] ota] triode gates
+    set ota_count [dict size [oppoint::judged $devices $triode $gates]]
+    set lines [mdac::margin_lines [opamp_log $text] $text test]
+    regexp {^margin_devices = (\d+)$} [lindex $lines 0] - mdac_count
+    puts "op-amp devices judged: MDAC $mdac_count, ota bench $ota_count"
+    list [expr {$mdac_count == $ota_count}] [expr {[llength [lsort -unique $lines]] == $mdac_count + 1}]
+} -result {1 1}
+
+test mdac-opamp-left-out "the MDAC benches leave out the op-amp devices that the ota bench does" -body {
+    expr {[string tolower $mdac::left_out] eq [string tolower [ota_bench_items]]}
+} -result 1
+
+test mdac-opamp-ports "the port nets of the op-amp are those of the design" -body {
+    set ota [read [open [file join $root design yc_ota.spice]]]
+    set stage [read [open [file join $root design yc_mdac3.spice]]]
+    regexp -line {^\.subckt yc_ota (.*)$} $ota - ports
+    regexp -line {^Xota\s+(.*) yc_ota$} $stage - nets
+    set design {}
+    foreach port $ports net $nets { lappend design $port $net }
+    expr {$design eq [string trim [regsub -all {\s+} $mdac::ports " "]]}
+} -result 1
+
+# ----------------------------------------------------------------------------
+#  Broken netlists
+# ----------------------------------------------------------------------------
+
+proc opamp_failure {text} {
+    if {[catch {mdac::margin_lines [opamp_log $text] $text test} message]} { return $message }
+    return accepted
+}
+
+test mdac-opamp-lost "an op-amp device missing from the MDAC fails" -body {
+    opamp_failure [regsub -line {^X6 .*$} [opamp_text mdac_opamp.spice] ""]
+} -result {test: the netlist lacks 1 of the op-amp's 8 devices, the first x5 (sg13_lv_pmos w=4.15u l=0.5u m=2)}
+
+test mdac-opamp-net "an op-amp device on another net fails" -body {
+    list [opamp_failure [string map {"xota.VCN a_32335" "xota.VCNX a_32335"} [opamp_text mdac_opamp.spice]]] \
+         [opamp_failure [string map {"xota.VCN a_32335_22601#" "xota.VCN a_1_1#"} [opamp_text mdac_opamp.spice]]]
+} -result {{test: the op-amp's 8 devices do not fit the nets of the netlist} {test: the op-amp's 8 devices do not fit the nets of the netlist}}
+
+test mdac-opamp-none "a netlist without the op-amp fails" -body {
+    opamp_failure [regsub -all -line {^X[1-8] .*$} [opamp_text mdac_opamp.spice] ""]
+} -result {test: the netlist has no device of the op-amp}
+
+test mdac-opamp-port "an op-amp port without a net in the MDAC fails" -body {
+    opamp_failure [string map {"yc_ota OUTP" "yc_ota OUTQ OUTP"} [opamp_text mdac_opamp.spice]]
+} -result {test: port OUTQ of yc_ota has no net in the MDAC}
+
+test mdac-opamp-no-extraction "a netlist without yc_ota and no extraction of it fails" -setup {
+    set saved $mdac::own_ota
+    set mdac::own_ota [file join $root build own no_such_ota.spice]
+} -body {
+    set text [regsub {\.subckt yc_ota.*} [opamp_text mdac_opamp.spice] ""]
+    string match "test: cannot read the op-amp's extraction: couldn't open *no_such_ota.spice*" [opamp_failure $text]
+} -cleanup {
+    set mdac::own_ota $saved
+} -result 1
+
+test mdac-opamp-steps "a search cut short by its step count fails" -setup {
+    set saved $mdac::steps
+    set mdac::steps 3
+} -body {
+    opamp_failure [opamp_text mdac_opamp.spice]
+} -cleanup {
+    set mdac::steps $saved
+} -result {test: the op-amp's devices were not placed within 3 steps}
+
