@@ -10,6 +10,7 @@ namespace eval residue {
     variable per_code   3
     variable full_scale 0.5
     variable input_tol  1e-4
+    variable code_tol   1e-3
     variable ideal      {0 0 0 0 0 0 0 0}
 }
 
@@ -21,6 +22,7 @@ namespace eval residue {
 proc residue::conversions {text} {
     variable codes
     variable per_code
+    variable code_tol
     set count [oppoint::figure $text conversions_run residue]
     set first [oppoint::figure $text first_conversion residue]
     foreach {name value} [list conversions_run $count first_conversion $first] {
@@ -38,7 +40,7 @@ proc residue::conversions {text} {
             dict set conversion $name [oppoint::figure $text ${name}_$label residue]
         }
         set code [dict get $conversion code]
-        if {abs($code - round($code)) > 1e-3 || round($code) < 0 || round($code) >= $codes} {
+        if {abs($code - round($code)) > $code_tol || round($code) < 0 || round($code) >= $codes} {
             error [format "residue: conversion %d has code %g, not one of 0..%d" $label $code [expr {$codes - 1}]]
         }
         dict set conversion code [expr {int(round($code))}]

@@ -172,6 +172,49 @@ test residue-input-off "an input away from its range end fails" -body {
     residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} {vin_17 0.061}]
 } -result {residue: code 4 takes +0.06100 V where the top of its range is +0.06250 V}
 
+# ----------------------------------------------------------------------------
+#  Tolerances of the plan
+# ----------------------------------------------------------------------------
+# Conversion 17 is code 4 at the top of its range, +0.0625 V.  Its input and
+# its code are moved to 0.99 and 1.01 times the post step's own tolerances
+# either way.
+
+foreach {sense sign input code} {above 1 +0.06260 4.00101 below -1 +0.06240 3.99899} {
+    test residue-input-inside-$sense "an input just inside its tolerance $sense the range end passes" -body {
+        set vin [expr {0.0625 + $sign * 0.99 * $residue::input_tol}]
+        residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} [list vin_17 $vin]]
+    } -result passed
+
+    test residue-input-past-$sense "an input just past its tolerance $sense the range end fails" -body {
+        set vin [expr {0.0625 + $sign * 1.01 * $residue::input_tol}]
+        residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} [list vin_17 $vin]]
+    } -result "residue: code 4 takes $input V where the top of its range is +0.06250 V"
+
+    test residue-code-inside-$sense "a code just inside its tolerance $sense an integer passes" -body {
+        set value [expr {4 + $sign * 0.99 * $residue::code_tol}]
+        residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} [list code_17 $value]]
+    } -result passed
+
+    test residue-code-past-$sense "a code just past its tolerance $sense an integer fails" -body {
+        set value [expr {4 + $sign * 1.01 * $residue::code_tol}]
+        residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} [list code_17 $value]]
+    } -result "residue: conversion 17 has code $code, not one of 0..8"
+}
+
+# The tests above follow the post step's own values, so these are held to
+# the 0.1 mV of doc/mdac.rst and to a thousandth of a code.
+test residue-tolerances "the plan's tolerances are 0.1 mV and a thousandth of a code" -body {
+    list $residue::input_tol $residue::code_tol
+} -result {1e-4 1e-3}
+
+test residue-vref-zero "a reference of zero fails" -body {
+    residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} {vref_set 0}]
+} -result {residue: vref_set = 0 is not positive}
+
+test residue-vref-negative "a negative reference fails" -body {
+    residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} {vref_set -0.5}]
+} -result {residue: vref_set = -5.000000000e-01 is not positive}
+
 test residue-no-vref "a log without the reference fails" -body {
     residuetest::failure [residuetest::log 4.0 0.0 20000.0 {} {vref_set -}]
 } -result {residue: the log has no vref_set line}
