@@ -138,6 +138,18 @@ test loop-cm-past "summing-node common mode 10.1 mV low fails" -body {
     looptest::failure $looptest::good $looptest::good $looptest::good {vin_cm 0.3899}
 } -result {loop: the input common mode is more than 10.0 mV from its target}
 
+# Each common mode 9.9 mV and 10.1 mV above its target, the first stage
+# against the replica (vrep = 0.458 V in looptest::log)
+foreach {name key target} {input vin_cm 0.400 first-stage vo1_cm 0.458 output vout_cm 0.600} {
+    test loop-cm-$key-above-inside "$name common mode 9.9 mV high passes" -body {
+        looptest::failure $looptest::good $looptest::good $looptest::good [list $key [expr {$target + 0.0099}]]
+    } -result passed
+
+    test loop-cm-$key-above-past "$name common mode 10.1 mV high fails" -body {
+        looptest::failure $looptest::good $looptest::good $looptest::good [list $key [expr {$target + 0.0101}]]
+    } -result "loop: the $name common mode is more than 10.0 mV from its target"
+}
+
 test loop-missing-figure "a log without vrep fails" -body {
     catch {loop::report "vin_cm = 0.4\nvo1_cm = 0.45\nvout_cm = 0.6\ndm_dc = 1\ncm_dc = 1\ncm1_dc = 1" [list dm $looptest::good cm $looptest::good cm1 $looptest::good]} message
     set message
