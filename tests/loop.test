@@ -245,9 +245,18 @@ test loop-second-order "the textbook relation at 60 deg" -body {
     list [format %.3f $zeta] [format %.3f $overshoot] [format %.3f [looptest::margin_from_overshoot $overshoot]]
 } -result {0.612 0.088 60.000}
 
+# Folder of the loop bench's run at tt, made once for the tests below
+proc looptest::bench_run {} {
+    variable bench_folder
+    if {![info exists bench_folder]} {
+        exec signoff sim [file join $::root signoff mdac.toml] loop --corner tt
+        set bench_folder [file join $::root build signoff mdac.sim.loop spec loop tt]
+    }
+    return $bench_folder
+}
+
 test loop-step "phase margin against the step response at tt" -body {
-    set folder [file join $root build signoff mdac.sim.loop spec loop tt]
-    exec signoff sim [file join $root signoff mdac.toml] loop --corner tt
+    set folder [looptest::bench_run]
     set post [read [open [file join $folder post.log]]]
     regexp -line {^pm_deg = (\S+)} $post - pm
     regexp -line {^ugf_mhz = (\S+)} $post - fc
@@ -306,3 +315,163 @@ test loop-step "phase margin against the step response at tt" -body {
         [expr {$measured_rise * 1e9}] [expr {$rise * 1e9}]]
     list [expr {abs($pm_step - $pm) < 10.0}] [expr {abs($measured_rise / $rise - 1) < 0.3}]
 } -result {1 1}
+
+# ----------------------------------------------------------------------------
+#  Common-mode margin against a second break
+# ----------------------------------------------------------------------------
+# At tt the first-stage loop (cm1, 78.5 deg) has a smaller margin than the
+# output loop (cm, 89.6 deg), so cm_pm_deg is the margin of cm1.  That loop
+# is broken a second time where it enters the common-mode sense pair: in a
+# copy of the bench's cells the gates of the PMOS devices on X1 and X2 of
+# the extracted op-amp move to nets of their own, and the same voltage and
+# current injections are made there on both sides at once.  Every signal of
+# the loop passes both breaks, so the margin must agree within 2 deg and the
+# crossover within 5 %.  The output loop lies 11 deg and 37 % away.  The
+# run is one operating point and two sweeps over three decades on the
+# extracted cells, about 50 s of one core after the bench's own run.
+
+# Cells of the bench with the sense-pair gates of yc_ota on the new ports
+# X1L and X2L, and X1 and X2 brought out beside them
+proc looptest::break_cells {text} {
+    set lines {}
+    set inside 0
+    set header 0
+    set moved {x1 0 x2 0}
+    foreach line [split $text \n] {
+        set words [string tolower $line]
+        if {[regexp -nocase {^\.subckt\s+yc_ota\s} $line]} {
+            set inside 1
+            set header 1
+        } elseif {$header && ![string match +* $line]} {
+            lappend lines "+ X1 X2 X1L X2L"
+            set header 0
+        }
+        if {$inside && [string match x* $words] && [lindex $words 5] eq "sg13_lv_pmos" \
+                && [lindex $words 2] in {x1 x2}} {
+            set side [lindex $words 2]
+            dict incr moved $side
+            set line [join [lreplace [regexp -all -inline {\S+} $line] 2 2 ${side}l]]
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} { set inside 0 }
+        lappend lines $line
+    }
+    if {[dict get $moved x1] == 0 || [dict get $moved x1] != [dict get $moved x2]} {
+        error "the op-amp has [dict get $moved x1] and [dict get $moved x2] sense devices on X1 and X2"
+    }
+    join $lines \n
+}
+
+proc looptest::break_deck {deck} {
+    set deck [string range $deck 0 [expr {[string first ".control" $deck] - 1}]]
+    if {[regsub -line {^\.include cells\.spice$} $deck {.include cells_break.spice} deck] != 1} {
+        error "the bench deck does not include cells.spice once"
+    }
+    if {[regsub -line {^(Xota[ \t].*\S)[ \t]+yc_ota[ \t]*$} $deck {\1 x1d x2d x1l x2l yc_ota} deck] != 1} {
+        error "the bench deck does not hold exactly one Xota line"
+    }
+    append deck [join {
+        "Vbs1 x1l x1d dc 0 ac 0"
+        "Vbs2 x2l x2d dc 0 ac 0"
+        "Ibs1 0 x1l dc 0 ac 0"
+        "Ibs2 0 x2l dc 0 ac 0"
+        ".control"
+    } \n] \n
+    append deck "pre_osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]\n"
+    append deck [join {
+        "set num_threads = 1"
+        "set wr_singlescale"
+        "set wr_vecnames"
+        "op"
+        "alter vbs1 ac = 0.5"
+        "alter vbs2 ac = 0.5"
+        "ac dec 40 1meg 1g"
+        "let vb = v(x1l) + v(x2l)"
+        "let tv = (1 - vb) / vb"
+        "alter vbs1 ac = 0"
+        "alter vbs2 ac = 0"
+        "alter ibs1 ac = 0.5"
+        "alter ibs2 ac = 0.5"
+        "ac dec 40 1meg 1g"
+        "let ib = -(i(vbs1) + i(vbs2))"
+        "let ti = -ib / (ib + 1)"
+        "let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)"
+        "let re = real(t)"
+        "let im = imag(t)"
+        "wrdata break_cm1.txt re im"
+        ".endc"
+        ".end"
+    } \n]
+}
+
+# {loop margin crossover_mhz} of the smaller common-mode margin in a post log
+proc looptest::cm_figures {post} {
+    if {![regexp -line {^smaller common-mode margin: (\S+) loop$} $post - which]} {
+        error "the post log names no smaller common-mode margin"
+    }
+    if {![regexp -line "^$which loop: .* crossover (\\S+) MHz, phase margin \\S+ deg\$" $post - crossover]} {
+        error "the post log has no crossover of the $which loop"
+    }
+    list $which [looptest::figure $post cm_pm_deg] $crossover
+}
+
+proc looptest::text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc looptest::cm_break {folder} {
+    lassign [looptest::cm_figures [looptest::text [file join $folder post.log]]] which margin crossover
+    set handle [open [file join $folder cells_break.spice] w]
+    puts $handle [looptest::break_cells [looptest::text [file join $folder cells.spice]]]
+    close $handle
+    set handle [open [file join $folder break.sp] w]
+    puts $handle [looptest::break_deck [looptest::text [file join $folder run.sp]]]
+    close $handle
+    file delete [file join $folder break_cm1.txt]
+    set status [catch {exec sh -c "cd [file join $folder] && ngspice -b break.sp > break.log 2>&1"}]
+    if {$status || ![file exists [file join $folder break_cm1.txt]]} {
+        set lines [lsearch -all -inline -regexp [split [looptest::text [file join $folder break.log]] \n] {(?i)error|fail}]
+        error "the break run wrote no break_cm1.txt: [join [lrange $lines 0 5] {; }]"
+    }
+    set curve [looptest::text [file join $folder break_cm1.txt]]
+    set figures [loop::margins [loop::curve $curve cm1_break] cm1_break]
+    set pm [dict get $figures pm_deg]
+    set fc [expr {[dict get $figures ugf_hz] / 1e6}]
+    puts [format "cm loop break check at tt: bench %s loop %.2f deg at %.3f MHz; sense-pair break %.2f deg at %.3f MHz" \
+        $which $margin $crossover $pm $fc]
+    list $which [expr {abs($pm - $margin) < 2.0}] [expr {abs($fc / $crossover - 1) < 0.05}]
+}
+
+test loop-cm-break "cm_pm_deg against a break of the first-stage loop at the sense pair" -body {
+    looptest::cm_break [looptest::bench_run]
+} -result {cm1 1 1}
+
+test loop-cm-figures "the smaller common-mode margin is read with its own loop's crossover" -body {
+    set post "cm loop: 31.3 dB at DC, crossover 16.223 MHz, phase margin 89.56 deg
+cm1 loop: 56.9 dB at DC, crossover 25.689 MHz, phase margin 78.54 deg
+smaller common-mode margin: cm1 loop
+cm_pm_deg = 78.543"
+    list [looptest::cm_figures $post] [looptest::cm_figures [string map {"cm1 loop\n" "cm loop\n"} $post]]
+} -result {{cm1 78.543 25.689} {cm 78.543 16.223}}
+
+test loop-break-cells "the sense pair moves to its own nets on both sides, and an op-amp without one fails" -body {
+    set cells ".subckt yc_ota INP INN
++ VDD VSS
+X1 cmd x1 cmt VDD sg13_lv_pmos w=1.6u l=1u
+X2 cmt x2 cmd VDD sg13_lv_pmos w=1.6u l=1u
+X3 OUTP x1 a_1# VSS sg13_lv_nmos w=2u l=0.5u
+.ends"
+    set moved [looptest::break_cells $cells]
+    list [lindex [split $moved \n] 2] [lrange [split $moved \n] 3 5] \
+         [catch {looptest::break_cells [string map {" x2 " " vref "} $cells]} message] $message
+} -result {{+ X1 X2 X1L X2L} {{X1 cmd x1l cmt VDD sg13_lv_pmos w=1.6u l=1u} {X2 cmt x2l cmd VDD sg13_lv_pmos w=1.6u l=1u} {X3 OUTP x1 a_1# VSS sg13_lv_nmos w=2u l=0.5u}} 1 {the op-amp has 1 and 0 sense devices on X1 and X2}}
+
+
+test loop-break-deck "the deck takes the new cells and ports, and one without its Xota line fails" -body {
+    set deck "* loop\n.include cells.spice\nXota    sumn sump ap an cmfb cmco cmci vbp ibias 0 vdd 0 yc_ota\n.control\nop\n.endc\n"
+    set lines [split [looptest::break_deck $deck] \n]
+    list [lrange $lines 1 2] [lsearch -inline $lines "Vbs1 *"] \
+         [catch {looptest::break_deck [string map {Xota Xamp} $deck]} message] $message
+} -result {{{.include cells_break.spice} {Xota    sumn sump ap an cmfb cmco cmci vbp ibias 0 vdd 0 x1d x2d x1l x2l yc_ota}} {Vbs1 x1l x1d dc 0 ac 0} 1 {the bench deck does not hold exactly one Xota line}}
