@@ -257,7 +257,7 @@ proc mdac::report {text labels tag} {
     variable tolerance
     lassign [mdac::common_modes $text $labels $tag] lines off
     lassign [mdac::least_margin $text $tag] margin device
-    lappend lines [format "least margin of the tail and cascode stacks on %s" $device]
+    lappend lines [format "least margin of the op-amp devices on %s" $device]
     lappend lines [format "margin_min_mv = %.2f" $margin]
     set limit [format %.1f [expr {$tolerance * 1e3}]]
     set reason ""

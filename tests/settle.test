@@ -418,7 +418,7 @@ test settle-command-margin "the command reads the op-amp's margins from the tabl
     unset -nocomplain ::env(SETTLE_LOG) ::env(SETTLE_WAVE) ::env(SETTLE_NETLIST)
     array set ::env $saved
     list [regexp -line {^margin_min_mv = (\S+)$} $message - margin] $margin \
-         [regexp {least margin of the tail and cascode stacks on x2} $message]
+         [regexp {least margin of the op-amp devices on x2} $message]
 } -cleanup {
     file delete $log $wave
 } -result {1 60.00 1}
