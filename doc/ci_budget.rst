@@ -35,10 +35,10 @@ Work                                   Corners   Cycles
 settle                                 3         30
 supply                                 3         39
 residue                                3         96
-fault cap_enlarged_residue_own         tt        64, clean and patched
+fault cap_enlarged_residue, residue    3         96
 =====================================  ========  =======================
 
-The fault ``cap_enlarged_residue`` simulates nothing, because signoff refuses its extraction. In the CI run of section 4 the nine residue, settle and supply runs took 1,135 s in all. About 430 more cycles are expected once the code-error, Verilog-A and Monte Carlo benches and their faults are built. At 7 s a cycle they would add about 50 minutes of one core, or 25 minutes on two, to a run that already takes 42 minutes, so those benches will need short forms in CI and their full counts under a make target.
+Until commit 966a856 the fault ``cap_enlarged_residue`` simulated nothing, because signoff refused its extraction, and a stand-in ran the residue bench at tt on the clean and the patched copy (64 cycles). The fault now patches both views and signoff runs the residue bench under it at all three corners. In the ``.ci/run`` of commit 5dbf62a on eight cores, which shared the machine with other simulations, the faults took 1,240 s, against 615 s on two cores in the run of commit 1ccc6a9 below, and the whole run took 3,053 s. The whole run has not been timed on two cores since commit 1ccc6a9. The change adds about 700 s of one core for the fault's residue runs and takes away about 450 s for the stand-in, and the tests added with it (``tests/latchup.test`` with its DRC run, and ``loop-cm-break``) add about 100 s, so the two-core run is estimated at 45 to 48 minutes. In the CI run of section 4 the nine residue, settle and supply runs took 1,135 s in all. About 430 more cycles are expected once the code-error, Verilog-A and Monte Carlo benches and their faults are built. At 7 s a cycle they would add about 50 minutes of one core, or 25 minutes on two, to a run that already takes 42 minutes, so those benches will need short forms in CI and their full counts under a make target.
 
 4 Whole run
 ===========

@@ -150,3 +150,84 @@ The review of the primitives, benches and hand analysis found the cases below, e
      - the ring check ignored MOS types other than ``nmos`` and ``pmos``, and the gap test accepted any two problems
      - every layer type without a ring rule fails by name, and the gap test names both problems
      - ``rings-hv-*``, ``rings-kit-types``, ``rings-loose-*``, ``rings-metal-gap``
+
+4 Review of the extracted MDAC
+==============================
+
+The third review measured the landed stage of commit 64ebd97. Its findings are listed below with the fix and what covers it. A finding whose fix belongs to a later part of the work is marked "not built yet" and stands in ``signoff/pending`` under the row or item of that part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4.1
+     - the unit check judged each unit against the mean of the other 19, so one edge unit moved into the ring (-2.64 % at tt) put every other unit 0.139 % off and all 20 failed
+     - each unit is judged against the median of the other units, with the same 0.1 % limit
+     - fault ``edge_unit_moved``, whose check names P8 alone at the three corners (``doc/spread.rst`` section 4), and the ``unit_spread-far-*`` tests with one unit 2.6 % low first and last and two units low
+   * - R4.2
+     - signoff refused the merged extraction under ``cap_enlarged``, drawn in the layout only, so the residue row never saw the enlarged unit
+     - ``tests/faults/cap_enlarged_both.patch`` enlarges P3 in the layout and in the array schematic, so LVS matches and the residue row is simulated; the layout-only patch keeps the spread and LVS faults
+     - fault ``cap_enlarged_residue``, counted by signoff (``doc/mdac.rst`` section 5)
+   * - R4.3
+     - the op-amp's second-stage cascodes leave saturation over the stage's 1.0 Vpp range, and the residue bench took only the range of a correct code
+     - an op-amp that holds 50 mV of margin over +/-0.25 V per side, and residue points V_REF/8 beyond each code's range
+     - not built yet (``mdac:spec:residue_error`` once the points are added)
+   * - R4.4
+     - two PMOS rows near the 20 um width limit in one n-tap ring leave P+ diffusion more than 20 um from a tap (LU.a), for parameter sets that every generator accepted
+     - ``yc::fet::enclosed`` places a tap row between rows wherever a diffusion would lie more than 19.5 um from a tap (``doc/primitives.rst`` section 8)
+     - ``tests/latchup.test``: the decision points just inside and just past, and one signoff DRC run of the six smallest failing sets, which pass and which fail LU.a under the planted patch ``latchup_no_taps``
+   * - R4.5
+     - under the kit's mismatch the output offset has a sigma of 11.2 mV and the output common mode of 8.3 mV, so 2 of 9 samples break the 10 mV check
+     - a short Monte Carlo bench, a common mode held within 10 mV by design, the op-amp's input-referred offset printed
+     - not built yet (``yucap:stretch:mc_offset``, ``yucap:stretch:mc_gain``, ``yucap:item:mc200``)
+   * - R4.6
+     - six of the project's own measurements could be broken without a failing test
+     - a test for each, listed in the rows below, and a second figure for the supply current
+     - see R4.6a to R4.6f
+   * - R4.6a
+     - the supply current halved, or read from the IBIAS supply
+     - the deck is read for the mean of i() of the source on the stage's VDD pin over the measured whole periods, and ``idd_ma`` is held against the op-amp current plus the gate and switch currents of a schematic run (0.776 mA against 0.815 mA at tt, within 0.85 to 1.15)
+     - ``supply-current-source``, the planted decks ``supply_bias_source``, ``supply_halved`` and ``supply_short_window``, ``supply-hand-current``, ``supply-zero-current``
+   * - R4.6b
+     - a residue or common mode read after its PH2 falls
+     - every output and common-mode read of the settle, supply, residue and cm_recover decks is placed against that deck's own PH2 edges
+     - ``tests/read_times.test``, with a planted late read in each deck and an early read in cm_recover
+   * - R4.6c
+     - a settle step that never happened reported 0.000 ns and passed, and the slew rate had no test
+     - the settle post step fails a wave that starts less than half a step from its final value at the PH2 edge, and the slew rate is held against two ramps of known slope
+     - the flat, 49 % and 51 % cases and the ramp tests of ``tests/settle.test``
+   * - R4.6d
+     - the MDAC benches judged 32 of the 39 op-amp devices that the ota bench judges, missing those with every terminal on a top-level or unnamed net
+     - ``mdac::margin_lines`` finds each ``yc_ota`` device in the flat extraction by its model, size and nets, and leaves out what the ota bench leaves out
+     - ``mdac-opamp-count`` (39 against 39) and the other ``mdac-opamp-*`` tests on ``tests/cases/mdac_opamp.spice``, which holds devices on top-level nets only
+   * - R4.6e
+     - the loop bench's common-mode check was tested only below its targets
+     - cases 9.9 mV and 10.1 mV above the target of each common mode
+     - ``loop-cm-*-above-inside`` and ``loop-cm-*-above-past`` for the summing-node, first-stage and output common modes
+   * - R4.6f
+     - the residue input and code tolerances, a reference at or below zero and a zero supply current had no case just past
+     - cases just inside and just past each tolerance in both senses, and failing logs with V_REF of 0 and -0.5 V and with a supply current of zero
+     - ``residue-input-*``, ``residue-code-*``, ``residue-vref-zero``, ``residue-vref-negative``, ``supply-zero-current``; the search of ``checks/own_residue.tcl`` is gone with that check, which R4.2 made unnecessary
+   * - R4.6g
+     - ``cm_pm_deg`` had no second figure
+     - the first-stage loop, the smaller margin at tt, is broken a second time at the gates of its sense pair
+     - ``loop-cm-break``, 78.22 deg at 25.57 MHz against the probe's 78.54 deg at 25.69 MHz at tt, within 2 deg and 5 % (``doc/loop.rst`` section 2)
+   * - R4.7
+     - at the crossing corners the settle, residue and common-mode checks miss, and the op-amp margin falls to -43 mV
+     - bias branches that track, a CMFB reference that follows the loads, loop margin to spare
+     - not built yet (``yucap:item:crossings``)
+   * - R4.8
+     - the triode nulling resistor spreads 939 to 2,792 ohm while 1/gm2 moves 358 to 574 ohm, leaving 56.1 deg at ff_cold
+     - a nulling resistance that tracks 1/gm2 or is at least twice it at every corner
+     - not built yet; the loop_pm row is met with 1.1 deg to spare at ff_cold (``doc/loop.rst``)
+   * - R4.9
+     - recovery from a rail takes 9 to 10 conversions, and the listed miss says the CMFB node walks down
+     - an output clamp or an equivalent start-up aid
+     - the listed miss now says that the CMFB node climbs from VSS; the start-up aid is not built yet (``yucap:miss:cm_recover_five``)
+   * - R4.10
+     - the noise budget assumed Cc = 0.5 pF and Cp = 190 fF, where the landed stage has 340 fF and 451 fF
+     - none to the limits, the op-amp redesign states its Cp and load overdrive
+     - not built yet (``yucap:stretch:noise``)

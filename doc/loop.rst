@@ -24,9 +24,10 @@ Test                  Comparison
 ``loop-probe``        a fully differential toy loop read by the same injection and by an exact break at its ideal transconductor: 41.484 deg at 41.991 MHz from both
 ``loop-two-pole``     margins of a sampled two-pole curve against a bisection on the same function
 ``loop-step``         the assembled bench at tt, with its control block replaced by a transient in which unit 1 of each side steps its reference by 2 mV and the DC paths are resistors: the phase margin from the overshoot must lie within 10 deg of the probe's, and the 10 to 90 % rise time within 30 % of the second-order figure from the crossover
+``loop-cm-break``     the same bench at tt with the gates of the first-stage common-mode sense pair (the PMOS devices on X1 and X2) moved to nets of their own and the loop broken there by the same voltage and current injection: the margin must lie within 2 deg and the crossover within 5 % of the bench's figures for the loop that gives ``cm_pm_deg``
 ====================  ====================================================================================
 
-The recorded ``loop-step`` run gave a step of 1.99 mV with 8.3 % of overshoot, which corresponds to 60.5 deg against 61.9 deg from the probe, and a rise time of 4.56 ns against 4.57 ns. In the transient the 1 GH DC paths are 1 Gohm resistors, which give the same operating point, because with the inductors ngspice failed at the first time step or started away from the operating point.
+In a run of ``tests/loop.test`` on a clean clone of commit c716150, ``loop-step`` gave a step of -1.98 mV with 10.03 % of overshoot, which corresponds to 58.55 deg against 60.03 deg from the probe, and a rise time of 4.90 ns against 4.75 ns. In the same run the first-stage loop gave the smaller common-mode margin, 78.54 deg at 25.689 MHz, and ``loop-cm-break`` gave 78.22 deg at 25.569 MHz. A closed-loop step of the common-mode loops is not used, because a step of the first-stage loop also moves the output loop and shows no clean overshoot. In the transient the 1 GH DC paths are 1 Gohm resistors, which give the same operating point, because with the inductors ngspice failed at the first time step or started away from the operating point.
 
 3 Results
 =========

@@ -79,7 +79,9 @@ Every bench of this section runs on the extracted stage under the stage's bench 
 
 The margin covers exactly the devices that the ota bench judges in ``yc_ota``: every device but the dummies, the nulling devices on R1 and R2 and the first-stage reset switch, which is 39 devices of the merged extraction of the present layout (test ``mdac-opamp-count``). ``bench/mdac_oppoint.tcl`` finds each of them in the flat extraction of the stage by its model, size, finger count and nets. The op-amp's ports are placed on the stage's nets as in ``design/yc_mdac3.spice`` (INP on SUMN, RST on PH1), its named nets carry the prefix ``xota.``, and its unnamed nets are matched one to one. The run fails when a device is not found. Earlier versions took only the devices with a terminal on a net of ``xota`` and judged 32, which left out the second-stage and first-stage loads, the diode of the first-stage common-mode amplifier, the VBP replica and the cascode that sinks its current. The least-margin rows of section 5 were measured with that selection. On the logs of ``signoff sim`` runs of commit a6db993 (residue and supply at all three corners, settle at tt) both selections gave the same least margin, and the seven added devices lay at least 71.8 mV in saturation.
 
-The settle bench (``bench/settle.sp``, ``bench/settle_post.tcl``) follows the warm-up with two conversions at N = 4 whose inputs are +0.125 V and -0.125 V, so the residue steps from zero by +0.5 V and -0.5 V. PH2 of those two lasts 200 ns. ``t_settle_ns`` is the later of the two times from the PH2 edge after which the differential output stays within 0.5 mV of its value at the end of PH2. The supply bench (``bench/supply.sp``) runs eight conversions of a full-scale sine after the warm-up, with the codes of an ideal sub-ADC written in the deck, and prints ``idd_ma``, the mean VDD current.
+The settle bench (``bench/settle.sp``, ``bench/settle_post.tcl``) follows the warm-up with two conversions at N = 4 whose inputs are +0.125 V and -0.125 V, so the residue steps from zero by +0.5 V and -0.5 V. PH2 of those two lasts 200 ns. ``t_settle_ns`` is the later of the two times from the PH2 edge after which the differential output stays within 0.5 mV of its value at the end of PH2. The supply bench (``bench/supply.sp``) runs eight conversions of a full-scale sine after the warm-up, with the codes of an ideal sub-ADC written in the deck, and prints ``idd_ma``, the mean VDD current. The settle post step fails a step that starts less than half its size from its final value at the PH2 edge, so a flat wave cannot pass as a step settled in 0 ns. ``tests/read_times.test`` places every output and common-mode read of the settle, supply, residue and cm_recover decks inside its own PH2, from each deck's clock sources.
+
+The test ``supply-hand-current`` holds ``idd_ma`` against a second figure: the op-amp's static current from the ota bench (668.74 uA) plus the current of the gates, switch drivers and CMFB switches from a run of the supply deck on the schematic stage with the op-amp on a supply of its own (107.59 uA, ``tests/cases/supply_split.sh``). The sum, 0.776 mA, lies 4.7 % under the 0.815 mA of the supply bench at tt in ``signoff sim`` on commit 64ebd97, because the schematic leaves out the wiring that the gates drive. The test allows 0.85 to 1.15 of the bench figure, which a factor of 2 or the 10 uA of IBIAS alone falls far outside.
 
 The residue bench (``bench/residue.sp``, ``bench/residue_post.tcl``) follows the warm-up with 27 conversions, each code N = 0 to 8 at the top, the middle and the bottom of its range. The ends of a range are the sub-ADC thresholds (2k - 9) V_REF / 8, clipped to the +/-0.5 V full scale, so the ideal residue runs over +/-0.25 V. The residue at the end of each PH2 is compared with equation (4) with every e_i = 0, computed by ``hand::residue``, and ``err_max_mv`` is the largest error in magnitude. The post step prints the error of every conversion, the signed worst error of each code (``err_codeN_mv``), the stage gain between the ends of each range averaged over the codes (``stage_gain``) and the op-amp gain seen at the summing nodes (``summing_gain_db``). It fails when a code is missing, taken other than three times or away from its range ends by more than 0.1 mV.
 
@@ -131,24 +133,34 @@ The error of each conversion is close to an offset of about +0.15 mV plus a gain
 
 The last conversion leaves -0.25 V, so VOUTP sits at 0.475 V. There the second-stage NMOS cascode on VOUTP has a Vds of 0.127 V against a Vdsat of 0.180 V at ss_hot, and its margin is negative at all three corners. The summing-node gain of 81.5 to 87.8 dB, measured between residues of +0.25 V and -0.25 V, shows that the stage still holds its gain there. The margin is printed and gates nothing.
 
-Two faults guard the array inside the stage. ``cap_enlarged_residue`` draws unit P3 2 % larger. Signoff then refuses the merged extraction, whose P3 no longer matches the schematic, and the residue row gives no value, so that fault is listed in ``signoff/pending`` with a reason starting 'tool:'. The fault ``cap_enlarged_residue_own`` applies the same patch and runs the same deck and post step at tt on the merged extraction with ngspice alone (``checks/own_residue.tcl``). In the CI run above it gave an ``err_max_mv`` of 2.9804 mV on the patched copy and 0.5526 mV on the clean copy, the figure that signoff printed for the row at tt. A run by hand on a patched copy put the worst error at code 3. The fault ``edge_unit_moved`` is described in ``doc/spread.rst`` section 4.
+Two faults guard the array inside the stage. ``cap_enlarged_residue`` draws unit P3 2 % larger (8.16 um x 8.00 um) in the layout and in the array schematic (``tests/faults/cap_enlarged_both.patch``). Signoff simulates only an extraction that matches its schematic, so a unit enlarged in the layout alone never reached the residue row. With both views patched, the residue row fails at every corner, as listed below from the fault's run in the ``.ci/run`` of commit 5dbf62a on a clean clone.
+
+=========================  ==============  ==============  ==============
+Figure                     tt              ss_hot          ff_cold
+=========================  ==============  ==============  ==============
+err_max_mv, P3 enlarged    2.9799          3.1244          2.8932
+worst code                 3               3               3
+err_max_mv, same run       0.5523          0.6439          0.5557
+=========================  ==============  ==============  ==============
+
+The last row is the clean stage in the same run. The fault ``edge_unit_moved`` is described in ``doc/spread.rst`` section 4.
 
 The least Vds - Vdsat of the op-amp is negative at the end of each full-scale step, because a residue of 0.5 V puts 0.25 V on each output and the second-stage cascodes leave saturation near the rails. This is expected, because with a correct code the residue stays within 0.25 V, and the steps of 0.5 V need a code one off. The benches print the margin and gate nothing on it.
 
 6 Attempts
 ==========
 
-The first layout failed both benches on its common modes. The changes that led to the figures of section 5 are recorded below, each measured with the benches of section 4 at tt unless named.
+The first layout failed both benches on its common modes. The changes that led to the figures of section 5 are recorded below. The first two rows come from ``signoff sim signoff/mdac.toml settle --corner tt`` and ``supply`` at tt and ss_hot, run on clean copies of commits 91cf4c3 and 336cb3b, and the third from the CI run of section 5.
 
 =====================================================  ===========================================================
 Layout                                                 Result
 =====================================================  ===========================================================
-first layout, top-plate switch of 8 fingers,           input common mode -14.4 mV, the -0.5 V step that follows
-no first-stage reset, VBP replica at 3.94 um           a +0.5 V step ended at -0.4802 V, t_settle_ns 28.0
-top-plate switch of 2 fingers, first-stage reset       input common mode -3 mV, steps end at +0.4988 V and
-on PH1                                                 -0.4985 V; output common mode +8 mV at tt and +13.4 mV at
-                                                       ss_hot in the supply bench
-VBP replica at 4.15 um                                 output common mode within +1.5 mV at tt, +5.2 mV at ss_hot
+91cf4c3: first layout, top-plate switch of 8           input common mode -14.4 mV, the -0.5 V step that follows
+fingers, no first-stage reset, VBP replica at 3.94 um  a +0.5 V step ended at -0.4802 V, t_settle_ns 28.0
+336cb3b: top-plate switch of 2 fingers, first-stage    input common mode -3.0 mV, steps end at +0.4988 V and
+reset on PH1                                           -0.4985 V; output common mode +8.1 mV at tt in the settle
+                                                       bench and +13.4 mV at ss_hot in the supply bench
+e6e59d5: VBP replica at 4.15 um                        output common mode within +1.5 mV at tt, +5.2 mV at ss_hot
                                                        and -3.2 mV at ff_cold (section 5)
 =====================================================  ===========================================================
 

@@ -26,7 +26,7 @@ Figure              Measurement
 2 Results
 =========
 
-The first layout met the row, so no second attempt was needed. The figures below come from ``signoff run signoff/mdac.toml``, run when the ``agg_coupling`` row was added.
+The first layout met the row, so no second attempt was needed. The figures below come from ``signoff run signoff/mdac.toml`` in a ``.ci/run`` on a clean clone of commit 5dbf62a with an empty HOME.
 
 =========  ============  ==========  ============  ==========  ==============  ===============
 Corner     spread_pct    C_top, fF   weight, %     w, fF       AGG, aF         AGG residue, uV
@@ -41,7 +41,7 @@ The spread is zero because every active unit has the same shapes within Magic's 
 3 Faults
 ========
 
-The faults that guard the array are listed below, with the figures of the same run.
+The faults that guard the array are listed below, with the figures of the same run. ``cap_enlarged_residue`` (``doc/mdac.rst`` section 5) enlarges the same unit in the array schematic as well, so that the stage's extraction still matches.
 
 =====================  ===============================================  ============================================
 Fault                  Patch                                            Result at tt
@@ -50,24 +50,26 @@ cap_enlarged_spread    unit P3 drawn 8.16 um x 8.00 um                  spread_p
 cap_enlarged_lvs       the same patch                                   LVS fails on the size of P3
 shield_cut             lid and channel-side wall of P3 removed          spread_pct 0.570, P3 named, AGG 198 aF
 shield_cut_all         lid and channel-side wall of every unit removed  spread_pct 0, AGG 1980 aF a side, 12,075 uV, agg_coupling fails
-edge_unit_moved        P8 moved into the ring row above it              unit check names P8 and the other 19 (section 4)
+edge_unit_moved        P8 moved into the ring row above it              unit check names P8 alone (section 4)
 =====================  ===============================================  ============================================
 
 4 Unit check
 ============
 
-``checks/unit_spread.tcl`` judges each of the 20 active units against the mean of the other 19. It reads the ``c_top`` lines of a spread log with the parser of ``bench/spread_post.tcl`` and prints one line for each unit more than 0.1 % from that mean, the limit of the cap_spread row, then a FAIL line naming every failing unit. It exits non-zero on a failing unit and on a log that it cannot judge: a missing file, a missing or repeated unit, a garbled line or a mean that is not positive. ``scripts/unit_spread.sh`` runs the spread bench through ``signoff sim`` at tt, ss_hot and ff_cold and the check on each log. ``tests/unit_spread.test`` holds one unit high and one unit low, each first and last in the order, units at 0.099 % and 0.101 %, two units failing together, and the broken logs.
+``checks/unit_spread.tcl`` judges each of the 20 active units against the median of the other 19. It reads the ``c_top`` lines of a spread log with the parser of ``bench/spread_post.tcl`` and prints one line for each unit more than 0.1 % from that median, the limit of the cap_spread row, then a FAIL line naming every failing unit. It exits non-zero on a failing unit and on a log that it cannot judge: a missing file, a missing or repeated unit, a garbled line or a median that is not positive. ``scripts/unit_spread.sh`` runs the spread bench through ``signoff sim`` at tt, ss_hot and ff_cold and the check on each log.
 
-A unit d off the others moves each other unit by about -d / 19 against its own reference, so a single unit fails alone only for 0.1 % < |d| < 1.9 %.
+The median keeps one unit far off from moving the reference of the others. Against the mean of the other 19, a unit d off moved each other unit by about -d / 19, so a single unit failed alone only for 0.1 % < |d| < 1.9 %, and the moved edge unit below failed all 20. ``tests/unit_spread.test`` holds one unit high and one unit low, each first and last in the order, units at 0.099 % and 0.101 %, one unit 2.6 % low first and last with the other 19 passing, two units low by equal and by unequal amounts in both orders, ten units high against ten on base (all 20 fail), and the broken logs.
 
-The fault ``edge_unit_moved`` rebuilds the array, and the MDAC with it, with P8 moved from the end of the P row into the ring position above it. Its ports stay where they were, so the MDAC builds unchanged. The check names P8, but fails the other 19 units as well, as listed below from the runs of ``scripts/unit_spread.sh`` on a patched copy.
+The fault ``edge_unit_moved`` rebuilds the array, and the MDAC with it, with P8 moved from the end of the P row into the ring position above it. Its ports stay where they were, so the MDAC builds unchanged. The figures below come from the fault's run in the ``.ci/run`` of commit 5dbf62a named in section 2.
 
-=========  ===============  ===================  =====================================
-Corner     P8               every other unit     Check
-=========  ===============  ===================  =====================================
-tt         -2.64240 %       +0.13927 %           P8 and the other 19 fail
-ss_hot     -2.42063 %       +0.12756 %           P8 and the other 19 fail
-ff_cold    -2.90831 %       +0.15330 %           P8 and the other 19 fail
-=========  ===============  ===================  =====================================
+=========  ===============  ======================================
+Corner     P8               Check
+=========  ===============  ======================================
+tt         -2.64240 %       P8 fails, the other 19 units pass
+ss_hot     -2.42063 %       P8 fails, the other 19 units pass
+ff_cold    -2.90831 %       P8 fails, the other 19 units pass
+=========  ===============  ======================================
 
-P8 in the ring row leaves through the outer edge directly, so its exit is one 11.1 um pitch shorter and its top plate loses 2.78 fF at every corner. Two other moves were tried on a scratch copy. P8, P7 and N8 moved up or down into the ring rows gave the same figures. P8, P7 and N7 moved sideways into the ring columns gave 0.00000 %, because each unit sees the same shapes within the 8 um halo there. No move of an edge unit gives a deviation between 0.1 % and 1.9 %, so the fault's ``says`` line, which wants P8 alone, is not printed and the fault is listed as not caught in ``signoff/pending``. The cap_spread row fails on the same patch, with a spread of 2.65 % at tt.
+P8 in the ring row leaves through the outer edge directly, so its exit is one 11.1 um pitch shorter and its top plate loses 2.78 fF at tt. From these figures the spread, (max - min) / mean, is 2.65 % at tt, so the cap_spread row fails on the same patch.
+
+A unit moved sideways is not seen. A copy of commit 966a856 with P8 moved into the ring column at the end of its own row, built with ``make layout netlist`` and judged with ``bash scripts/unit_spread.sh``, gave +0.00000 % for every unit at all three corners, because P8 then sees the same shapes within the 8 um halo as before. Extraction carries no process gradient, so neither the spread row nor the unit check can judge a change of the common-centroid order that keeps every unit's surroundings.
