@@ -81,6 +81,12 @@ test unit_spread-two-reversed "two units fail together with the signs swapped" -
     unit_verdict [unit_log {P3 -0.3 N6 0.3}]
 } -result {{P3 N6} {unit_spread: tt: FAIL: P3 N6 (2 of 20 units)}}
 
+# The input of the old pull case: P8 2 % low put all 20 units past the
+# limit against the mean of their others, and fails alone against the median.
+test unit_spread-pull "one unit far off no longer pulls the other units past the limit" -body {
+    lindex [unit_verdict [unit_log {P8 -2.0}]] 0
+} -result P8
+
 # Against the mean of the other 19, a unit 2.6 % low put every other unit
 # about 2.6/19 % above its own reference, so all 20 failed.  The median
 # leaves the other 19 on base.
