@@ -71,8 +71,10 @@ set numdgt = 6
 * ----------------------------------------------------------------------------
 *  Fifteen conversions
 * ----------------------------------------------------------------------------
+* Steps are held to 0.5 ns.  Without a ceiling ngspice holds them to the
+* 0.05 ns print step (doc/ci_budget.rst section 3).
 
-tran 0.05n 1.5u
+tran 0.05n 1.5u 0 0.5n
 let out_cm = (v(outp) + v(outn)) / 2
 let in_cm = (v(inp) + v(inn)) / 2
 let first_cm = (v(xota.x1) + v(xota.x2)) / 2

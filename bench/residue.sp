@@ -31,6 +31,19 @@ Clp     voutp   0       {cl}
 Cln     voutn   0       {cl}
 
 * ----------------------------------------------------------------------------
+*  Start of the CMFB node
+* ----------------------------------------------------------------------------
+* The operating point has the stage reset, PH1 high, but CMFB has no DC
+* path in PH1 and lands where the leakage of the open switches puts it
+* (0.987 V at tt).  Sstart holds CMFB at VBP, within about 1.2 mV of its
+* value at the end of a settled PH1, through the operating point and the
+* first nanosecond, and then opens for good.
+
+Sstart  xdut.cmfb xdut.vbp hold 0 sstart
+Vhold   hold    0       pwl(0 {vdd} 1n {vdd} 1.2n 0)
+.model  sstart  sw vt = {vdd / 2} vh = 0 ron = 1k roff = 1e15
+
+* ----------------------------------------------------------------------------
 *  Clocks, 100 ns per conversion
 * ----------------------------------------------------------------------------
 * PH1 and PH1E start high so that the operating point has the stage reset.
@@ -42,65 +55,59 @@ Vph2    ph2     0       pulse(0 {vdd} 50n 0.2n 0.2n 48.1n 100n)
 * ----------------------------------------------------------------------------
 *  Input and code
 * ----------------------------------------------------------------------------
-* Conversions 0 to 4 are the warm-up, with the ideal sub-ADC's codes (3 at
-* -0.125 V, 5 at +0.125 V).  Conversions 5 to 31 take each code N = 0..8 at
+* Conversions 0 and 1 are the warm-up, with the ideal sub-ADC's codes (5 at
+* +0.125 V, 3 at -0.125 V).  Conversions 2 to 28 take each code N = 0..8 at
 * the top, the middle and the bottom of its range, whose ends are the
 * sub-ADC thresholds (2k - 9) VREF / 8 clipped to +/-0.5 V.  The input moves
 * 1 ns after PH1 rises and the code as PH1 falls.
 
 Vvin    vin     0       pwl(
-+   0n      -0.125
-+   100n    -0.125      101n    0.125
-+   200n    0.125       201n    -0.125
-+   300n    -0.125      301n    0.125
-+   400n    0.125       401n    -0.125
-+   500n    -0.125      501n    -0.4375
-+   600n    -0.4375     601n    -0.46875
-+   700n    -0.46875    701n    -0.5
-+   800n    -0.5        801n    -0.3125
-+   900n    -0.3125     901n    -0.375
-+   1000n   -0.375      1001n   -0.4375
-+   1100n   -0.4375     1101n   -0.1875
-+   1200n   -0.1875     1201n   -0.25
-+   1300n   -0.25       1301n   -0.3125
-+   1400n   -0.3125     1401n   -0.0625
-+   1500n   -0.0625     1501n   -0.125
-+   1600n   -0.125      1601n   -0.1875
-+   1700n   -0.1875     1701n   0.0625
-+   1800n   0.0625      1801n   0
-+   1900n   0           1901n   -0.0625
-+   2000n   -0.0625     2001n   0.1875
-+   2100n   0.1875      2101n   0.125
-+   2200n   0.125       2201n   0.0625
-+   2300n   0.0625      2301n   0.3125
-+   2400n   0.3125      2401n   0.25
-+   2500n   0.25        2501n   0.1875
-+   2600n   0.1875      2601n   0.4375
-+   2700n   0.4375      2701n   0.375
-+   2800n   0.375       2801n   0.3125
-+   2900n   0.3125      2901n   0.5
-+   3000n   0.5         3001n   0.46875
-+   3100n   0.46875     3101n   0.4375)
++   0n      0.125
++   100n    0.125       101n    -0.125
++   200n    -0.125      201n    -0.4375
++   300n    -0.4375     301n    -0.46875
++   400n    -0.46875    401n    -0.5
++   500n    -0.5        501n    -0.3125
++   600n    -0.3125     601n    -0.375
++   700n    -0.375      701n    -0.4375
++   800n    -0.4375     801n    -0.1875
++   900n    -0.1875     901n    -0.25
++   1000n   -0.25       1001n   -0.3125
++   1100n   -0.3125     1101n   -0.0625
++   1200n   -0.0625     1201n   -0.125
++   1300n   -0.125      1301n   -0.1875
++   1400n   -0.1875     1401n   0.0625
++   1500n   0.0625      1501n   0
++   1600n   0           1601n   -0.0625
++   1700n   -0.0625     1701n   0.1875
++   1800n   0.1875      1801n   0.125
++   1900n   0.125       1901n   0.0625
++   2000n   0.0625      2001n   0.3125
++   2100n   0.3125      2101n   0.25
++   2200n   0.25        2201n   0.1875
++   2300n   0.1875      2301n   0.4375
++   2400n   0.4375      2401n   0.375
++   2500n   0.375       2501n   0.3125
++   2600n   0.3125      2601n   0.5
++   2700n   0.5         2701n   0.46875
++   2800n   0.46875     2801n   0.4375)
 Ecmp    sp      vcm     vin     0       0.5
 Ecmn    sn      vcm     vin     0       -0.5
 Rsp     sp      vinp    50
 Rsn     sn      vinn    50
 
 Vcode   ncode   0       pwl(
-+   0n      3
-+   148.3n  3       148.5n  5
-+   248.3n  5       248.5n  3
-+   348.3n  3       348.5n  5
-+   448.3n  5       448.5n  3
-+   548.3n  3       548.5n  0
-+   848.3n  0       848.5n  1
-+   1148.3n 1       1148.5n 2
-+   1448.3n 2       1448.5n 3
-+   1748.3n 3       1748.5n 4
-+   2048.3n 4       2048.5n 5
-+   2348.3n 5       2348.5n 6
-+   2648.3n 6       2648.5n 7
-+   2948.3n 7       2948.5n 8)
++   0n      5
++   148.3n  5       148.5n  3
++   248.3n  3       248.5n  0
++   548.3n  0       548.5n  1
++   848.3n  1       848.5n  2
++   1148.3n 2       1148.5n 3
++   1448.3n 3       1448.5n 4
++   1748.3n 4       1748.5n 5
++   2048.3n 5       2048.5n 6
++   2348.3n 6       2348.5n 7
++   2648.3n 7       2648.5n 8)
 
 * thermometer code, D1 to DN high
 Bd1     d1      0       v = v(ncode) > 0.5 ? {vdd} : 0
@@ -117,10 +124,12 @@ set num_threads = 1
 set numdgt = 8
 
 * ----------------------------------------------------------------------------
-*  Thirty-two conversions
+*  Twenty-nine conversions
 * ----------------------------------------------------------------------------
+* Steps are held to 0.5 ns (doc/ci_budget.rst section 3).  A 1 ns ceiling
+* broke the post step on code 8.
 
-tran 0.05n 3198.2n 0 0.25n
+tran 0.05n 2898.2n 0 0.5n
 let vod = v(voutp) - v(voutn)
 let out_cm = (v(voutp) + v(voutn)) / 2
 let in_cm = (v(xdut.sump) + v(xdut.sumn)) / 2
@@ -128,7 +137,7 @@ let vdiff = v(sp) - v(sn)
 let vref = v(rp) - v(rn)
 let vsum = v(xdut.sump) - v(xdut.sumn)
 echo "conversions_run = 27"
-echo "first_conversion = 5"
+echo "first_conversion = 2"
 meas tran vref_set find vref at = 0
 
 * ----------------------------------------------------------------------------
@@ -137,8 +146,8 @@ meas tran vref_set find vref at = 0
 * The input is read as PH1E falls, the code in PH2 and the residue and
 * common modes 0.1 ns before PH2 falls.
 
-let k = 5
-while k < 32
+let k = 2
+while k < 29
   set label = "$&k"
   let t_sample = k * 100e-9 + 47.3e-9
   let t_code = k * 100e-9 + 75e-9

@@ -5,7 +5,7 @@
 source [file join [file dirname [info script]] mdac_oppoint.tcl]
 
 namespace eval supply {
-    variable labels {6 7 8 9 10 11 12 13}
+    variable labels {3 4 5 6 7 8 9 10}
 }
 
 # The current must be a positive number; the common modes of every

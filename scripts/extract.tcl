@@ -40,7 +40,7 @@ extract do local
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
-ext2spice cthresh 0
+ext2spice cthresh 0.05
 ext2spice merge conservative
 extract no resistance
 extract do aliases

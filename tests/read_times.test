@@ -66,9 +66,9 @@ foreach deck [dict keys $readtest::benches] {
     test read-times-[string map {_ -} [file rootname $deck]] "every output read of $deck lies inside its PH2" -body {
         readtest::check [file join $root bench $deck]
     } -result [dict get {
-        settle.sp      {7 6 7}
-        supply.sp      {16 6 13}
-        residue.sp     {135 6 32}
+        settle.sp      {7 3 4}
+        supply.sp      {16 3 10}
+        residue.sp     {135 3 29}
         cm_recover.sp  {21 1 15}
     } $deck]
 }
@@ -79,15 +79,15 @@ foreach deck [dict keys $readtest::benches] {
 
 test read-times-late-settle "a settle read 0.1 ns into the PH2 fall fails" -body {
     readtest::patched settle.sp read_late_settle
-} -result {read_times: vin_cm_pos of settle.sp at 748.400 ns lies after PH2 6 starts to fall at 748.300 ns and before PH2 7 is high at 800.200 ns}
+} -result {read_times: vin_cm_pos of settle.sp at 448.400 ns lies after PH2 3 starts to fall at 448.300 ns and before PH2 4 is high at 500.200 ns}
 
 test read-times-late-supply "supply reads 0.1 ns into the PH2 fall fail" -body {
     readtest::patched supply.sp read_late_supply
-} -result {read_times: vin_cm_6 of supply.sp at 598.400 ns lies after PH2 6 starts to fall at 598.300 ns and before PH2 7 is high at 650.200 ns}
+} -result {read_times: vin_cm_3 of supply.sp at 298.400 ns lies after PH2 3 starts to fall at 298.300 ns and before PH2 4 is high at 350.200 ns}
 
 test read-times-late-residue "residue reads 0.1 ns into the PH2 fall fail" -body {
     readtest::patched residue.sp read_late_residue
-} -result {read_times: vres_5 of residue.sp at 598.400 ns lies after PH2 6 starts to fall at 598.300 ns and before PH2 7 is high at 650.200 ns}
+} -result {read_times: vres_2 of residue.sp at 298.400 ns lies after PH2 3 starts to fall at 298.300 ns and before PH2 4 is high at 350.200 ns}
 
 test read-times-late-recover "the last recovery read 0.1 ns into the PH2 fall fails" -body {
     readtest::patched cm_recover.sp read_late_cm_recover
@@ -100,11 +100,11 @@ test read-times-early-recover "a recovery read on the PH2 rise fails" -body {
 # The reads stay and PH2 moves, so the test follows the deck's own clock.
 test read-times-clock-params "a PH2 shortened through .param gap fails" -body {
     readtest::patched supply.sp read_clock_supply
-} -result {read_times: vin_cm_6 of supply.sp at 598.200 ns lies after PH2 6 starts to fall at 598.100 ns and before PH2 7 is high at 650.200 ns}
+} -result {read_times: vin_cm_3 of supply.sp at 298.200 ns lies after PH2 3 starts to fall at 298.100 ns and before PH2 4 is high at 350.200 ns}
 
 test read-times-clock-pwl "a PH2 shortened in the pwl fails" -body {
     readtest::patched settle.sp read_clock_settle
-} -result {read_times: t_end_pos of settle.sp at 748.200 ns lies after PH2 6 starts to fall at 748.100 ns and before PH2 7 is high at 800.200 ns}
+} -result {read_times: t_end_pos of settle.sp at 448.200 ns lies after PH2 3 starts to fall at 448.100 ns and before PH2 4 is high at 500.200 ns}
 
 # ----------------------------------------------------------------------------
 #  Edges of PH2

@@ -82,7 +82,7 @@ test supply-codes "every code of the deck is the ideal sub-ADC's" -body {
     set pi [expr {acos(-1)}]
     set phase [expr {$first - 360.0 * $fin * $tdec}]
     set rows {}
-    for {set k 0} {$k < 13} {incr k} {
+    for {set k 0} {$k < 10} {incr k} {
         set t [expr {$tdec + $k * $period}]
         set vin [expr {$vpk * sin(2 * $pi * $fin * $t + $phase * $pi / 180.0)}]
         set after [supplytest::code_at $points [expr {$t + 0.5e-9}]]
@@ -91,7 +91,7 @@ test supply-codes "every code of the deck is the ideal sub-ADC's" -body {
             [expr {[supplytest::threshold_distance $vin] >= 0.020}]]
     }
     return $rows
-} -result {{5 5 5 1} {7 7 7 1} {8 8 8 1} {6 6 6 1} {3 3 3 1} {1 1 1 1} {0 0 0 1} {2 2 2 1} {5 5 5 1} {7 7 7 1} {8 8 8 1} {6 6 6 1} {3 3 3 1}}
+} -result {{6 6 6 1} {3 3 3 1} {1 1 1 1} {0 0 0 1} {2 2 2 1} {5 5 5 1} {7 7 7 1} {8 8 8 1} {6 6 6 1} {3 3 3 1}}
 
 test supply-thermometer "D1 to D8 are a thermometer code of NCODE" -body {
     set deck [supplytest::deck]
@@ -119,11 +119,11 @@ test supply-decision "the code is decided on the 50 % point of PH1's fall" -body
 
 proc supplytest::log {{changes {}}} {
     set figures [dict create idd_ma 0.52 margin_devices 2 margin_tail 110 margin_gain2_c1 70]
-    foreach k {6 7 8 9 10 11 12 13} {
+    foreach k {3 4 5 6 7 8 9 10} {
         dict set figures vin_cm_$k 0.40
         dict set figures vout_cm_$k 0.60
     }
-    set lines [list "Circuit: supply" "conversions_run = 13"]
+    set lines [list "Circuit: supply" "conversions_run = 10"]
     dict for {name value} [dict merge $figures $changes] {
         if {$name eq "margin_devices"} {
             lappend lines "$name = $value"
@@ -146,12 +146,12 @@ test supply-passes "a log on its targets passes and prints the margin" -body {
 foreach {name kind target} {vout_cm output 0.60 vin_cm input 0.40} {
     foreach {offset sense} {0.011 above -0.011 below} {
         test supply-$name-off-$sense "$kind common mode 11 mV $sense its target fails" -body {
-            supplytest::failure [supplytest::log [list ${name}_13 [expr {$target + $offset}]]]
-        } -result "supply: the 13 $kind common mode is more than 10.0 mV from its target"
+            supplytest::failure [supplytest::log [list ${name}_10 [expr {$target + $offset}]]]
+        } -result "supply: the 10 $kind common mode is more than 10.0 mV from its target"
     }
     foreach {offset sense} {0.009 above -0.009 below} {
         test supply-$name-near-$sense "$kind common mode 9 mV $sense its target passes" -body {
-            supplytest::failure [supplytest::log [list ${name}_6 [expr {$target + $offset}]]]
+            supplytest::failure [supplytest::log [list ${name}_3 [expr {$target + $offset}]]]
         } -result passed
     }
 }
@@ -296,7 +296,7 @@ proc supplytest::current_edited {line replacement} {
 
 test supply-current-source "idd_ma is the mean current of VDD's source over the measured conversions" -body {
     supplytest::current [file join $root bench supply.sp]
-} -result {i(vdd) of vdd, 1.000 mA per mA, PH2 6 to 13}
+} -result {i(vdd) of vdd, 1.000 mA per mA, PH2 3 to 10}
 
 test supply-current-bias "a deck that averages the IBIAS supply fails" -body {
     supplytest::current_patched supply_bias_source
@@ -308,10 +308,10 @@ test supply-current-halved "a deck that halves the current fails" -body {
 
 test supply-current-window "a deck that averages seven of the eight conversions fails" -body {
     supplytest::current_patched supply_short_window
-} -result {supply: the mean runs over 7.000 periods holding PH2 7,8,9,10,11,12,13, not the measured PH2 6 to 13}
+} -result {supply: the mean runs over 7.000 periods holding PH2 4,5,6,7,8,9,10, not the measured PH2 3 to 10}
 
 test supply-current-no-mean "a deck without the mean fails" -body {
-    supplytest::current_edited "meas tran idd_mean avg i(vdd) from = 500e-9 to = 1300e-9\n" ""
+    supplytest::current_edited "meas tran idd_mean avg i(vdd) from = 200e-9 to = 1000e-9\n" ""
 } -result {supply: the deck takes 0 means, not one}
 
 test supply-current-no-figure "a deck that does not compute idd_ma fails" -body {
@@ -331,7 +331,7 @@ test supply-current-no-source "a deck without a source on VDD fails" -body {
 # the extracted op-amp of the same commit, plus the current of the gates,
 # switch drivers and CMFB switches, which supply_split.sh measures on the
 # schematic stage with the op-amp on a source of its own
-# (supply_split_tt.out).  That run gave the op-amp 674.4 uA in the stage,
+# (supply_split_tt.out).  That run gave the op-amp 674.3 uA in the stage,
 # within 1 % of its static figure.  The schematic leaves out the wiring
 # that the gates drive, so the sum lies a few percent low.  A ratio inside
 # 0.85 to 1.15 still catches a factor of 2 either way, and a reading of the
@@ -353,4 +353,4 @@ test supply-hand-current "idd_ma at tt against the op-amp's and the gates' curre
     set estimate [expr {(668.74 - $gates * 1e6) * 1e-3}]
     list [format %.4f $idd] [format %.4f $estimate] \
          [expr {$idd / $estimate > 0.85 && $idd / $estimate < 1.15}]
-} -result {0.8146 0.7763 1}
+} -result {0.8135 0.7759 1}
