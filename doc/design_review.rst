@@ -48,7 +48,7 @@ Each finding of the plan review is listed below with the case that fails, its fi
    * - DR7
      - serious
      - AC benches biased where the MDAC never runs (input common mode at 0.6 V, floating summing and CMFB nodes)
-     - VCMI - VCM source in the DC feedback, CMFB node as a bench net, five warm-up conversions, operating point printed
+     - VCMI - VCM source in the DC feedback, CMFB node as a bench net, a settled start (CMFB held at VBP through the operating point and two warm-up conversions, five conversions from the plain operating point before commit a6f8b3c), operating point printed
      - operating-point lines and the 10 mV common-mode check of the ota, loop, settle and supply benches (``bench/ota_post.tcl``, ``bench/loop_post.tcl``, ``bench/mdac_oppoint.tcl``), and ``ota-bench-vcmi``, an ota run with VCMI 0.2 V high that must fail
    * - DR8
      - serious

@@ -234,3 +234,95 @@ test read-times-unused-exemption "an exempt vector that the deck does not read f
 } -cleanup {
     set readtest::benches $saved
 } -result {read_times: synthetic.sp reads no vdiff, which is exempt}
+
+# ----------------------------------------------------------------------------
+#  Start of the CMFB node
+# ----------------------------------------------------------------------------
+# Sstart ties CMFB to VBP for the operating point only.  Its control must
+# sit above the switch threshold at t = 0, fall once, and stay low from
+# before the first PH1 fall to the end, or the CMFB loop would be clamped
+# during a measured conversion.
+
+proc readtest::start_switch {path} {
+    set cards [deck::cards [deck::read $path]]
+    set switches [lsearch -all -inline -regexp $cards {^s\S*\s+xdut\.cmfb\s+xdut\.vbp\s}]
+    if {[llength $switches] != 1} {
+        error "start: [file tail $path] has [llength $switches] switches from xdut.cmfb to xdut.vbp, not one"
+    }
+    lassign [lindex $switches 0] name - - control reference model
+    if {$reference ne "0"} { error "start: $name is not controlled from ground" }
+    set models [lsearch -all -inline -regexp $cards "^\\.model\\s+$model\\s+sw\\s"]
+    if {[llength $models] != 1} { error "start: no sw model $model for $name" }
+    set values [deck::params $cards]
+    dict set values vdd 1.2
+    if {![regexp {\svt\s*=\s*(\{[^\}]*\}|\S+)} [lindex $models 0] - threshold]} { error "start: $model has no vt" }
+    set threshold [deck::evaluate $threshold $values]
+
+    lassign [deck::driver $cards $control] source kind arguments
+    set stop [dict get [deck::control $cards] stop]
+    if {$kind eq "dc"} {
+        set level [deck::evaluate $arguments $values]
+        set points [list 0.0 $level $stop $level]
+    } else {
+        set points [deck::breakpoints $kind $arguments $values $stop]
+    }
+    lassign [deck::clock $::root $cards yc_mdac3 ph1 $stop] intervals
+    set first_fall [lindex $intervals 0 1]
+    if {[lindex $points 1] <= $threshold} { error "start: $name is open at t = 0" }
+    set open ""
+    foreach {time value} $points {
+        if {$value <= $threshold && $open eq ""} { set open $time }
+        if {$value > $threshold && $open ne ""} {
+            error [format "start: %s closes again at %.3f ns" $name [expr {$time * 1e9}]]
+        }
+    }
+    if {$open eq "" || $open >= $first_fall} {
+        error [format "start: %s is still closed when PH1 first falls at %.3f ns" $name [expr {$first_fall * 1e9}]]
+    }
+    format "%s open from %.1f ns, PH1 falls at %.1f ns" $name [expr {$open * 1e9}] [expr {$first_fall * 1e9}]
+}
+
+proc readtest::start_edited {deck line replacement} {
+    set text [deck::read [file join $::root bench $deck]]
+    set edited [string map [list $line $replacement] $text]
+    if {$edited eq $text} { error "readtest: $deck has no line '$line'" }
+    set path [file join [tcltest::temporaryDirectory] start_$deck]
+    set handle [open $path w]
+    puts -nonewline $handle $edited
+    close $handle
+    catch {readtest::start_switch $path} message
+    file delete $path
+    return $message
+}
+
+foreach deck {settle.sp supply.sp residue.sp} {
+    test start-[file rootname $deck] "$deck holds CMFB at VBP only before the first sample" -body {
+        readtest::start_switch [file join $root bench $deck]
+    } -result {sstart open from 1.2 ns, PH1 falls at 48.3 ns}
+}
+
+set readtest::hold "Vhold   hold    0       pwl(0 {vdd} 1n {vdd} 1.2n 0)"
+
+test start-never-opens "a switch held closed through the run fails" -body {
+    readtest::start_edited residue.sp $readtest::hold "Vhold   hold    0       dc {vdd}"
+} -result {start: sstart is still closed when PH1 first falls at 48.300 ns}
+
+test start-opens-late "a switch that opens after the first PH1 fall fails" -body {
+    readtest::start_edited settle.sp $readtest::hold "Vhold   hold    0       pwl(0 {vdd} 48.4n {vdd} 48.6n 0)"
+} -result {start: sstart is still closed when PH1 first falls at 48.300 ns}
+
+test start-opens-just-in-time "a switch that opens just before the first PH1 fall passes" -body {
+    readtest::start_edited settle.sp $readtest::hold "Vhold   hold    0       pwl(0 {vdd} 48.0n {vdd} 48.2n 0)"
+} -result {sstart open from 48.2 ns, PH1 falls at 48.3 ns}
+
+test start-closes-again "a switch that closes in a later conversion fails" -body {
+    readtest::start_edited supply.sp $readtest::hold "Vhold   hold    0       pwl(0 {vdd} 1n {vdd} 1.2n 0 300n 0 300.2n {vdd})"
+} -result {start: sstart closes again at 300.200 ns}
+
+test start-open-at-zero "a switch open at t = 0 fails" -body {
+    readtest::start_edited supply.sp $readtest::hold "Vhold   hold    0       pwl(0 0 1n 0)"
+} -result {start: sstart is open at t = 0}
+
+test start-missing "a deck without the start switch fails" -body {
+    readtest::start_edited residue.sp "Sstart  xdut.cmfb xdut.vbp hold 0 sstart" ""
+} -result {start: start_residue.sp has 0 switches from xdut.cmfb to xdut.vbp, not one}
