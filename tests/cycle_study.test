@@ -1,0 +1,49 @@
+# ============================================================================
+#  cycle_study.test  Decks of the transient settings study
+# ============================================================================
+
+namespace eval studytest {
+    variable script [file join $root scripts cycle_study.sh]
+}
+
+proc studytest::run {args} {
+    set status [catch {exec env STUDY_DRY=1 bash $studytest::script {*}$args 2>@1} output]
+    list $status [lindex [split $output \n] 0]
+}
+
+proc studytest::deck {name} {
+    set handle [open [file join $::root build study $name.sp] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test study-unknown-variant "an unknown variant fails" -body {
+    studytest::run nokit settle tt
+} -result {1 {cycle_study: unknown variant 'nokit'}}
+
+test study-unknown-bench "an unknown bench fails" -body {
+    studytest::run settings loop tt
+} -result {1 {cycle_study: unknown bench 'loop'}}
+
+test study-no-corner "a missing corner fails" -body {
+    studytest::run start5 residue
+} -result {1 {cycle_study: no corner}}
+
+foreach bench {settle supply residue} {
+    test study-settings-$bench "the $bench deck of the base commit at 0.5 ns, without the start switch" -body {
+        lassign [studytest::run settings $bench tt] status
+        set text [studytest::deck settings_$bench]
+        list $status [regexp -all -line {^tran 0\.05n \S+ 0 0\.5n$} $text] \
+            [regexp -all -line {^Sstart } $text] [regexp -all {0\.25n} $text]
+    } -result {0 1 0 0}
+
+    test study-start5-$bench "the $bench deck of the base commit with the start switch ahead of its clocks" -body {
+        lassign [studytest::run start5 $bench tt] status
+        set text [studytest::deck start5_$bench]
+        set switch [string first "\nSstart " $text]
+        set clocks [string first "\n*  Clocks" $text]
+        list $status [regexp -all -line {^Sstart  xdut\.cmfb xdut\.vbp hold 0 sstart$} $text] \
+            [regexp -all -line {^Vhold } $text] [expr {$switch > 0 && $switch < $clocks}]
+    } -result {0 1 1 1}
+}
