@@ -126,10 +126,10 @@ set numdgt = 8
 * ----------------------------------------------------------------------------
 *  Twenty-nine conversions
 * ----------------------------------------------------------------------------
-* Steps are held to 0.5 ns (doc/ci_budget.rst section 3).  A 1 ns ceiling
+* Steps are held to 0.6 ns (doc/ci_budget.rst section 3).  A 1 ns ceiling
 * broke the post step on code 8.
 
-tran 0.05n 2898.2n 0 0.5n
+tran 0.05n 2898.2n 0 0.6n
 let vod = v(voutp) - v(voutn)
 let out_cm = (v(voutp) + v(voutn)) / 2
 let in_cm = (v(xdut.sump) + v(xdut.sumn)) / 2

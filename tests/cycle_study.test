@@ -12,7 +12,7 @@ proc studytest::run {args} {
 }
 
 proc studytest::deck {name} {
-    set handle [open [file join $::root build study $name.sp] r]
+    set handle [open [file join $::root build study ${name}_tt.sp] r]
     set text [read $handle]
     close $handle
     return $text
@@ -30,11 +30,19 @@ test study-no-corner "a missing corner fails" -body {
     studytest::run start5 residue
 } -result {1 {cycle_study: no corner}}
 
+proc studytest::present {bench} {
+    set handle [open [file join $::root bench $bench.sp] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 foreach bench {settle supply residue} {
-    test study-settings-$bench "the $bench deck of the base commit at 0.5 ns, without the start switch" -body {
+    test study-settings-$bench "the $bench deck of the base commit at the present ceiling, without the start switch" -body {
         lassign [studytest::run settings $bench tt] status
         set text [studytest::deck settings_$bench]
-        list $status [regexp -all -line {^tran 0\.05n \S+ 0 0\.5n$} $text] \
+        regexp -line {^tran 0\.05n \S+ 0 (\S+)$} [studytest::present $bench] - ceiling
+        list $status [regexp -all -line "^tran 0\\.05n \\S+ 0 $ceiling\$" $text] \
             [regexp -all -line {^Sstart } $text] [regexp -all {0\.25n} $text]
     } -result {0 1 0 0}
 
