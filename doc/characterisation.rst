@@ -93,7 +93,7 @@ The yc_mirror_n ratio error is the output conductance of the mirror devices at w
 4 Hand checks
 =============
 
-``tests/characterisation.test`` reruns the benches and holds their figures against hand figures. Its output in ``make test`` on the layouts of this change is given below.
+``tests/characterisation.test`` reads the runs of the benches from their fixtures (``doc/ci_budget.rst`` section 5) and holds their figures against hand figures. Its output in ``make test`` on the layouts of this change is given below.
 
 ===================  ==========  ==========  =======  ==============
 Check                Bench       Hand        Ratio    Passes within

@@ -47,7 +47,7 @@ At ss_hot every bottom-plate switch stays under its 500 ohm target on the extrac
 3 Hand checks
 =============
 
-``tests/switch_bench.test`` runs the bench at tt in ``make test`` and holds each kind of figure once against a hand figure.
+``tests/switch_bench.test`` reads the run of the bench at tt from its fixture (``tests/cases/switch_tt``, ``doc/ci_budget.rst`` section 5) and holds each kind of figure once against a hand figure.
 
 The on-resistance of every cell is compared with 1 / sum(gds) of its switch devices at the operating point of the same run. The switch devices are those whose drain and source are A and B in the netlist that signoff wrote for the run (``cells.spice``), and their gds comes from ``show n : gds vgs vds vth`` in the deck. The extracted cells carry no wiring resistance, so the two differ only because the bench divides the drop by the current while gds is the slope at that drop. The test accepts the bench from 10 % below to 5 % above the hand figure. The results at tt are listed below. tg and cm are taken at 0.60 V here.
 

@@ -3,10 +3,9 @@
 # ============================================================================
 
 source [file join $root bench mirror_post.tcl]
+source [file join $root tests fixture.tcl]
 
 namespace eval characterisation {
-    variable config [file join $root signoff mdac.toml]
-    variable runs [file join $root build signoff]
     variable folder [file join $root build characterisation]
     variable kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -288,17 +287,11 @@ proc characterisation::stacks {name devices corner bias} {
     return $result
 }
 
-# Run one bench at one corner, keeping its log, deck and post-processed log
-proc characterisation::simulate {bench corner} {
-    variable config
-    variable runs
-    exec signoff sim $config $bench --corner $corner 2>@1
-    set folder [file join $runs mdac.sim.$bench spec $bench $corner]
-    set run [dict create]
-    foreach {key name} {log run.log deck run.sp post post.log} {
-        dict set run $key [characterisation::read_text [file join $folder $name]]
-    }
-    return $run
+# Log, deck and post-processed log of one bench at one corner, from its fixture
+proc characterisation::bench_run {bench corner} {
+    set name ${bench}_$corner
+    dict create log [fixture::content $name run.log] deck [fixture::deck $name] \
+        post [fixture::content $name post.log]
 }
 
 # Stacks of a bench's cell at the corner and node voltages of one run
@@ -631,11 +624,9 @@ test characterisation-row-garbled "a garbled row fails" -body {
 # must lie within 40 %, which a factor of 2 either way fails.
 
 test characterisation-pair-pelgrom "offset sigma of 30 samples against Pelgrom" -body {
-    exec signoff sim $characterisation::config pair_offset --corner tt --samples 30 2>@1
-    set spec [file join $characterisation::runs mdac.sim.pair_offset spec]
-    set bench [characterisation::row_value [characterisation::read_text [file join $spec values.csv]] pair_offset]
+    set bench [characterisation::row_value [fixture::content pair_offset_tt values.csv] pair_offset]
 
-    set netlist [characterisation::read_text [file join $spec pair_offset tt_sample_1 cells.spice]]
+    set netlist [fixture::netlist pair_offset_tt]
     set area_1 [characterisation::gate_area $netlist G1]
     set area_2 [characterisation::gate_area $netlist G2]
     set models [file join $characterisation::kit libs.tech ngspice models sg13g2_moslv_mismatch.lib]
@@ -666,7 +657,7 @@ test characterisation-rout-window "rout from the estimate to 1.5 times it, and j
 
 foreach bench {mirror_n mirror_p} {
     test characterisation-rout-$bench "$bench rout at tt against gm_c ro_c ro_m" -body {
-        set run [characterisation::simulate $bench tt]
+        set run [characterisation::bench_run $bench tt]
         set rout [characterisation::figure [dict get $run log] rout_mohm]
         set point [characterisation::hand_point $bench $run]
         set gm [dict get $point output_cascode_gm]
@@ -705,7 +696,7 @@ test characterisation-margin-window "margins within 0.1 mV, a swapped sign and a
 
 foreach bench {mirror_n mirror_p} {
     test characterisation-margin-$bench "$bench margins at ss_hot against the stacks alone" -body {
-        set run [characterisation::simulate $bench ss_hot]
+        set run [characterisation::bench_run $bench ss_hot]
         set point [characterisation::hand_point $bench $run]
         set misses {}
         foreach role $mirror::roles {

@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join $root bench loop_post.tcl]
+source [file join $root tests fixture.tcl]
 
 namespace eval looptest {
     variable pi [expr {acos(-1)}]
@@ -245,12 +246,25 @@ test loop-second-order "the textbook relation at 60 deg" -body {
     list [format %.3f $zeta] [format %.3f $overshoot] [format %.3f [looptest::margin_from_overshoot $overshoot]]
 } -result {0.612 0.088 60.000}
 
-# Folder of the loop bench's run at tt, made once for the tests below
+# Folder in the form of the loop bench's run at tt, made once for the tests
+# below from the fixture and the cells fresh from signoff extract
 proc looptest::bench_run {} {
     variable bench_folder
     if {![info exists bench_folder]} {
-        exec signoff sim [file join $::root signoff mdac.toml] loop --corner tt
-        set bench_folder [file join $::root build signoff mdac.sim.loop spec loop tt]
+        set folder [file join $::root build looptest]
+        file delete -force $folder
+        file mkdir $folder
+        set files [dict create \
+            run.log     [fixture::content loop_tt run.log] \
+            post.log    [fixture::content loop_tt post.log] \
+            run.sp      [fixture::deck loop_tt] \
+            cells.spice [fixture::netlist loop_tt]]
+        dict for {name text} $files {
+            set handle [open [file join $folder $name] w]
+            puts -nonewline $handle $text
+            close $handle
+        }
+        set bench_folder $folder
     }
     return $bench_folder
 }
@@ -328,7 +342,8 @@ test loop-step "phase margin against the step response at tt" -body {
 # the loop passes both breaks, so the margin must agree within 2 deg and the
 # crossover within 5 %.  The output loop lies 11 deg and 37 % away.  The
 # run is one operating point and two sweeps over three decades on the
-# extracted cells, about 50 s of one core after the bench's own run.
+# extracted cells, about 50 s of one core.  The bench's own figures, deck
+# and cells come from its fixture (tests/cases/loop_tt) and signoff extract.
 
 # Cells of the bench with the sense-pair gates of yc_ota on the new ports
 # X1L and X2L, and X1 and X2 brought out beside them

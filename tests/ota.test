@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join $root bench ota_post.tcl]
+source [file join $root tests fixture.tcl]
 
 namespace eval otatest {
     variable netlist [read [open [file join $::root tests cases ota_cells.spice]]]
@@ -253,9 +254,8 @@ proc otatest::hand_gain {log netlist} {
 }
 
 test ota-bench-hand-gain "gain_db at tt against gm and gds of the two stages" -body {
-    lassign [otatest::sim tt] output folder
-    set log [read [open [file join $folder run.log]]]
-    set netlist [read [open [file join $folder cells.spice]]]
+    set log [fixture::content ota_tt run.log]
+    set netlist [fixture::netlist ota_tt]
     regexp -line {^gain_db = (\S+)} $log - bench
     lassign [otatest::hand_gain $log $netlist] first second
     set hand [expr {$first + $second}]

@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join $root bench spread_post.tcl]
+source [file join $root tests fixture.tcl]
 
 # Log in the form that ngspice's print writes, every value equal unless given
 proc spread_log {{changes {}} {drop {}} {bases {105.2 98.4 0.0}}} {
@@ -215,16 +216,10 @@ test spread-command-missing-file "the command fails on a missing log" -setup {
 # the deck shows here.
 
 test spread-hand-check "bench C of TOP_P1 against the extracted netlist" -body {
-    set folder [file join $root build signoff mdac.sim.spread spec spread tt]
-    exec signoff sim [file join $root signoff mdac.toml] spread --corner tt
-    set handle [open [file join $folder run.log]]
-    set log [read $handle]
-    close $handle
+    set log [fixture::content spread_tt run.log]
     regexp -line {^c_top_p1 = (\S+)$} $log - bench
 
-    set handle [open [file join $folder cells.spice]]
-    set netlist [read $handle]
-    close $handle
+    set netlist [fixture::netlist spread_tt]
     set hand 0.0
     set devices 0
     foreach line [split $netlist \n] {

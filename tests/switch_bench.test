@@ -3,10 +3,9 @@
 # ============================================================================
 
 source [file join $root bench switch_post.tcl]
+source [file join $root tests fixture.tcl]
 
 namespace eval switch_bench {
-    variable config [file join $root signoff mdac.toml]
-    variable runs [file join $root build signoff]
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable instances {tg xtg n xn ntop xntop p xp cm xcm}
 }
@@ -61,17 +60,11 @@ proc switch_bench::oxide {parameters corners section type} {
     expr {$permittivity * 8.8541878e-12 / ($thickness * $factor)}
 }
 
-# Run the bench at one corner, keeping its log, deck, netlist and post log
-proc switch_bench::simulate {corner} {
-    variable config
-    variable runs
-    exec signoff sim $config switch --corner $corner 2>@1
-    set folder [file join $runs mdac.sim.switch spec switch $corner]
-    set run [dict create]
-    foreach {key name} {log run.log deck run.sp netlist cells.spice post post.log} {
-        dict set run $key [switch_bench::read_text [file join $folder $name]]
-    }
-    return $run
+# Log, deck, netlist and post log of the bench at one corner, from its fixture
+proc switch_bench::bench_run {corner} {
+    set name switch_$corner
+    dict create log [fixture::content $name run.log] deck [fixture::deck $name] \
+        netlist [fixture::netlist $name] post [fixture::content $name post.log]
 }
 
 # Whether LOW <= VALUE <= HIGH
@@ -300,7 +293,7 @@ test switch-bench-ron-window "Ron from 10 % below to 5 % above, and just past ea
 set switch_bench::tt_run ""
 
 test switch-bench-ron-hand "Ron of every cell at tt against 1 / sum(gds) of its switch devices" -body {
-    set switch_bench::tt_run [switch_bench::simulate tt]
+    set switch_bench::tt_run [switch_bench::bench_run tt]
     set log [dict get $switch_bench::tt_run log]
     set netlist [dict get $switch_bench::tt_run netlist]
     set points [switches::operating_points $log {gds vgs vth}]
