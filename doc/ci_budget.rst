@@ -79,3 +79,18 @@ Fixture               Files                           Tests
 ====================  ==============================  =======================================================
 
 Three tests still simulate, because signoff makes no such run. ``ota-bench-vcmi`` runs the op-amp bench with VCMI 0.2 V high. ``loop-step`` replaces the control block of the loop deck by a transient, and ``loop-cm-break`` breaks the first-stage common-mode loop a second time at the sense pair. Both take the deck and the figures of the bench from ``loop_tt``.
+
+The times of the changed test files, each run alone on two cores with the runner of ``tests/run.tcl`` while other simulations shared the machine, are listed below.
+
+=========================  ==========  ==========
+Test file                  Before      After
+=========================  ==========  ==========
+``loop.test``              496 s       304 s
+``ota.test``               67 s        36 s
+``characterisation.test``  29 s        3.4 s
+``switch_bench.test``      27 s        4.3 s
+``spread.test``            3.4 s       3.3 s
+``fixtures.test``          none        23 s
+=========================  ==========  ==========
+
+Before the change the loop bench run took about 212 s of ``loop.test``, ``loop-step`` 240 s and ``loop-cm-break`` 55 s, so the step transient is now the largest item. ``fixtures.test`` spends its time in ``signoff extract`` of eleven cells, and in ``make test`` the other files reuse those netlists.
