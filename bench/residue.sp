@@ -119,6 +119,8 @@ Bd6     d6      0       v = v(ncode) > 5.5 ? {vdd} : 0
 Bd7     d7      0       v = v(ncode) > 6.5 ? {vdd} : 0
 Bd8     d8      0       v = v(ncode) > 7.5 ? {vdd} : 0
 
+.options chgtol=1e-13
+
 .control
 set num_threads = 1
 set numdgt = 8
@@ -126,8 +128,10 @@ set numdgt = 8
 * ----------------------------------------------------------------------------
 *  Twenty-nine conversions
 * ----------------------------------------------------------------------------
-* Steps are held to 0.6 ns (doc/ci_budget.rst section 3).  A 1 ns ceiling
-* broke the post step on code 8.
+* Steps are held to 0.6 ns, and the charge floor of the truncation-error
+* test is 0.1 fC, ten times the default, which cut the rejected steps at tt
+* from 954 to 395 (doc/ci_budget.rst section 3).  A 1 ns ceiling broke the
+* post step on code 8.
 
 tran 0.05n 2898.2n 0 0.6n
 let vod = v(voutp) - v(voutn)

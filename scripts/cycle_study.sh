@@ -3,7 +3,8 @@
 #  cycle_study.sh  Transient settings against the decks before them
 # ============================================================================
 # usage: bash scripts/cycle_study.sh settings|start5 BENCH CORNER
-#   settings  the deck of commit 7785d38 at the step ceiling of the present deck
+#   settings  the deck of commit 7785d38 at the step ceiling and options of
+#             the present deck
 #   start5    the same with the CMFB start switch, five warm-up conversions
 # BENCH is settle, supply or residue.  Both run on build/own/yc_mdac3.spice
 # as built now, so `make own` comes first.  The run lands in
@@ -30,6 +31,15 @@ git show $base:bench/$bench.sp > $deck
 sed -i -E "s#^(tran 0\.05n \S+ 0) 0\.25n\$#\1 $ceiling#" $deck
 grep -qE "^tran 0\.05n \S+ 0 $ceiling\$" $deck \
     || { echo "cycle_study: no 0.25 ns ceiling in $bench.sp of $base" >&2; exit 1; }
+
+# simulator options of the present deck, ahead of the control block
+options=$(grep '^\.options ' bench/$bench.sp || true)
+if [ -n "$options" ]; then
+    printf '%s\n\n' "$options" > $work/options_${name}_$corner.inc
+    control=$(grep -n '^\.control$' $deck | cut -d: -f1)
+    [ -n "$control" ] || { echo "cycle_study: no control block in $bench.sp of $base" >&2; exit 1; }
+    sed -i "$((control - 1))r $work/options_${name}_$corner.inc" $deck
+fi
 
 # start switch block of the present settle deck, ahead of the clocks
 if [ $variant = start5 ]; then

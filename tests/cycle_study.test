@@ -42,9 +42,12 @@ foreach bench {settle supply residue} {
         lassign [studytest::run settings $bench tt] status
         set text [studytest::deck settings_$bench]
         regexp -line {^tran 0\.05n \S+ 0 (\S+)$} [studytest::present $bench] - ceiling
+        set options [regexp -all -inline -line {^\.options .*$} [studytest::present $bench]]
+        set carried [regexp -all -inline -line {^\.options .*$} $text]
         list $status [regexp -all -line "^tran 0\\.05n \\S+ 0 $ceiling\$" $text] \
-            [regexp -all -line {^Sstart } $text] [regexp -all {0\.25n} $text]
-    } -result {0 1 0 0}
+            [regexp -all -line {^Sstart } $text] [regexp -all {0\.25n} $text] \
+            [expr {$carried eq $options}] [expr {[string first ".options" $text] < [string first "\n.control" $text]}]
+    } -result {0 1 0 0 1 1}
 
     test study-start5-$bench "the $bench deck of the base commit with the start switch ahead of its clocks" -body {
         lassign [studytest::run start5 $bench tt] status
