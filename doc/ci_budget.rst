@@ -5,58 +5,118 @@ CI time budget
 1 Budget
 ========
 
-CI must end within 60 minutes on a machine with two cores. Its largest items are the transients of the extracted MDAC, so their counts are fixed in the bench files and their cost per conversion cycle is measured on the extracted stage. No bench carries a time limit.
+CI must end within 60 minutes on a machine with two cores. The plan of section 5 keeps 15 % of that for the variation between runs, so the work that CI will run once the specification is complete must add up to 51 minutes. The largest items are the transients of the extracted MDAC. Their conversion counts are fixed in the bench files, and no bench carries a time limit.
 
 2 Cost of a conversion cycle
 ============================
 
-A cycle is 100 ns of simulated time at 10 MS/s. The settle bench runs five cycles of warm-up and two conversions whose PH2 lasts 200 ns, 10 cycles in all, the supply bench runs 13 cycles and the residue bench 32. All three hold the time step to 0.25 ns. The costs below are the times of each run in the CI run of section 4, from the writing of its deck to the end of its log, divided by the cycles of the bench. Each run is one ngspice thread on the netlist of parallel fingers merged (``doc/mdac.rst`` section 3), and the time includes its operating point.
+A cycle is 100 ns of simulated time at 10 MS/s. The cost of a run is the time from the writing of its deck to the end of its log, so it holds the parsing and the operating point, and the cost of a cycle is that time over the cycles of the bench. Every run is one ngspice thread on ``build/own/yc_mdac3.spice``, the extraction with parallel fingers merged (``doc/mdac.rst`` section 3). On signoff's own netlist, one device per finger, a transient takes about four times as long. A 300 ns run of the first layout at tt took 350 s in ngspice alone, 83 s of it for the operating point, against 75 s on the merged netlist. Those two runs were made by hand while the layout was drawn and are not part of CI.
 
-=========  =================  =================  =================
-Corner     settle             supply             residue
-=========  =================  =================  =================
-tt         5.9 s per cycle    7.3 s per cycle    7.7 s per cycle
-ss_hot     6.2 s per cycle    5.8 s per cycle    6.9 s per cycle
-ff_cold    8.4 s per cycle    6.2 s per cycle    6.6 s per cycle
-=========  =================  =================  =================
+The benches of commit 1ccc6a9 and those of commit 3182124 were run side by side on this eight-core machine. Each run was held to one core by ``taskset`` and made with ``signoff sim signoff/mdac.toml BENCH --corner CORNER -j 1`` in a clone of its commit. The six runs of one bench started together, and the cm_recover pair ran beside them on two more cores. The old runs ended last, so they ran their last minutes with fewer neighbours. The costs per cycle are listed below.
 
-The CI run of commit acac0f0 gave 5.0 to 7.1 s per cycle for settle and 8.5 to 9.3 s for supply, so the cost of a cycle moves by up to a third between runs on the same two cores, with the other runs that share them. The same runs timed with ``/usr/bin/time`` while six other simulations shared the machine took 7.4 to 15.9 s per cycle.
+==========  ========  ==============  ==============  =======  ===============
+Bench       Corner    1ccc6a9         3182124         Ratio    Cycles
+==========  ========  ==============  ==============  =======  ===============
+settle      tt        11.90 s         7.43 s          1.60     10 and 7
+settle      ss_hot    11.60 s         7.57 s          1.53     10 and 7
+settle      ff_cold   12.00 s         7.14 s          1.68     10 and 7
+residue     tt        11.06 s         7.14 s          1.55     32 and 29
+residue     ss_hot    11.06 s         6.69 s          1.65     32 and 29
+residue     ff_cold   11.38 s         7.24 s          1.57     32 and 29
+supply      tt        13.62 s         9.90 s          1.38     13 and 10
+supply      ss_hot    12.54 s         9.40 s          1.33     13 and 10
+supply      ff_cold   14.62 s         9.90 s          1.48     13 and 10
+cm_recover  tt        31.53 s         5.13 s          6.1      15 and 15
+==========  ========  ==============  ==============  =======  ===============
 
-The same transient on signoff's own netlist, one device per finger, takes about four times as long: a 300 ns run of the first layout at tt took 350 s in ngspice alone, 83 s of it for the operating point, against 75 s on the merged netlist of the same layout. Those two runs were made by hand while the layout was drawn and are not part of CI.
+A whole run took 119 s against 52 s for settle at tt and 354 s against 207 s for residue. The supply bench keeps the 0.5 ns ceiling and gains less. Two earlier rounds, in which other runs of this study shared the machine unevenly, gave ratios from 1.26 to 2.12 for settle and from 1.16 to 1.56 for residue, the latter still at a 0.5 ns ceiling. A cycle cost more here than in the CI runs of section 6, where two simulations share the machine.
 
-3 Cycles in CI
-==============
+3 Settings of the transients
+============================
 
-The conversion cycles of extracted-MDAC transients that CI runs are listed below.
+3.1 Step ceiling and extraction threshold
+-----------------------------------------
 
-=====================================  ========  =======================
-Work                                   Corners   Cycles
-=====================================  ========  =======================
-settle                                 3         30
-supply                                 3         39
-residue                                3         96
-fault cap_enlarged_residue, residue    3         96
-=====================================  ========  =======================
+About 81 % of a transient's time is MOS model evaluation, which goes with the number of time points, and 3,782 of the 4,672 accepted steps of the old settle bench sat at its 0.25 ns ceiling. The ceiling is now 0.5 ns in the settle and supply benches and 0.6 ns in the residue bench, which also raises the charge floor of ngspice's truncation-error test (``chgtol``) from 0.01 fC to 0.1 fC. ``scripts/extract.tcl`` leaves out capacitors below 0.05 fF (``ext2spice cthresh 0.05``), which drops 1,029 of the 3,241 capacitors of the stage, 25 fF of 12.11 pF. The cm_recover bench gave ngspice no ceiling, which then holds the step to the 0.05 ns print step, and it now holds 0.5 ns.
 
-Until commit 966a856 the fault ``cap_enlarged_residue`` simulated nothing, because signoff refused its extraction, and a stand-in ran the residue bench at tt on the clean and the patched copy (64 cycles). The fault now patches both views and signoff runs the residue bench under it at all three corners. In the ``.ci/run`` of commit 5dbf62a on eight cores, which shared the machine with other simulations, the faults took 1,240 s, against 615 s on two cores in the run of commit 1ccc6a9 below, and the whole run took 3,053 s. The whole run has not been timed on two cores since commit 1ccc6a9. The change adds about 700 s of one core for the fault's residue runs and takes away about 450 s for the stand-in, and the tests added with it (``tests/latchup.test`` with its DRC run, and ``loop-cm-break``) add about 100 s, so the two-core run is estimated at 45 to 48 minutes. In the CI run of section 4 the nine residue, settle and supply runs took 1,135 s in all. About 430 more cycles are expected once the code-error, Verilog-A and Monte Carlo benches and their faults are built. At 7 s a cycle they would add about 50 minutes of one core, or 25 minutes on two, to a run that already takes 42 minutes, so those benches will need short forms in CI and their full counts under a make target.
+A setting is kept where t_settle moves less than 0.1 ns, every residue less than 0.02 mV and every other figure less than the tolerance below.
 
-4 Whole run
-===========
+=======================================  ============
+Figure                                   Tolerance
+=======================================  ============
+``t_settle_ns``                          0.1 ns
+every residue error and ``err_max_mv``   0.02 mV
+``idd_ma``                               0.004 mA
+every input and output common mode       1 mV
+least margin of the op-amp devices       1 mV
+``stage_gain``                           0.0001
+``summing_gain_db``                      1 dB
+peak slope of a step                     1 %
+slewing time of a step                   0.5 ns
+final value of a step                    0.1 mV
+``cm_recover.conversions``               0
+=======================================  ============
 
-``.ci/run`` ran on a clean clone of commit 1ccc6a9 with an empty HOME, held to two cores by ``taskset -c 0,1``. It ended in 2,517 s, about 42 minutes, within the 60-minute budget. The stages are listed below, as ``.ci/run`` printed them.
+The common-mode tolerance is a tenth of the 10 mV check. ``summing_gain_db`` divides the 0.5 V change of the residue over a code range by the change of the summing-node voltage, which is 20 uV at ff_cold, and ngspice resolves each node voltage to about 1 uV, so two reads leave about 0.8 dB. The slewing time adds up whole time steps, so it moves by one step of the ceiling.
 
-=====================================  ===========
-Stage                                  Time
-=====================================  ===========
-``make test`` (789 passed, 0 failed)   488 s
-``make layout netlist own``            2 s
-``signoff run signoff/mdac.toml``      2,027 s
-=====================================  ===========
+The decks of commit 7785d38 were run at the new ceilings on the new extraction with ``bash scripts/cycle_study.sh settings BENCH CORNER``, and cm_recover with its new ceiling through ``signoff sim``. Each is compared below with the same deck at the old settings in the ``signoff run`` of the CI run of commit 763bf44. The table gives the largest change of each figure.
 
-Within signoff, spec took 1,411 s and the faults 615 s. The cm_recover bench, 15 conversions of the op-amp and CMFB at each corner, took 310 to 327 s a corner and is the longest single run. A residue run took 212 to 246 s. The run of commit acac0f0, before the residue bench, took 1,760 s on the same two cores.
+==========================================  ==============  ==============  ==============
+Figure                                      tt              ss_hot          ff_cold
+==========================================  ==============  ==============  ==============
+``t_settle_ns``                             -0.005 ns       +0.023 ns       +0.083 ns
+settling time of the +0.5 V step            -0.009 ns       +0.164 ns       +0.054 ns
+peak slope of a step                        -0.1 V/us       +0.1 V/us       +0.1 V/us
+slewing time of a step                      0.25 ns         0               0.25 ns
+settle, common modes                        0.0 mV          0.1 mV          0.1 mV
+settle, least margin                        0.01 mV         0.04 mV         0.03 mV
+final value of a step                       0.01 mV         0.00 mV         0.00 mV
+residue error, worst conversion             0.008 mV        0.006 mV        0.009 mV
+``err_max_mv``                              -0.003 mV       -0.000 mV       -0.003 mV
+``stage_gain``                              +0.00001        +0.00001        +0.00003
+``summing_gain_db``                         +0.07 dB        +0.14 dB        -0.59 dB
+residue, common modes                       0.7 mV          0.5 mV          0.8 mV
+residue, least margin                       0.20 mV         0.39 mV         0.56 mV
+``idd_ma``                                  -0.0007 mA      +0.0000 mA      +0.0004 mA
+supply, common modes                        0.1 mV          0.2 mV          0.2 mV
+supply, least margin                        0.05 mV         0.04 mV         0.56 mV
+``cm_recover.conversions``                  0               0               0
+cm_recover, common mode of a conversion     0.3 mV          0.2 mV          0.9 mV
+==========================================  ==============  ==============  ==============
 
-5 Bench fixtures of the tests
-=============================
+Every change lies inside its tolerance but one. The settling time of the +0.5 V step at ss_hot moves by 0.164 ns. That step's ringing passes the 0.5 mV band by only 31 uV at its first undershoot, so a change of 15 uV in the undershoot moves its exit from the band by about 0.2 ns. Held to 0.1 ns steps, the same deck gave 31.584 ns for this step, against 31.646 ns at 0.25 ns and 31.849 ns at 0.5 ns. The figure of the settling row, ``t_settle_ns``, is the later of the two steps (the -0.5 V step at every corner), and it moves by 0.083 ns at most, so the 0.5 ns ceiling is kept in the settle bench. A 0.4 ns ceiling held the +0.5 V step at ss_hot to 0.067 ns of the old figure, but its settle runs took 1.15 to 1.19 times as long as those at 0.5 ns beside them.
+
+The residue bench takes 0.6 ns, where every residue stayed within 0.014 mV of the old one. A 0.75 ns ceiling gave the same residues within 0.005 mV at tt but ran no faster beside it (229 s against 222 s), and a 1 ns ceiling broke the post step on code 8. At 0.6 ns the run at tt accepted 8,234 steps, where the ceiling alone would need 4,830, and the truncation-error test rejected 954 more. A charge floor of 0.1 fC cut the rejected steps to 395 and the run from 169 s to 143 s, with the largest changes of the table above. The residues moved by less than 0.01 mV, while the common modes, the margin and ``summing_gain_db`` moved more than under the ceiling alone (0.2 mV, 0.04 mV and 0.23 dB before).
+
+3.2 Start of each transient
+---------------------------
+
+In PH1 the CMFB node has no DC path, so the operating point leaves it where the leakage of the open CMFB switches puts it (0.987 V at tt, against 0.731 V at the end of a settled PH1). Five warm-up conversions from there left the output common mode of the first measured conversion about 1 mV (tt, ff_cold) and 1.5 mV (ss_hot) below its settled value. Each deck now closes a bench switch (``Sstart``) from CMFB to VBP for the operating point and opens it 1.2 ns into the run, well before PH1 first falls at 48.3 ns. VBP lies within 1.2 mV of the settled PH1 value of CMFB at tt. From there the output common-mode error of each PH2 falls by about a factor of five a conversion (5.9, 1.3 and 0.3 mV over the first three at tt), so two warm-up conversions precede the first measured one. The tests ``start-*`` of ``tests/read_times.test`` hold every deck's switch closed at t = 0 and open from before the first PH1 fall to the end of the run.
+
+Two warm-up conversions after the switch were compared with five after it, both at the new settings, with ``bash scripts/cycle_study.sh start5 BENCH CORNER`` against ``signoff sim`` of the benches of commit 9aec635. The largest change of each figure over the three corners is listed below.
+
+======================================  ====================  =========
+Figure                                  Largest change        Corner
+======================================  ====================  =========
+``t_settle_ns``                         0.007 ns              ff_cold
+settling time of the +0.5 V step        0.027 ns              ss_hot
+peak slope of a step                    0.6 V/us (0.5 %)      ff_cold
+slewing time of a step                  0.5 ns                tt
+settle, common modes                    0.5 mV                ff_cold
+settle, least margin                    0.08 mV               ff_cold
+residue error, worst conversion         0.009 mV              ff_cold
+``err_max_mv``                          0.004 mV              tt
+``summing_gain_db``                     0.61 dB               ff_cold
+residue, common modes                   0.8 mV                ff_cold
+``idd_ma``                              0.0008 mA             ff_cold
+supply, common modes                    0.6 mV                ff_cold
+supply, least margin                    0.10 mV               ff_cold
+======================================  ====================  =========
+
+The plan's bench conditions name five warm-up conversions so that the CMFB has settled. The start switch settles the CMFB node itself, and two conversions after it leave every figure within its tolerance of five.
+
+4 Tests
+=======
 
 Several tests hold the figures of a bench against hand figures. ``signoff run`` already simulates those benches in the same CI run, so the tests read a copy of the bench's output at one corner from ``tests/cases/BENCH_CORNER`` in place of a second run. ``tests/cases/fixtures.sh`` makes every fixture with ``signoff sim signoff/mdac.toml BENCH --corner CORNER`` and keeps the files that the tests read. Netlists are never committed. A test that needs the cells of a run gets them from ``signoff extract`` and joins them in the form of the run folder's ``cells.spice``, and the generator stops on a run whose ``cells.spice`` differs from that form.
 
@@ -94,3 +154,15 @@ Test file                  Before      After
 =========================  ==========  ==========
 
 Before the change the loop bench run took about 212 s of ``loop.test``, ``loop-step`` 240 s and ``loop-cm-break`` 55 s, so the step transient is now the largest item. ``fixtures.test`` spends its time in ``signoff extract`` of eleven cells, and in ``make test`` the other files reuse those netlists.
+
+The other tests that simulate or extract run what no signoff bench runs. ``hand_sim.test`` holds equations (2), (4), (5) and (6) against ideal ngspice benches and their planted bugs. ``latchup.test`` runs ``signoff run tests/cases/latchup.toml --only drc,faults`` on six cells built for it. ``rings.test`` builds its ring cases in Magic, and ``mdac.test`` extracts the stage and planted copies of it.
+
+5 Plan
+======
+
+@@PLAN@@
+
+6 Whole run
+===========
+
+@@WHOLE@@

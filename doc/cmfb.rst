@@ -112,7 +112,7 @@ In PH1 the loop runs on C1 alone, with a divider of 77 / (77 + 1150) = 0.06 agai
 4.3 Extracted cells in signoff
 ------------------------------
 
-``signoff run signoff/mdac.toml`` runs the recovery bench as ``cm_recover`` on the extracted ``yc_ota`` and ``yc_cmfb``, with the drawn switches and the op-amp's second stage at 12 + 12 and 44 + 44 fingers. The stretch row ``cm_recover`` carries the five warm-up conversions of the bench conditions. The figures below come from the CI run of commit d229097 on a clean clone, with the VBP replica at 4.15 um and the op-amp's RST held low. The run before, with the replica at 3.94 um, took 10 conversions at tt and ff_cold and left the output common mode 13 mV above VCM at ss_hot.
+``signoff run signoff/mdac.toml`` runs the recovery bench as ``cm_recover`` on the extracted ``yc_ota`` and ``yc_cmfb``, with the drawn switches and the op-amp's second stage at 12 + 12 and 44 + 44 fingers. The stretch row ``cm_recover`` carries the five warm-up conversions that the plan's bench conditions name, although the MDAC benches now start with the CMFB node at VBP and two warm-up conversions (``doc/mdac.rst`` section 4). The figures below come from the CI run of commit d229097 on a clean clone, with the VBP replica at 4.15 um and the op-amp's RST held low. The run before, with the replica at 3.94 um, took 10 conversions at tt and ff_cold and left the output common mode 13 mV above VCM at ss_hot.
 
 ===========================================  ==============  ==============  ==============
 Figure                                       tt              ss_hot          ff_cold

@@ -74,7 +74,7 @@ Each finding of the plan review is listed below with the case that fails, its fi
      - moderate
      - CI had no time budget
      - fixed counts, cost per cycle in ``doc/ci_budget.rst``, 60 minutes on two cores
-     - CI stage times printed by ``.ci/run``; ``doc/ci_budget.rst`` with the cost per cycle of the extracted MDAC
+     - CI stage times printed by ``.ci/run``; ``doc/ci_budget.rst`` with the cost per cycle of the extracted MDAC side by side with commit 1ccc6a9 (section 2), the plan of every bench and fault of the complete specification (section 5) and the two-core time of the whole run (section 6)
    * - DR13
      - moderate
      - 8.0 um units need about 6,400 um2, above the 5,000 um2 stretch row

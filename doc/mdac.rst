@@ -55,7 +55,7 @@ drc, lvs and pex of ``yc_mdac3`` run in every signoff run. The shield carries no
 3 Extraction
 ============
 
-The stage's transients run on a flat extraction with parallel fingers merged, ``build/own/yc_mdac3.spice``, which ``scripts/extract.tcl`` writes with the same Magic settings as signoff's extraction and ``ext2spice merge conservative``, and which ``signoff/mdac.toml`` names for the cell. It holds 686 device lines against 2,690 in the extraction that signoff makes with Magic, the same 2,630 MOS fingers once M is counted, and a conversion cycle runs about four times faster (``doc/ci_budget.rst`` section 2). The test ``extract-second`` holds its total capacitance within 2 % of that extraction (12.11 pF against 12.05 pF) and its finger count equal to it. With ``extracted`` set, ``signoff extract`` returns the project's netlist, so the test asks for Magic's through a configuration of its own.
+The stage's transients run on a flat extraction with parallel fingers merged, ``build/own/yc_mdac3.spice``, which ``scripts/extract.tcl`` writes with the same Magic settings as signoff's extraction, ``ext2spice merge conservative`` and ``ext2spice cthresh 0.05``, and which ``signoff/mdac.toml`` names for the cell. The threshold leaves out 1,029 capacitors below 0.05 fF, 25 fF in all (``doc/ci_budget.rst`` section 3). It holds 686 device lines against 2,690 in the extraction that signoff makes with Magic, the same 2,630 MOS fingers once M is counted, and a conversion cycle runs about four times faster (``doc/ci_budget.rst`` section 2). The test ``extract-second`` holds its total capacitance within 2 % of that extraction (12.08 pF against 12.05 pF) and its finger count equal to it. With ``extracted`` set, ``signoff extract`` returns the project's netlist, so the test asks for Magic's through a configuration of its own.
 
 ``scripts/wiring.tcl`` reads the top-level wiring of each net from the merged extractions: the capacitance of the net in ``yc_mdac3`` less that of the cell nets that form it. The loop bench carries these values, and the test ``loop-wiring-current`` holds them to a fresh reading within 1 fF. The values are listed below.
 
