@@ -12,24 +12,26 @@ CI must end within 60 minutes on a machine with two cores. The plan of section 5
 
 A cycle is 100 ns of simulated time at 10 MS/s. The cost of a run is the time from the writing of its deck to the end of its log, so it holds the parsing and the operating point, and the cost of a cycle is that time over the cycles of the bench. Every run is one ngspice thread on ``build/own/yc_mdac3.spice``, the extraction with parallel fingers merged (``doc/mdac.rst`` section 3). On signoff's own netlist, one device per finger, a transient takes about four times as long. A 300 ns run of the first layout at tt took 350 s in ngspice alone, 83 s of it for the operating point, against 75 s on the merged netlist. Those two runs were made by hand while the layout was drawn and are not part of CI.
 
-The benches of commit 1ccc6a9 and those of commit 3182124 were run side by side on this eight-core machine. Each run was held to one core by ``taskset`` and made with ``signoff sim signoff/mdac.toml BENCH --corner CORNER -j 1`` in a clone of its commit. The six runs of one bench started together, and the cm_recover pair ran beside them on two more cores. The old runs ended last, so they ran their last minutes with fewer neighbours. The costs per cycle are listed below.
+The benches of commit 1ccc6a9 and those of commit 9aec635 were run side by side on this eight-core machine, in a clone of each commit, in two ways. In the first, as CI runs them, each bench ran at its three corners with ``signoff sim signoff/mdac.toml BENCH -j 2`` held to two cores by ``taskset``, the old and the new bench at the same time on other cores. In the second, the six runs of one bench started together with ``--corner CORNER -j 1``, each held to a core of its own, and the old runs ended last, with fewer neighbours. The costs per cycle are listed below, with (2) for two cores a bench and (1) for one core a run.
 
-==========  ========  ==============  ==============  =======  ===============
-Bench       Corner    1ccc6a9         3182124         Ratio    Cycles
-==========  ========  ==============  ==============  =======  ===============
-settle      tt        11.90 s         7.43 s          1.60     10 and 7
-settle      ss_hot    11.60 s         7.57 s          1.53     10 and 7
-settle      ff_cold   12.00 s         7.14 s          1.68     10 and 7
-residue     tt        11.06 s         7.14 s          1.55     32 and 29
-residue     ss_hot    11.06 s         6.69 s          1.65     32 and 29
-residue     ff_cold   11.38 s         7.24 s          1.57     32 and 29
-supply      tt        13.62 s         9.90 s          1.38     13 and 10
-supply      ss_hot    12.54 s         9.40 s          1.33     13 and 10
-supply      ff_cold   14.62 s         9.90 s          1.48     13 and 10
-cm_recover  tt        31.53 s         5.13 s          6.1      15 and 15
-==========  ========  ==============  ==============  =======  ===============
+==========  ========  ===========  ===========  =========  ===========  ===========  =========
+Bench       Corner    1ccc6a9 (2)  9aec635 (2)  Ratio (2)  1ccc6a9 (1)  9aec635 (1)  Ratio (1)
+==========  ========  ===========  ===========  =========  ===========  ===========  =========
+settle      tt        8.10 s       5.00 s       1.62       11.90 s      7.43 s       1.60
+settle      ss_hot    8.00 s       4.86 s       1.65       11.60 s      7.57 s       1.53
+settle      ff_cold   8.10 s       4.57 s       1.77       12.00 s      7.14 s       1.68
+residue     tt        9.19 s       5.17 s       1.78       9.19 s       4.66 s       1.97
+residue     ss_hot    9.06 s       4.90 s       1.85       9.25 s       4.21 s       2.20
+residue     ff_cold   9.56 s       4.76 s       2.01       9.22 s       4.76 s       1.94
+supply      tt        9.00 s       6.70 s       1.34       13.62 s      9.90 s       1.38
+supply      ss_hot    8.46 s       6.40 s       1.32       12.54 s      9.40 s       1.33
+supply      ff_cold   8.38 s       6.30 s       1.33       14.62 s      9.90 s       1.48
+cm_recover  tt        none         none         none       31.53 s      5.13 s       6.1
+==========  ========  ===========  ===========  =========  ===========  ===========  =========
 
-A whole run took 119 s against 52 s for settle at tt and 354 s against 207 s for residue. The supply bench keeps the 0.5 ns ceiling and gains less. Two earlier rounds, in which other runs of this study shared the machine unevenly, gave ratios from 1.26 to 2.12 for settle and from 1.16 to 1.56 for residue, the latter still at a 0.5 ns ceiling. A cycle cost more here than in the CI runs of section 6, where two simulations share the machine.
+The old settle bench runs 10 cycles, supply 13 and residue 32, against 7, 10 and 29 now, and cm_recover runs 15 in both. A whole two-core settle bench took 173 s against 78 s, and residue 609 s against 293 s. The supply bench keeps the 0.5 ns ceiling and the default charge floor, and gains less.
+
+The cost of a cycle on this machine moves by up to a factor of two with what else runs on it. A first two-core pair of settle benches, with four supply runs on the other cores, gave ratios of 1.10, 0.98 and 1.53. In the CI runs of commits 1ccc6a9 and 3182124, made side by side on two cores each (section 6), a settle cycle came out 1.65 to 2.08 times cheaper and a residue cycle 1.23 to 1.51 times, the latter before the residue bench took its charge floor.
 
 3 Settings of the transients
 ============================
@@ -160,9 +162,56 @@ The other tests that simulate or extract run what no signoff bench runs. ``hand_
 5 Plan
 ======
 
-@@PLAN@@
+The table below lists what CI will run once the specification is complete, in seconds of wall time on two cores. The first three rows are measured in the CI run of section 6. A bench still to be built is costed by its conversion cycles at 5.48 s each, the mean cost of a residue cycle in that run, plus its AC or noise analyses at the cost of the ota bench (about 28 s a corner) where it has them. Signoff runs two simulations at once, so the wall time of a new row is half its core time.
+
+========================================================  =======  ==============  ==========  ==========
+Work                                                      Corners  Cycles          Core time   Wall time
+========================================================  =======  ==============  ==========  ==========
+``make test``                                             none     none            measured    444 s
+layouts, netlists and extractions                         none     none            measured    2 s
+``signoff run`` as now, with its eight faults             3        90 a corner     measured    1,299 s
+codeerr, two passes of 2 + 17 conversions                 3        38 a corner     655 s       328 s
+vamodel, extracted stage on the 27 residue inputs         3        29 a corner     507 s       254 s
+mc, 30 samples of 2 warm-up and 2 measured conversions    tt       120             658 s       329 s
+noise, .noise and a trnoise transient                     3        20 a corner     449 s       225 s
+psrr, AC at 1 MHz                                         3        none            84 s        42 s
+fault codeerr_no_feedthrough, codeerr again               3        38 a corner     685 s       343 s
+tests of the new benches                                  none     none            estimate    120 s
+total                                                                                          3,386 s
+========================================================  =======  ==============  ==========  ==========
+
+The present signoff run holds 46 cycles of the extracted stage a corner in its benches (settle 7, supply 10, residue 29), 29 more a corner in the fault ``cap_enlarged_residue``, and the 15 cycles a corner of cm_recover on the op-amp and CMFB alone.
+
+The total, 56.4 minutes, does not fit 51 minutes. The short forms below make it fit.
+
+=================================  ============================================================  ==========
+Short form                         Change                                                        Saving
+=================================  ============================================================  ==========
+fault codeerr_no_feedthrough       a ``command`` fault that runs the patched post step on a      340 s
+                                   committed codeerr log of the clean stage, since the fault
+                                   lies in the post step
+mc                                 one warm-up conversion after the start switch, 3 cycles a     82 s
+                                   sample
+noise                              the trnoise comparison at tt only, .noise at every corner     110 s
+=================================  ============================================================  ==========
+
+With these the total is 2,854 s, 47.6 minutes. Two more savings stand ready should the new benches cost more than estimated. ``make test`` runs its files one after another on one core, and ``loop.test`` alone takes about 300 s of it (section 4), so two groups of files in parallel would save about 140 s. The loop bench spends 473 s of core time on six AC sweeps of 40 points a decade, and 20 points a decade would save about 118 s of wall time if its margins hold.
+
 
 6 Whole run
 ===========
 
-@@WHOLE@@
+``.ci/run`` ran on a clean clone of commit a67cb7a with an empty HOME, a read-only copy of the shared folder beside it, a stripped environment (``env -i PATH HOME CI=true``) and ``taskset -c 0,1``. Nothing else ran on the machine for most of it, but for a two-core pair of settle benches in its test stage. It ended with exit 0 in 1,745 s, 29.1 minutes. The stages are listed below, as ``.ci/run`` printed them.
+
+=====================================  ===========
+Stage                                  Time
+=====================================  ===========
+``make test`` (936 passed, 0 failed)   444 s
+``make layout netlist own``            2 s
+``signoff run signoff/mdac.toml``      1,299 s
+=====================================  ===========
+
+Within signoff, spec took 833 s and the faults 465 s. The loop bench is now the longest single run (136 to 189 s a corner), ahead of residue (149 to 171 s) and cm_recover (63 to 72 s, 310 to 327 s before).
+
+The CI runs of commits 1ccc6a9 and 3182124 ran side by side on the same machine, each held to two cores (cores 2 and 3 and cores 0 and 1), with their own empty HOME. Commit 3182124 holds every change of section 3 but the residue bench's charge floor. The old run took 3,431 s and the new one 2,167 s, with ``make test`` at 714 s and 598 s and signoff at 2,715 s and 1,567 s. Against the costs recorded for the CI run of commit 1ccc6a9 on an earlier day (5.9 to 8.4 s a settle cycle and 6.6 to 7.7 s a residue cycle), the run of commit a67cb7a, alone on the machine, took 4.3 to 4.4 s a settle cycle and 5.1 to 5.9 s a residue cycle, 1.28 to 1.90 times less. That comparison mixes days and machine loads, and section 2 gives the side-by-side figures.
+

@@ -90,46 +90,46 @@ The residue bench (``bench/residue.sp``, ``bench/residue_post.tcl``) follows the
 5 Results
 =========
 
-The figures below come from the ``signoff run signoff/mdac.toml`` of a CI run on a clean clone of commit acac0f0, held to two cores (``doc/ci_budget.rst`` section 4). Times are from the PH2 edge.
+The figures below come from the ``signoff run signoff/mdac.toml`` of the CI run of commit a67cb7a on a clean clone, held to two cores (``doc/ci_budget.rst`` section 6). Times are from the PH2 edge.
 
 ===================================  ==============  ==============  ==============
 Figure                               tt              ss_hot          ff_cold
 ===================================  ==============  ==============  ==============
-t_settle_ns (row limit 40 ns)        28.42           33.61           30.10
-+0.5 V step, settling time           27.90 ns        31.69 ns        29.86 ns
--0.5 V step, settling time           28.42 ns        33.61 ns        30.10 ns
+t_settle_ns (row limit 40 ns)        28.41           33.64           30.17
++0.5 V step, settling time           27.88 ns        32.04 ns        29.95 ns
+-0.5 V step, settling time           28.41 ns        33.64 ns        30.17 ns
 +0.5 V step, final value             +0.4988 V       +0.4982 V       +0.4990 V
 -0.5 V step, final value             -0.4985 V       -0.4980 V       -0.4987 V
 peak slope of the output             98 V/us         78 V/us         120 V/us
-input common mode, both steps        -3.9 mV         -3.3 mV         -4.9 mV
-output common mode, worst step       +1.5 mV         +4.9 mV         -2.1 mV
-least margin at the step ends        -133.9 mV       -154.0 mV       -110.3 mV
-idd_ma (row limit 1.2 mA)            0.815           0.810           0.826
-supply bench, common modes           -4.3 to -0.2    -3.2 to +5.2    -5.3 to -3.2
-supply bench, least margin           +0.5 mV         -23.6 mV        +32.3 mV
+input common mode, both steps        -3.8 mV         -3.0 mV         -4.9 mV
+output common mode, worst step       +1.8 mV         +5.3 mV         -1.8 mV
+least margin at the step ends        -133.8 mV       -153.7 mV       -110.2 mV
+idd_ma (row limit 1.2 mA)            0.814           0.810           0.826
+supply bench, common modes           -4.2 to -0.2    -3.0 to +5.2    -5.2 to -3.2
+supply bench, least margin           +0.5 mV         -23.5 mV        +32.5 mV
 ===================================  ==============  ==============  ==============
 
-The common modes are given against VCMI and VCM, in mV, and the supply bench's range covers both over its eight measured conversions. The settling times follow a single pole at the loop crossover (``doc/loop.rst``) after the slewing time that the post step prints: 2.5 + ln(1000) / (2 pi 43.58 MHz) = 27.7 ns at tt and 3.0 + ln(1000) / (2 pi 34.58 MHz) = 34.8 ns at ss_hot. At ff_cold the same estimate gives 23.1 ns against 30.1 ns, because the 56 deg margin there leaves a ringing tail.
+The common modes are given against VCMI and VCM, in mV, and the supply bench's range covers both over its eight measured conversions. The settling times follow a single pole at the loop crossover (``doc/loop.rst``) after the slewing time that the post step prints: 2.5 + ln(1000) / (2 pi 43.58 MHz) = 27.7 ns at tt and 3.0 + ln(1000) / (2 pi 34.58 MHz) = 34.8 ns at ss_hot. At ff_cold the same estimate gives 23.1 ns against 30.2 ns, because the 56 deg margin there leaves a ringing tail.
 
 Both step ends lie 1 to 2 mV inside 0.5 V, a gain about 0.3 % low. At 0.5 V the second stage is near the edge of its swing, and within the +/-0.25 V of a correct code the gain is 0.14 % low, as the residue bench shows below.
 
-The residue figures below come from ``signoff run signoff/mdac.toml`` in the CI run of commit 1ccc6a9 on a clean clone held to two cores (``doc/ci_budget.rst`` section 4).
+The residue figures below come from the same run.
 
 ===================================  ==============  ==============  ==============
 Figure                               tt              ss_hot          ff_cold
 ===================================  ==============  ==============  ==============
-err_max_mv (row limit 1.0 mV)        0.5526          0.6443          0.5556
+err_max_mv (row limit 1.0 mV)        0.5484          0.6434          0.5554
 worst code                           7               7               7
-error at +0.25 V residue, code 4     -0.210 mV       -0.344 mV       -0.110 mV
-error at -0.25 V residue, code 4     +0.521 mV       +0.580 mV       +0.492 mV
-stage_gain                           3.99431         3.99261         3.99532
-summing_gain_db                      84.37           81.48           87.72
-input common mode                    -4.4 to -4.1    -3.3 to -2.9    -5.4 to -5.1
-output common mode                   -1.8 to -0.1    +3.1 to +5.2    -4.9 to -3.1
-least margin after the last PH2      -33.5 mV        -53.4 mV        -4.5 mV
+error at +0.25 V residue, code 4     -0.206 mV       -0.345 mV       -0.112 mV
+error at -0.25 V residue, code 4     +0.514 mV       +0.582 mV       +0.501 mV
+stage_gain                           3.99432         3.99263         3.99531
+summing_gain_db                      84.61           81.66           87.78
+input common mode                    -4.3 to -4.1    -3.0 to -2.9    -5.3 to -5.0
+output common mode                   -1.6 to -0.3    +4.3 to +5.0    -5.3 to -3.1
+least margin after the last PH2      -33.8 mV        -53.9 mV        -5.0 mV
 ===================================  ==============  ==============  ==============
 
-The CI run of commit 90efd15, on eight cores, gave 0.5521, 0.6416 and 0.5547 mV for err_max_mv from the same sources, so the figure moves by up to 0.003 mV between runs. The cause was not traced.
+Under the old step settings the CI runs of commits 1ccc6a9 and 90efd15 gave 0.5526 and 0.5521 mV for err_max_mv at tt, 0.6443 and 0.6416 mV at ss_hot and 0.5556 and 0.5547 mV at ff_cold from the same sources, so the figure moves by up to 0.003 mV between runs. The cause was not traced.
 
 The error of each conversion is close to an offset of about +0.15 mV plus a gain error of -0.14 % of the residue, so the worst errors sit at the bottom of each range, where the ideal residue is -0.25 V. Equation (2) accounts for -0.044 % of the gain at tt, and the gate-drain capacitance of the op-amp's input pair for -0.097 %, since it couples the summing node to a first-stage output that follows the residue (``doc/hand.rst`` section 5). The errors grow slowly with the code, by about 0.01 mV per code at the bottom of the range.
 
