@@ -120,7 +120,7 @@ The plan's bench conditions name five warm-up conversions so that the CMFB has s
 4 Tests
 =======
 
-Several tests hold the figures of a bench against hand figures. ``signoff run`` already simulates those benches in the same CI run, so the tests read a copy of the bench's output at one corner from ``tests/cases/BENCH_CORNER`` in place of a second run. ``tests/cases/fixtures.sh`` makes every fixture with ``signoff sim signoff/mdac.toml BENCH --corner CORNER`` and keeps the files that the tests read. Netlists are never committed. A test that needs the cells of a run gets them from ``signoff extract`` and joins them in the form of the run folder's ``cells.spice``, and the generator stops on a run whose ``cells.spice`` differs from that form.
+Several tests hold the figures of a bench against hand figures. ``signoff run`` already simulates those benches in the same CI run, so the tests read a copy of the bench's output at one corner from ``tests/cases/BENCH_CORNER`` in place of a second run. ``tests/cases/fixtures.sh`` makes every fixture with ``signoff sim signoff/mdac.toml BENCH --corner CORNER`` and keeps the files that the tests read, with each log renamed from ``.log`` to ``.out``. Netlists are never committed. A test that needs the cells of a run gets them from ``signoff extract`` and joins them in the form of the run folder's ``cells.spice``, and the generator stops on a run whose ``cells.spice`` differs from that form.
 
 Every fixture carries two side files. ``made`` holds the command and the commit that made it. ``inputs.sha1`` holds the sha1 of the bench deck, of its post step and of the extracted netlist of every cell of the run. ``tests/fixtures.test`` recomputes these hashes on the current tree and fails on any difference, naming the command that remakes the fixture (for example ``bash tests/cases/fixtures.sh loop tt``). The extraction of every cell was byte-identical over two builds of all GDS files, so whole netlists are hashed. Note that a change of the device models or of signoff itself is not covered by the hashes.
 
@@ -129,15 +129,15 @@ The fixtures and the tests that read them are listed below.
 ====================  ==============================  =======================================================
 Fixture               Files                           Tests
 ====================  ==============================  =======================================================
-``mirror_n_tt``       run.log, run.sp, post.log       ``characterisation-rout-mirror_n``
-``mirror_n_ss_hot``   run.log, run.sp, post.log       ``characterisation-margin-mirror_n``
-``mirror_p_tt``       run.log, run.sp, post.log       ``characterisation-rout-mirror_p``
-``mirror_p_ss_hot``   run.log, run.sp, post.log       ``characterisation-margin-mirror_p``
+``mirror_n_tt``       run.out, run.sp, post.out       ``characterisation-rout-mirror_n``
+``mirror_n_ss_hot``   run.out, run.sp, post.out       ``characterisation-margin-mirror_n``
+``mirror_p_tt``       run.out, run.sp, post.out       ``characterisation-rout-mirror_p``
+``mirror_p_ss_hot``   run.out, run.sp, post.out       ``characterisation-margin-mirror_p``
 ``pair_offset_tt``    values.csv (30 samples)         ``characterisation-pair-pelgrom``
-``ota_tt``            run.log                         ``ota-bench-hand-gain``
-``switch_tt``         run.log, run.sp, post.log       ``switch-bench-ron-hand``, ``switch-bench-charge-hand``
-``spread_tt``         run.log                         ``spread-hand-check``
-``loop_tt``           run.log, run.sp, post.log       ``loop-step``, ``loop-cm-break``
+``ota_tt``            run.out                         ``ota-bench-hand-gain``
+``switch_tt``         run.out, run.sp, post.out       ``switch-bench-ron-hand``, ``switch-bench-charge-hand``
+``spread_tt``         run.out                         ``spread-hand-check``
+``loop_tt``           run.out, run.sp, post.out       ``loop-step``, ``loop-cm-break``
 ====================  ==============================  =======================================================
 
 Three tests still simulate, because signoff makes no such run. ``ota-bench-vcmi`` runs the op-amp bench with VCMI 0.2 V high. ``loop-step`` replaces the control block of the loop deck by a transient, and ``loop-cm-break`` breaks the first-stage common-mode loop a second time at the sense pair. Both take the deck and the figures of the bench from ``loop_tt``.

@@ -290,8 +290,8 @@ proc characterisation::stacks {name devices corner bias} {
 # Log, deck and post-processed log of one bench at one corner, from its fixture
 proc characterisation::bench_run {bench corner} {
     set name ${bench}_$corner
-    dict create log [fixture::content $name run.log] deck [fixture::deck $name] \
-        post [fixture::content $name post.log]
+    dict create log [fixture::content $name run.out] deck [fixture::deck $name] \
+        post [fixture::content $name post.out]
 }
 
 # Stacks of a bench's cell at the corner and node voltages of one run

@@ -255,8 +255,8 @@ proc looptest::bench_run {} {
         file delete -force $folder
         file mkdir $folder
         set files [dict create \
-            run.log     [fixture::content loop_tt run.log] \
-            post.log    [fixture::content loop_tt post.log] \
+            run.log     [fixture::content loop_tt run.out] \
+            post.log    [fixture::content loop_tt post.out] \
             run.sp      [fixture::deck loop_tt] \
             cells.spice [fixture::netlist loop_tt]]
         dict for {name text} $files {

@@ -254,7 +254,7 @@ proc otatest::hand_gain {log netlist} {
 }
 
 test ota-bench-hand-gain "gain_db at tt against gm and gds of the two stages" -body {
-    set log [fixture::content ota_tt run.log]
+    set log [fixture::content ota_tt run.out]
     set netlist [fixture::netlist ota_tt]
     regexp -line {^gain_db = (\S+)} $log - bench
     lassign [otatest::hand_gain $log $netlist] first second

@@ -216,7 +216,7 @@ test spread-command-missing-file "the command fails on a missing log" -setup {
 # the deck shows here.
 
 test spread-hand-check "bench C of TOP_P1 against the extracted netlist" -body {
-    set log [fixture::content spread_tt run.log]
+    set log [fixture::content spread_tt run.out]
     regexp -line {^c_top_p1 = (\S+)$} $log - bench
 
     set netlist [fixture::netlist spread_tt]

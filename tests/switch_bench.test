@@ -63,8 +63,8 @@ proc switch_bench::oxide {parameters corners section type} {
 # Log, deck, netlist and post log of the bench at one corner, from its fixture
 proc switch_bench::bench_run {corner} {
     set name switch_$corner
-    dict create log [fixture::content $name run.log] deck [fixture::deck $name] \
-        netlist [fixture::netlist $name] post [fixture::content $name post.log]
+    dict create log [fixture::content $name run.out] deck [fixture::deck $name] \
+        netlist [fixture::netlist $name] post [fixture::content $name post.out]
 }
 
 # Whether LOW <= VALUE <= HIGH

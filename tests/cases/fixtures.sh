@@ -79,8 +79,11 @@ make_fixture() {
     rm -rf "$target"
     mkdir -p "$target"
     for file in "${files[@]}"; do
+        # logs are kept as .out, since the repository holds no .log files
         if [[ $file == values.csv ]]; then
             cp "$runs/mdac.sim.$bench/spec/values.csv" "$target/"
+        elif [[ $file == *.log ]]; then
+            cp "$folder/$file" "$target/${file%.log}.out"
         else
             cp "$folder/$file" "$target/"
         fi
