@@ -93,7 +93,7 @@ The residue bench takes 0.6 ns, where every residue stayed within 0.014 mV of th
 3.2 Start of each transient
 ---------------------------
 
-In PH1 the CMFB node has no DC path, so the operating point leaves it where the leakage of the open CMFB switches puts it (0.987 V at tt, against 0.731 V at the end of a settled PH1). Five warm-up conversions from there left the output common mode of the first measured conversion about 1 mV (tt, ff_cold) and 1.5 mV (ss_hot) below its settled value. Each deck now closes a bench switch (``Sstart``) from CMFB to VBP for the operating point and opens it 1.2 ns into the run, well before PH1 first falls at 48.3 ns. VBP lies within 1.2 mV of the settled PH1 value of CMFB at tt. From there the output common-mode error of each PH2 falls by about a factor of five a conversion (5.9, 1.3 and 0.3 mV over the first three at tt), so two warm-up conversions precede the first measured one. The tests ``start-*`` of ``tests/read_times.test`` hold every deck's switch closed at t = 0 and open from before the first PH1 fall to the end of the run.
+In PH1 the CMFB node has no DC path, so the operating point leaves it where the leakage of the open CMFB switches puts it (0.987 V at tt, against 0.731 V at the end of a settled PH1). Five warm-up conversions from there left the output common mode of the first measured conversion about 1 mV (tt, ff_cold) and 1.5 mV (ss_hot) below its settled value. Each deck now closes a bench switch (``Sstart``) from CMFB to VBP for the operating point and opens it 1.1 ns into the run, well before PH1 first falls at 48.3 ns. VBP lies within 1.2 mV of the settled PH1 value of CMFB at tt. From there the output common-mode error of each PH2 falls by about a factor of five a conversion (5.9, 1.3 and 0.3 mV over the first three at tt), so two warm-up conversions precede the first measured one. The tests ``start-*`` of ``tests/read_times.test`` hold every deck's switch closed at t = 0 and open from before the first PH1 fall to the end of the run.
 
 Two warm-up conversions after the switch were compared with five after it, both at the new settings, with ``bash scripts/cycle_study.sh start5 BENCH CORNER`` against ``signoff sim`` of the benches of commit 9aec635. The largest change of each figure over the three corners is listed below.
 

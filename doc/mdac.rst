@@ -77,7 +77,7 @@ The test ``wiring-hand`` compares SUMP with a hand figure from the kit's Magic e
 
 Every bench of this section runs on the extracted stage under the stage's bench conditions: 10 MS/s, 0.2 ns clock edges, 1.5 ns between PH1 and PH2 both ways, PH1E 1.0 ns before PH1, 0.4 pF on each output, references through 10 ohm with 100 pF, inputs through 50 ohm and IBIAS from an ideal 10 uA source. Each post step prints the input common mode (the mean of SUMP and SUMN) and the output common mode at the end of each measured PH2, and fails the run when either is more than 10 mV from its target (VCMI and VCM). It also prints the least Vds - Vdsat over the op-amp's devices, taken from a ``show`` table.
 
-Each transient starts from an operating point with PH1 high, and two warm-up conversions follow before the first measured one. In PH1 the CMFB node has no DC path, so the operating point leaves it where the leakage of the open CMFB switches puts it (0.987 V at tt, against 0.731 V in steady operation). The bench therefore holds CMFB at VBP through a switch, ``Sstart``, that opens 1 ns into the run. VBP lies within 1.2 mV of the steady PH1 value of CMFB at tt, and from there the output common-mode error falls by about a factor of five a conversion. The plan's bench conditions name five warm-up conversions from the plain operating point. Those five left the output common mode 0.8 mV (tt) to 1.8 mV (ss_hot) short of its settled value, while two from VBP leave it within 0.6 mV of five from VBP (``doc/ci_budget.rst`` section 3).
+Each transient starts from an operating point with PH1 high, and two warm-up conversions follow before the first measured one. In PH1 the CMFB node has no DC path, so the operating point leaves it where the leakage of the open CMFB switches puts it (0.987 V at tt, against 0.731 V in steady operation). The bench therefore holds CMFB at VBP through a switch, ``Sstart``, that opens 1.1 ns into the run, as its control falls from VDD between 1.0 and 1.2 ns. VBP lies within 1.2 mV of the steady PH1 value of CMFB at tt, and from there the output common-mode error falls by about a factor of five a conversion. The plan's bench conditions name five warm-up conversions from the plain operating point. Those five left the output common mode about 1 mV (tt, ff_cold) and 1.5 mV (ss_hot) short of its settled value, while two from VBP leave it within 0.8 mV of five from VBP (``doc/ci_budget.rst`` section 3).
 
 The margin covers exactly the devices that the ota bench judges in ``yc_ota``: every device but the dummies, the nulling devices on R1 and R2 and the first-stage reset switch, which is 39 devices of the merged extraction of the present layout (test ``mdac-opamp-count``). ``bench/mdac_oppoint.tcl`` finds each of them in the flat extraction of the stage by its model, size, finger count and nets. The op-amp's ports are placed on the stage's nets as in ``design/yc_mdac3.spice`` (INP on SUMN, RST on PH1), its named nets carry the prefix ``xota.``, and its unnamed nets are matched one to one. The run fails when a device is not found. Earlier versions took only the devices with a terminal on a net of ``xota`` and judged 32, which left out the second-stage and first-stage loads, the diode of the first-stage common-mode amplifier, the VBP replica and the cascode that sinks its current. The least-margin rows of section 5 were measured with that selection. On the logs of ``signoff sim`` runs of commit a6db993 (residue and supply at all three corners, settle at tt) both selections gave the same least margin, and the seven added devices lay at least 71.8 mV in saturation.
 
