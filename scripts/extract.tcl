@@ -40,6 +40,8 @@ extract do local
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
+# 1,029 capacitors below 0.05 fF, 25 fF of 12.1 pF, cost time points and
+# move no figure past its tolerance (doc/ci_budget.rst section 3)
 ext2spice cthresh 0.05
 ext2spice merge conservative
 extract no resistance
