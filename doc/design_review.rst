@@ -189,7 +189,7 @@ The third review measured the landed stage of commit 64ebd97. Its findings are l
      - see R4.6a to R4.6f
    * - R4.6a
      - the supply current halved, or read from the IBIAS supply
-     - the deck is read for the mean of i() of the source on the stage's VDD pin over the measured whole periods, and ``idd_ma`` is held against the op-amp current plus the gate and switch currents of a schematic run (0.776 mA against 0.815 mA at tt, within 0.85 to 1.15)
+     - the deck is read for the mean of i() of the source on the stage's VDD pin over the measured whole periods, and ``idd_ma`` is held against the op-amp current plus the gate and switch currents of a schematic run (0.776 mA against 0.8135 mA at tt, within 0.85 to 1.15)
      - ``supply-current-source``, the planted decks ``supply_bias_source``, ``supply_halved`` and ``supply_short_window``, ``supply-hand-current``, ``supply-zero-current``
    * - R4.6b
      - a residue or common mode read after its PH2 falls

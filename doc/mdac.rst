@@ -83,7 +83,7 @@ The margin covers exactly the devices that the ota bench judges in ``yc_ota``: e
 
 The settle bench (``bench/settle.sp``, ``bench/settle_post.tcl``) follows the warm-up with two conversions at N = 4 whose inputs are +0.125 V and -0.125 V, so the residue steps from zero by +0.5 V and -0.5 V. PH2 of those two lasts 200 ns. ``t_settle_ns`` is the later of the two times from the PH2 edge after which the differential output stays within 0.5 mV of its value at the end of PH2. The supply bench (``bench/supply.sp``) runs eight conversions of a full-scale sine after the warm-up, with the codes of an ideal sub-ADC written in the deck, and prints ``idd_ma``, the mean VDD current. The settle post step fails a step that starts less than half its size from its final value at the PH2 edge, so a flat wave cannot pass as a step settled in 0 ns. ``tests/read_times.test`` places every output and common-mode read of the settle, supply, residue and cm_recover decks inside its own PH2, from each deck's clock sources.
 
-The test ``supply-hand-current`` holds ``idd_ma`` against a second figure: the op-amp's static current from the ota bench (668.74 uA) plus the current of the gates, switch drivers and CMFB switches from a run of the supply deck on the schematic stage with the op-amp on a supply of its own (107.59 uA, ``tests/cases/supply_split.sh``). The sum, 0.776 mA, lies 4.7 % under the 0.815 mA of the supply bench at tt in ``signoff sim`` on commit 64ebd97, because the schematic leaves out the wiring that the gates drive. The test allows 0.85 to 1.15 of the bench figure, which a factor of 2 or the 10 uA of IBIAS alone falls far outside.
+The test ``supply-hand-current`` holds ``idd_ma`` against a second figure: the op-amp's static current from the ota bench (668.74 uA) plus the current of the gates, switch drivers and CMFB switches from a run of the supply deck on the schematic stage with the op-amp on a supply of its own (107.13 uA, ``tests/cases/supply_split.sh``). The sum, 0.776 mA, lies 4.6 % under the 0.8135 mA of the supply bench at tt in ``signoff sim`` on the design of commit 64ebd97 with the benches and extraction of commit a6f8b3c, because the schematic leaves out the wiring that the gates drive. The test allows 0.85 to 1.15 of the bench figure, which a factor of 2 or the 10 uA of IBIAS alone falls far outside.
 
 The residue bench (``bench/residue.sp``, ``bench/residue_post.tcl``) follows the warm-up with 27 conversions, each code N = 0 to 8 at the top, the middle and the bottom of its range. The ends of a range are the sub-ADC thresholds (2k - 9) V_REF / 8, clipped to the +/-0.5 V full scale, so the ideal residue runs over +/-0.25 V. The residue at the end of each PH2 is compared with equation (4) with every e_i = 0, computed by ``hand::residue``, and ``err_max_mv`` is the largest error in magnitude. The post step prints the error of every conversion, the signed worst error of each code (``err_codeN_mv``), the stage gain between the ends of each range averaged over the codes (``stage_gain``) and the op-amp gain seen at the summing nodes (``summing_gain_db``). It fails when a code is missing, taken other than three times or away from its range ends by more than 0.1 mV.
 
