@@ -1,4 +1,4 @@
-Residue of yc_mdac3 on every code, both ends and the middle of each code range
+Residue of yc_mdac3 on every code, over each code range and VREF / 8 beyond it
 * ============================================================================
 *  residue.sp  Residue error of the MDAC against the ideal stage
 * ============================================================================
@@ -56,41 +56,60 @@ Vph2    ph2     0       pulse(0 {vdd} 50n 0.2n 0.2n 48.1n 100n)
 *  Input and code
 * ----------------------------------------------------------------------------
 * Conversions 0 and 1 are the warm-up, with the ideal sub-ADC's codes (5 at
-* +0.125 V, 3 at -0.125 V).  Conversions 2 to 28 take each code N = 0..8 at
-* the top, the middle and the bottom of its range, whose ends are the
-* sub-ADC thresholds (2k - 9) VREF / 8 clipped to +/-0.5 V.  The input moves
-* 1 ns after PH1 rises and the code as PH1 falls.
+* +0.125 V, 3 at -0.125 V).  Conversions 2 to 44 take each code N = 0..8,
+* in that order, VREF / 8 above the top of its range, at the top, the
+* middle and the bottom, and VREF / 8 below the bottom.  The range ends are
+* the sub-ADC thresholds (2k - 9) VREF / 8, and every input is clipped to
+* +/-0.5 V, so the residue spans +/-0.5 V.  A clipped point that falls on a
+* range end is taken once, so codes 0 and 8 take four inputs each.  The
+* input moves 1 ns after PH1 rises and the code as PH1 falls.
 
 Vvin    vin     0       pwl(
 +   0n      0.125
 +   100n    0.125       101n    -0.125
-+   200n    -0.125      201n    -0.4375
-+   300n    -0.4375     301n    -0.46875
-+   400n    -0.46875    401n    -0.5
-+   500n    -0.5        501n    -0.3125
-+   600n    -0.3125     601n    -0.375
-+   700n    -0.375      701n    -0.4375
-+   800n    -0.4375     801n    -0.1875
-+   900n    -0.1875     901n    -0.25
-+   1000n   -0.25       1001n   -0.3125
-+   1100n   -0.3125     1101n   -0.0625
-+   1200n   -0.0625     1201n   -0.125
-+   1300n   -0.125      1301n   -0.1875
-+   1400n   -0.1875     1401n   0.0625
-+   1500n   0.0625      1501n   0
-+   1600n   0           1601n   -0.0625
-+   1700n   -0.0625     1701n   0.1875
-+   1800n   0.1875      1801n   0.125
-+   1900n   0.125       1901n   0.0625
-+   2000n   0.0625      2001n   0.3125
-+   2100n   0.3125      2101n   0.25
-+   2200n   0.25        2201n   0.1875
-+   2300n   0.1875      2301n   0.4375
-+   2400n   0.4375      2401n   0.375
-+   2500n   0.375       2501n   0.3125
-+   2600n   0.3125      2601n   0.5
-+   2700n   0.5         2701n   0.46875
-+   2800n   0.46875     2801n   0.4375)
++   200n    -0.125      201n    -0.375
++   300n    -0.375      301n    -0.4375
++   400n    -0.4375     401n    -0.46875
++   500n    -0.46875    501n    -0.5
++   600n    -0.5        601n    -0.25
++   700n    -0.25       701n    -0.3125
++   800n    -0.3125     801n    -0.375
++   900n    -0.375      901n    -0.4375
++   1000n   -0.4375     1001n   -0.5
++   1100n   -0.5        1101n   -0.125
++   1200n   -0.125      1201n   -0.1875
++   1300n   -0.1875     1301n   -0.25
++   1400n   -0.25       1401n   -0.3125
++   1500n   -0.3125     1501n   -0.375
++   1600n   -0.375      1601n   0
++   1700n   0           1701n   -0.0625
++   1800n   -0.0625     1801n   -0.125
++   1900n   -0.125      1901n   -0.1875
++   2000n   -0.1875     2001n   -0.25
++   2100n   -0.25       2101n   0.125
++   2200n   0.125       2201n   0.0625
++   2300n   0.0625      2301n   0
++   2400n   0           2401n   -0.0625
++   2500n   -0.0625     2501n   -0.125
++   2600n   -0.125      2601n   0.25
++   2700n   0.25        2701n   0.1875
++   2800n   0.1875      2801n   0.125
++   2900n   0.125       2901n   0.0625
++   3000n   0.0625      3001n   0
++   3100n   0           3101n   0.375
++   3200n   0.375       3201n   0.3125
++   3300n   0.3125      3301n   0.25
++   3400n   0.25        3401n   0.1875
++   3500n   0.1875      3501n   0.125
++   3600n   0.125       3601n   0.5
++   3700n   0.5         3701n   0.4375
++   3800n   0.4375      3801n   0.375
++   3900n   0.375       3901n   0.3125
++   4000n   0.3125      4001n   0.25
++   4100n   0.25        4101n   0.5
++   4200n   0.5         4201n   0.46875
++   4300n   0.46875     4301n   0.4375
++   4400n   0.4375      4401n   0.375)
 Ecmp    sp      vcm     vin     0       0.5
 Ecmn    sn      vcm     vin     0       -0.5
 Rsp     sp      vinp    50
@@ -100,14 +119,14 @@ Vcode   ncode   0       pwl(
 +   0n      5
 +   148.3n  5       148.5n  3
 +   248.3n  3       248.5n  0
-+   548.3n  0       548.5n  1
-+   848.3n  1       848.5n  2
-+   1148.3n 2       1148.5n 3
-+   1448.3n 3       1448.5n 4
-+   1748.3n 4       1748.5n 5
-+   2048.3n 5       2048.5n 6
-+   2348.3n 6       2348.5n 7
-+   2648.3n 7       2648.5n 8)
++   648.3n  0       648.5n  1
++   1148.3n 1       1148.5n 2
++   1648.3n 2       1648.5n 3
++   2148.3n 3       2148.5n 4
++   2648.3n 4       2648.5n 5
++   3148.3n 5       3148.5n 6
++   3648.3n 6       3648.5n 7
++   4148.3n 7       4148.5n 8)
 
 * thermometer code, D1 to DN high
 Bd1     d1      0       v = v(ncode) > 0.5 ? {vdd} : 0
@@ -126,21 +145,21 @@ set num_threads = 1
 set numdgt = 8
 
 * ----------------------------------------------------------------------------
-*  Twenty-nine conversions
+*  Forty-five conversions
 * ----------------------------------------------------------------------------
 * Steps are held to 0.6 ns, and the charge floor of the truncation-error
 * test is 0.1 fC, ten times the default, which cut the rejected steps at tt
 * from 954 to 395 (doc/ci_budget.rst section 3).  A 1 ns ceiling broke the
 * post step on code 8.
 
-tran 0.05n 2898.2n 0 0.6n
+tran 0.05n 4498.2n 0 0.6n
 let vod = v(voutp) - v(voutn)
 let out_cm = (v(voutp) + v(voutn)) / 2
 let in_cm = (v(xdut.sump) + v(xdut.sumn)) / 2
 let vdiff = v(sp) - v(sn)
 let vref = v(rp) - v(rn)
 let vsum = v(xdut.sump) - v(xdut.sumn)
-echo "conversions_run = 27"
+echo "conversions_run = 43"
 echo "first_conversion = 2"
 meas tran vref_set find vref at = 0
 
@@ -151,7 +170,7 @@ meas tran vref_set find vref at = 0
 * common modes 0.1 ns before PH2 falls.
 
 let k = 2
-while k < 29
+while k < 45
   set label = "$&k"
   let t_sample = k * 100e-9 + 47.3e-9
   let t_code = k * 100e-9 + 75e-9
@@ -168,8 +187,8 @@ end
 * ----------------------------------------------------------------------------
 *  Margins at the end of the last PH2
 * ----------------------------------------------------------------------------
-* The last conversion leaves a -0.25 V residue.  The post step picks the
-* op-amp's devices out of this table by their nets.
+* The last conversion, code 8 at +0.375 V, leaves a -0.5 V residue.  The
+* post step picks the op-amp's devices out of this table by their nets.
 
 show n : vds vdss
 .endc

@@ -7,7 +7,6 @@ source [file join [file dirname [info script]] .. hand hand.tcl]
 
 namespace eval residue {
     variable codes      9
-    variable per_code   3
     variable full_scale 0.5
     variable input_tol  1e-4
     variable code_tol   1e-3
@@ -19,9 +18,8 @@ namespace eval residue {
 # ----------------------------------------------------------------------------
 # One dict per conversion: label, vin, code, vres and vsum, volts.
 
-proc residue::conversions {text} {
+proc residue::conversions {text vref} {
     variable codes
-    variable per_code
     variable code_tol
     set count [oppoint::figure $text conversions_run residue]
     set first [oppoint::figure $text first_conversion residue]
@@ -30,8 +28,10 @@ proc residue::conversions {text} {
             error "residue: $name = $value is not a count"
         }
     }
-    if {$count != $codes * $per_code} {
-        error "residue: the log holds $count conversions, not [expr {$codes * $per_code}]"
+    set planned 0
+    dict for {code points} [residue::plan $vref] { incr planned [llength $points] }
+    if {$count != $planned} {
+        error "residue: the log holds $count conversions, not $planned"
     }
     set result {}
     for {set label $first} {$label < $first + $count} {incr label} {
@@ -58,29 +58,75 @@ proc residue::range {code vref} {
     list $low $high
 }
 
-# Every code must be taken at both ends and the middle of its range
+# Inputs wanted of each code, lowest first, as {name volts}: both ends and
+# the middle of its range, and V_REF / 8 beyond each end clipped to the full
+# scale unless the clipped point lands on that end.
+proc residue::plan {vref} {
+    variable codes
+    variable full_scale
+    variable input_tol
+    set step [expr {$vref / 8.0}]
+    set plan [dict create]
+    for {set code 0} {$code < $codes} {incr code} {
+        lassign [residue::range $code $vref] low high
+        set below [expr {max(-$full_scale, $low - $step)}]
+        set above [expr {min($full_scale, $high + $step)}]
+        set points [list [list "bottom of its range" $low] \
+                         [list "middle of its range" [expr {($low + $high) / 2.0}]] \
+                         [list "top of its range" $high]]
+        if {$low - $below > $input_tol} {
+            set points [linsert $points 0 [list "point beyond its bottom" $below]]
+        }
+        if {$above - $high > $input_tol} {
+            lappend points [list "point beyond its top" $above]
+        }
+        dict set plan $code $points
+    }
+    return $plan
+}
+
+# Every point of the plan must be taken exactly once, and no input may lie
+# further than the input tolerance from its nearest point.
 proc residue::check_plan {conversions vref} {
     variable codes
-    variable per_code
     variable input_tol
     set taken [dict create]
     foreach conversion $conversions {
         dict lappend taken [dict get $conversion code] [dict get $conversion vin]
     }
+    set plan [residue::plan $vref]
     for {set code 0} {$code < $codes} {incr code} {
         if {![dict exists $taken $code]} {
             error "residue: code $code is never applied"
         }
-        set inputs [lsort -real [dict get $taken $code]]
-        if {[llength $inputs] != $per_code} {
-            error "residue: code $code is applied [llength $inputs] times, not $per_code"
-        }
-        lassign [residue::range $code $vref] low high
-        set wanted [list $low [expr {($low + $high) / 2.0}] $high]
-        foreach input $inputs target $wanted name {bottom middle top} {
+        set points [dict get $plan $code]
+        set hits [lrepeat [llength $points] 0]
+
+        # nearest point of each input
+        foreach input [lsort -real [dict get $taken $code]] {
+            set nearest 0
+            for {set index 1} {$index < [llength $points]} {incr index} {
+                if {abs($input - [lindex $points $index 1]) < abs($input - [lindex $points $nearest 1])} {
+                    set nearest $index
+                }
+            }
+            lassign [lindex $points $nearest] name target
             if {abs($input - $target) > $input_tol} {
-                error [format "residue: code %d takes %+.5f V where the %s of its range is %+.5f V" \
+                error [format "residue: code %d takes %+.5f V where the %s is %+.5f V" \
                            $code $input $name $target]
+            }
+            lset hits $nearest [expr {[lindex $hits $nearest] + 1}]
+        }
+
+        # points missed, then points taken more than once
+        foreach point $points count $hits {
+            if {$count == 0} {
+                error [format "residue: code %d misses the %s, %+.5f V" $code {*}$point]
+            }
+        }
+        foreach point $points count $hits {
+            if {$count > 1} {
+                error [format "residue: code %d takes the %s, %+.5f V, %d times" $code {*}$point $count]
             }
         }
     }
@@ -110,15 +156,24 @@ proc residue::worst {errors} {
 }
 
 # Stage gain dVres/dVin and summing-node gain -dVres/dVsum of each code,
-# between the two ends of its range
-proc residue::code_gains {conversions code} {
-    set taken {}
-    foreach conversion $conversions {
-        if {[dict get $conversion code] == $code} { lappend taken $conversion }
+# between the two ends of its range.  The points beyond the ends are left
+# out, so the figures stay those of the +/-0.25 V residue of a correct code.
+proc residue::code_gains {conversions code vref} {
+    variable input_tol
+    lassign [residue::range $code $vref] low high
+    foreach end {bottom top} target [list $low $high] {
+        set found {}
+        foreach conversion $conversions {
+            if {[dict get $conversion code] == $code && abs([dict get $conversion vin] - $target) <= $input_tol} {
+                lappend found $conversion
+            }
+        }
+        if {[llength $found] != 1} {
+            error [format "residue: code %d has %d conversions at the %s of its range, %+.5f V, not one" \
+                       $code [llength $found] $end $target]
+        }
+        set $end [lindex $found 0]
     }
-    set taken [lsort -real -index 1 [lmap item $taken {list $item [dict get $item vin]}]]
-    set bottom [lindex $taken 0 0]
-    set top [lindex $taken end 0]
     set dvin [expr {[dict get $top vin] - [dict get $bottom vin]}]
     set dvres [expr {[dict get $top vres] - [dict get $bottom vres]}]
     set dvsum [expr {[dict get $top vsum] - [dict get $bottom vsum]}]
@@ -148,7 +203,7 @@ proc residue::report {log} {
     if {!($vref > 0)} {
         error "residue: vref_set = $vref is not positive"
     }
-    set conversions [residue::conversions $log]
+    set conversions [residue::conversions $log $vref]
     residue::check_plan $conversions $vref
 
     set lines {}
@@ -167,7 +222,7 @@ proc residue::report {log} {
     set amplifier {}
     for {set code 0} {$code < $codes} {incr code} {
         lappend lines [format "err_code%d_mv = %.4f" $code [residue::worst [dict get $by_code $code]]]
-        lassign [residue::code_gains $conversions $code] gain summing
+        lassign [residue::code_gains $conversions $code $vref] gain summing
         lappend gains $gain
         lappend amplifier $summing
     }

@@ -85,7 +85,7 @@ The settle bench (``bench/settle.sp``, ``bench/settle_post.tcl``) follows the wa
 
 The test ``supply-hand-current`` holds ``idd_ma`` against a second figure: the op-amp's static current from the ota bench (668.74 uA) plus the current of the gates, switch drivers and CMFB switches from a run of the supply deck on the schematic stage with the op-amp on a supply of its own (107.13 uA, ``tests/cases/supply_split.sh``). The sum, 0.776 mA, lies 4.6 % under the 0.8135 mA of the supply bench at tt in ``signoff sim`` on the design of commit 64ebd97 with the benches and extraction of commit a6f8b3c, because the schematic leaves out the wiring that the gates drive. The test allows 0.85 to 1.15 of the bench figure, which a factor of 2 or the 10 uA of IBIAS alone falls far outside.
 
-The residue bench (``bench/residue.sp``, ``bench/residue_post.tcl``) follows the warm-up with 27 conversions, each code N = 0 to 8 at the top, the middle and the bottom of its range. The ends of a range are the sub-ADC thresholds (2k - 9) V_REF / 8, clipped to the +/-0.5 V full scale, so the ideal residue runs over +/-0.25 V. The residue at the end of each PH2 is compared with equation (4) with every e_i = 0, computed by ``hand::residue``, and ``err_max_mv`` is the largest error in magnitude. The post step prints the error of every conversion, the signed worst error of each code (``err_codeN_mv``), the stage gain between the ends of each range averaged over the codes (``stage_gain``) and the op-amp gain seen at the summing nodes (``summing_gain_db``). It fails when a code is missing, taken other than three times or away from its range ends by more than 0.1 mV.
+The residue bench (``bench/residue.sp``, ``bench/residue_post.tcl``) follows the warm-up with 43 conversions. Each code N = 0 to 8 is taken at the top, the middle and the bottom of its range, and V_REF / 8 (62.5 mV) beyond each end with the code unchanged, so the ideal residue covers the whole +/-0.5 V. The ends of a range are the sub-ADC thresholds (2k - 9) V_REF / 8, and every input is clipped to the +/-0.5 V full scale. A clipped point that falls on a range end is taken once, so codes 0 and 8 have four inputs and the other codes five. The residue at the end of each PH2 is compared with equation (4) with every e_i = 0, computed by ``hand::residue``, and ``err_max_mv`` is the largest error in magnitude over all 43 conversions. The post step prints the error of every conversion, the signed worst error of each code over all its inputs (``err_codeN_mv``), the stage gain between the ends of each range averaged over the codes (``stage_gain``) and the op-amp gain seen at the summing nodes between the same ends (``summing_gain_db``). The gains leave out the points beyond the ranges, so they still describe the +/-0.25 V residue of a correct code. From V_REF the post step builds the list of wanted inputs of each code and fails, naming the code and the point, when the log does not hold 43 conversions or when a point is missing, taken twice or more than 0.1 mV away from its input.
 
 5 Results
 =========

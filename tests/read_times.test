@@ -68,7 +68,7 @@ foreach deck [dict keys $readtest::benches] {
     } -result [dict get {
         settle.sp      {7 3 4}
         supply.sp      {16 3 10}
-        residue.sp     {135 3 29}
+        residue.sp     {215 3 45}
         cm_recover.sp  {21 1 15}
     } $deck]
 }
