@@ -53,13 +53,14 @@ if [ $variant = start5 ]; then
     grep -q '^Sstart ' $deck || { echo "cycle_study: start block not placed" >&2; exit 1; }
 fi
 
-# post step of the base commit, for the old conversion labels
+# post step of the base commit, for the old conversion labels and points
 post="tclsh bench/${bench}_post.tcl"
-if [ $bench = supply ]; then
-    git show $base:bench/supply_post.tcl \
-        | sed "s#\[file join \[file dirname \[info script\]\] mdac_oppoint.tcl\]#$root/bench/mdac_oppoint.tcl#" \
-        > $work/supply_post_$base.tcl
-    post="tclsh $work/supply_post_$base.tcl"
+if [ $bench = supply ] || [ $bench = residue ]; then
+    git show $base:bench/${bench}_post.tcl \
+        | sed -e "s#\[file join \[file dirname \[info script\]\] mdac_oppoint.tcl\]#$root/bench/mdac_oppoint.tcl#" \
+              -e "s#\[file join \[file dirname \[info script\]\] .. hand hand.tcl\]#$root/hand/hand.tcl#" \
+        > $work/${bench}_post_$base.tcl
+    post="tclsh $work/${bench}_post_$base.tcl"
 fi
 
 # configuration with the study bench added

@@ -58,3 +58,20 @@ foreach bench {settle supply residue} {
             [regexp -all -line {^Vhold } $text] [expr {$switch > 0 && $switch < $clocks}]
     } -result {0 1 1 1}
 }
+
+# The base decks run 27 residue conversions, which the present post step
+# refuses, so both the supply and the residue study take the base post step.
+foreach bench {supply residue} {
+    test study-post-$bench "the $bench study runs the post step of the base commit" -body {
+        lassign [studytest::run settings $bench tt] status
+        set handle [open [file join $::root build study study_settings_${bench}_tt.toml] r]
+        set config [read $handle]
+        close $handle
+        set post [file join $::root build study ${bench}_post_7785d38.tcl]
+        set handle [open $post r]
+        set sources [regexp -all -inline -line {^source (\S+)$} [read $handle]]
+        close $handle
+        list $status [regexp -line "^post = \"tclsh build/study/${bench}_post_7785d38\\.tcl\"\$" $config] \
+            [expr {[llength $sources] > 0}] [lsort -unique [lmap {- path} $sources {file exists $path}]]
+    } -result {0 1 1 1}
+}
