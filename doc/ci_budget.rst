@@ -176,13 +176,14 @@ mc, 30 samples of 2 warm-up and 2 measured conversions    tt       120          
 noise, .noise and a trnoise transient                     3        20 a corner     449 s       225 s
 psrr, AC at 1 MHz                                         3        none            84 s        42 s
 fault codeerr_no_feedthrough, codeerr again               3        38 a corner     685 s       343 s
+residue, 16 more conversions in the bench and its fault   3        32 a corner     526 s       263 s
 tests of the new benches                                  none     none            estimate    120 s
-total                                                                                          3,386 s
+total                                                                                          3,649 s
 ========================================================  =======  ==============  ==========  ==========
 
-The present signoff run holds 46 cycles of the extracted stage a corner in its benches (settle 7, supply 10, residue 29), 29 more a corner in the fault ``cap_enlarged_residue``, and the 15 cycles a corner of cm_recover on the op-amp and CMFB alone.
+The signoff run of section 6 held 46 cycles of the extracted stage a corner in its benches (settle 7, supply 10, residue 29), 29 more a corner in the fault ``cap_enlarged_residue``, and the 15 cycles a corner of cm_recover on the op-amp and CMFB alone. The residue bench now takes every code also V_REF/8 beyond both ends of its range, 45 cycles a corner, which the row above costs at 5.48 s a cycle.
 
-The total, 56.4 minutes, does not fit 51 minutes. The short forms below make it fit.
+The total, 60.8 minutes, does not fit 51 minutes. The short forms below make it fit.
 
 =================================  ============================================================  ==========
 Short form                         Change                                                        Saving
@@ -195,7 +196,7 @@ mc                                 one warm-up conversion after the start switch
 noise                              the trnoise comparison at tt only, .noise at every corner     110 s
 =================================  ============================================================  ==========
 
-With these the total is 2,854 s, 47.6 minutes. Two more savings stand ready should the new benches cost more than estimated. ``make test`` runs its files one after another on one core, and ``loop.test`` alone takes about 300 s of it (section 4), so two groups of files in parallel would save about 140 s. The loop bench spends 473 s of core time on six AC sweeps of 40 points a decade, and 20 points a decade would save about 118 s of wall time if its margins hold.
+With these the total is 3,117 s, 52.0 minutes, about a minute over, and the two savings below would close the gap. ``make test`` runs its files one after another on one core, and ``loop.test`` alone takes about 300 s of it (section 4), so two groups of files in parallel would save about 140 s. The loop bench spends 473 s of core time on six AC sweeps of 40 points a decade, and 20 points a decade would save about 118 s of wall time if its margins hold.
 
 
 6 Whole run

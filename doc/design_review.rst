@@ -170,11 +170,11 @@ The third review measured the landed stage of commit 64ebd97. Its findings are l
    * - R4.2
      - signoff refused the merged extraction under ``cap_enlarged``, drawn in the layout only, so the residue row never saw the enlarged unit
      - ``tests/faults/cap_enlarged_both.patch`` enlarges P3 in the layout and in the array schematic, so LVS matches and the residue row is simulated; the layout-only patch keeps the spread and LVS faults
-     - fault ``cap_enlarged_residue``, counted by signoff (``doc/mdac.rst`` section 5)
+     - fault ``cap_enlarged_residue``, counted by signoff until the residue row took the extended range; now listed in ``signoff/pending``
    * - R4.3
      - the op-amp's second-stage cascodes leave saturation over the stage's 1.0 Vpp range, and the residue bench took only the range of a correct code
      - an op-amp that holds 50 mV of margin over +/-0.25 V per side, and residue points V_REF/8 beyond each code's range
-     - not built yet (``mdac:spec:residue_error`` once the points are added)
+     - the residue bench takes the points and misses there (``mdac:spec:residue_error``); a redesign with a cascoded pair held the range but lost loop_pm and settling (``doc/ota.rst`` section 4.4)
    * - R4.4
      - two PMOS rows near the 20 um width limit in one n-tap ring leave P+ diffusion more than 20 um from a tap (LU.a), for parameter sets that every generator accepted
      - ``yc::fet::enclosed`` places a tap row between rows wherever a diffusion would lie more than 19.5 um from a tap (``doc/primitives.rst`` section 8)

@@ -100,9 +100,9 @@ temperature                                            more than -273.15 C
 5 Equation (2) on the extracted stage
 =====================================
 
-The residue bench (``bench/residue.sp``) gives the stage gain of each code as the residue swing between the two ends of its range over the input swing, and prints the mean over the nine codes as ``stage_gain``. It also prints the op-amp's gain seen at the summing nodes (``summing_gain_db``). The run used here is the deck that ``signoff sim signoff/mdac.toml residue --corner tt`` wrote on 2026-12-21, run again by hand in ngspice with two additions: the first-stage outputs X1 - X2 at the end of each PH2 (``vx12``) and a device table of the input pair. Signoff renames the op-amp's inner nets in a probe to a form that the merged extraction does not use, so the bench itself cannot read X1 and X2. The measured lines of that run are ``tests/cases/residue_tt.out``.
+The residue bench (``bench/residue.sp``) gives the stage gain of each code as the residue swing between the two ends of its range over the input swing, and prints the mean over the nine codes as ``stage_gain``. It also prints the op-amp's gain seen at the summing nodes (``summing_gain_db``). The run used here is the deck of the 43-conversion residue bench that ``signoff sim signoff/mdac.toml residue --corner tt`` wrote for commit cb8658e, run again by hand in ngspice with two additions: the first-stage outputs X1 - X2 at the end of each PH2 (``vx12``) and a device table of the input pair. Signoff renames the op-amp's inner nets in a probe to a form that the merged extraction does not use, so the bench itself cannot read X1 and X2. The measured lines of that run are ``tests/cases/residue_tt.out``.
 
-The capacitances on SUMP were read from the merged extraction ``build/own/yc_mdac3.spice`` and from the device table of that run. They are listed below.
+The capacitances on SUMP were read from the merged extraction ``build/own/yc_mdac3.spice`` and from the device table of the earlier 27-conversion run of the same stage. They are listed below.
 
 ==========================  ===========  ==========================================================
 Quantity                    Value        Made of
@@ -112,23 +112,23 @@ Cs                          793.71 fF    eight units, plus 15.47 fF from SUMP to
 Cf                          198.42 fF    two units, plus 3.86 fF from SUMP to CFP
 Cp                          450.69 fF    76.44 fF of wiring, 3.12 fF to X2, and the input device's
                                          gate, cgg 284.63 fF, cgsol 44.18 fF and cgdol 42.32 fF
-A0                          84.40 dB     summing-node swing of the same run (85.8 dB in the ota bench)
-d(X2 - X1) / dV_res         0.004251     X2 follows VOUTP at 0.425 % of its swing
+A0                          84.58 dB     summing-node swing of the same run (85.8 dB in the ota bench)
+d(X2 - X1) / dV_res         0.004270     X2 follows VOUTP at 0.427 % of its swing
 ==========================  ===========  ==========================================================
 
-Equation (2) alone does not reach the measured gain. The input device's gate-drain capacitance (42.32 fF of overlap, 0.04 fF intrinsic and the 3.12 fF of wiring to X2) ties SUMP to X2, which follows VOUTP at 0.425 % of its swing. It therefore adds 0.193 fF to Cf, and with Cf at 198.61 fF equation (2) is evaluated as below.
+Equation (2) alone does not reach the measured gain. The input device's gate-drain capacitance (42.32 fF of overlap, 0.04 fF intrinsic and the 3.12 fF of wiring to X2) ties SUMP to X2, which follows VOUTP at 0.427 % of its swing. It therefore adds 0.194 fF to Cf, and with Cf at 198.61 fF equation (2) is evaluated as below.
 
 =====================================================  ==========
 Form                                                   G
 =====================================================  ==========
 Cs / Cf of the extraction                              4.00019
-equation (2) with the extracted Cf                     3.99844
-equation (2) with the gate-drain term in Cf            3.99455
-the same with the finite-gain term doubled             3.99280
-measured, mean over nine codes                         3.99431
+equation (2) with the extracted Cf                     3.99848
+equation (2) with the gate-drain term in Cf            3.99457
+the same with the finite-gain term doubled             3.99286
+measured, mean over nine codes                         3.99432
 =====================================================  ==========
 
-The measured gain lies 0.00024 below equation (2), against a finite-gain term of 0.00175. Test ``residue-eq2-tt`` holds the measured gain within half of that term and fails the form with the term doubled, which lies 0.00151 away. Without the gate-drain term the equation misses by 0.0041, and test ``residue-eq2-no-overlap`` keeps that case. With the ota bench's 85.8 dB for A0 the equation gives 3.99481, 0.0005 above the measured gain and still within half of the term.
+The measured gain lies 0.00025 below equation (2), against a finite-gain term of 0.00171. Test ``residue-eq2-tt`` holds the measured gain within half of that term and fails the form with the term doubled, which lies 0.00146 away. Without the gate-drain term the equation misses by 0.0042, and test ``residue-eq2-no-overlap`` keeps that case. With the ota bench's 85.8 dB for A0 the equation gives 3.99480, 0.0005 above the measured gain and still within half of the term.
 
 The gate-drain term is a gain error that the op-amp's A0 does not show. It takes 0.097 % of the gain, about 0.24 mV at a residue of 0.25 V, and is the largest part of the residue error in ``doc/mdac.rst`` section 5.
 

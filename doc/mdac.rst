@@ -111,31 +111,29 @@ supply bench, least margin           +0.5 mV         -23.5 mV        +32.5 mV
 
 The common modes are given against VCMI and VCM, in mV, and the supply bench's range covers both over its eight measured conversions. The settling times follow a single pole at the loop crossover (``doc/loop.rst``) after the slewing time that the post step prints: 2.5 + ln(1000) / (2 pi 43.58 MHz) = 27.7 ns at tt and 3.0 + ln(1000) / (2 pi 34.58 MHz) = 34.8 ns at ss_hot. At ff_cold the same estimate gives 23.1 ns against 30.2 ns, because the 56 deg margin there leaves a ringing tail.
 
-Both step ends lie 1 to 2 mV inside 0.5 V, a gain about 0.3 % low. At 0.5 V the second stage is near the edge of its swing, and within the +/-0.25 V of a correct code the gain is 0.14 % low, as the residue bench shows below.
+Both step ends lie 1.0 to 2.0 mV inside 0.5 V, a gain about 0.3 % low, because at 0.25 V from VCM on each output the op-amp's second-stage cascodes leave saturation and its gain falls (``doc/ota.rst`` section 4.4).
 
-The residue figures below come from the same run.
+The residue bench misses its row over the stage's 1.0 Vpp range at all three corners. The figures below come from ``signoff sim signoff/mdac.toml residue`` at each corner on commit dcac131, whose stage is the one of the settle figures above. The error at a residue of +/-0.25 V is within 0.01 mV of the earlier bench that took only the range of a correct code.
 
 ===================================  ==============  ==============  ==============
 Figure                               tt              ss_hot          ff_cold
 ===================================  ==============  ==============  ==============
-err_max_mv (row limit 1.0 mV)        0.5484          0.6434          0.5554
-worst code                           7               7               7
-error at +0.25 V residue, code 4     -0.206 mV       -0.345 mV       -0.112 mV
-error at -0.25 V residue, code 4     +0.514 mV       +0.582 mV       +0.501 mV
-stage_gain                           3.99432         3.99263         3.99531
-summing_gain_db                      84.61           81.66           87.78
-input common mode                    -4.3 to -4.1    -3.0 to -2.9    -5.3 to -5.0
-output common mode                   -1.6 to -0.3    +4.3 to +5.0    -5.3 to -3.1
-least margin after the last PH2      -33.8 mV        -53.9 mV        -5.0 mV
+err_max_mv (row limit 1.0 mV)        1.5327          1.9675          1.3429
+worst point                          code 7, +0.25 V in, residue -0.5 V (each corner)
+worst error at +/-0.25 V residue     0.544 mV        0.643 mV        0.556 mV
+code 4, residue +0.5 V               -1.234 mV       -1.686 mV       -0.960 mV
+code 4, residue +0.25 V              -0.202 mV       -0.346 mV       -0.107 mV
+code 4, residue 0                    +0.158 mV       +0.124 mV       +0.196 mV
+code 4, residue -0.25 V              +0.524 mV       +0.577 mV       +0.499 mV
+code 4, residue -0.5 V               +1.509 mV       +1.919 mV       +1.305 mV
+stage_gain                           3.99432         3.99262         3.99537
+summing_gain_db                      84.58           81.66           88.78
+least margin after the last PH2      -132.8 mV       -154.0 mV       -108.6 mV
 ===================================  ==============  ==============  ==============
 
-Under the old step settings the CI runs of commits 1ccc6a9 and 90efd15 gave 0.5526 and 0.5521 mV for err_max_mv at tt, 0.6443 and 0.6416 mV at ss_hot and 0.5556 and 0.5547 mV at ff_cold from the same sources, so the figure moves by up to 0.003 mV between runs. The cause was not traced.
+Within +/-0.25 V the error of each conversion is close to an offset of about +0.15 mV plus a gain error of -0.14 % of the residue. Equation (2) accounts for -0.044 % of that gain at tt, and the gate-drain capacitance of the op-amp's input pair for -0.097 %, since it couples the summing node to a first-stage output that follows the residue (``doc/hand.rst`` section 5). Past 0.25 V the error grows faster than the residue, by about 1 mV for the last 0.25 V at tt, because the op-amp's gain falls there. ``stage_gain`` and ``summing_gain_db`` are taken between the ends of each code's own range. The last conversion leaves -0.5 V, where the second-stage NMOS cascode on VOUTP is in triode at every corner. The residue row stays in ``signoff/pending`` until the op-amp holds its gain over the range.
 
-The error of each conversion is close to an offset of about +0.15 mV plus a gain error of -0.14 % of the residue, so the worst errors sit at the bottom of each range, where the ideal residue is -0.25 V. Equation (2) accounts for -0.044 % of the gain at tt, and the gate-drain capacitance of the op-amp's input pair for -0.097 %, since it couples the summing node to a first-stage output that follows the residue (``doc/hand.rst`` section 5). The errors grow slowly with the code, by about 0.01 mV per code at the bottom of the range.
-
-The last conversion leaves -0.25 V, so VOUTP sits at 0.475 V. There the second-stage NMOS cascode on VOUTP has a Vds of 0.127 V against a Vdsat of 0.180 V at ss_hot, and its margin is negative at all three corners. The summing-node gain of 81.5 to 87.8 dB, measured between residues of +0.25 V and -0.25 V, shows that the stage still holds its gain there. The margin is printed and gates nothing.
-
-Two faults guard the array inside the stage. ``cap_enlarged_residue`` draws unit P3 2 % larger (8.16 um x 8.00 um) in the layout and in the array schematic (``tests/faults/cap_enlarged_both.patch``). Signoff simulates only an extraction that matches its schematic, so a unit enlarged in the layout alone never reached the residue row. With both views patched, the residue row fails at every corner, as listed below from the fault's run in the ``.ci/run`` of commit 5dbf62a on a clean clone.
+Two faults guard the array inside the stage. ``cap_enlarged_residue`` draws unit P3 2 % larger (8.16 um x 8.00 um) in the layout and in the array schematic (``tests/faults/cap_enlarged_both.patch``). Signoff simulates only an extraction that matches its schematic, so a unit enlarged in the layout alone never reached the residue row. With both views patched, the residue row failed at every corner on the earlier bench, as listed below from the fault's run in the ``.ci/run`` of commit 5dbf62a on a clean clone. Since the row also misses on the clean stage over the extended range, signoff does not count the fault, and it stands in ``signoff/pending``.
 
 =========================  ==============  ==============  ==============
 Figure                     tt              ss_hot          ff_cold
@@ -147,7 +145,7 @@ err_max_mv, same run       0.5523          0.6439          0.5557
 
 The last row is the clean stage in the same run. The fault ``edge_unit_moved`` is described in ``doc/spread.rst`` section 4.
 
-The least Vds - Vdsat of the op-amp is negative at the end of each full-scale step, because a residue of 0.5 V puts 0.25 V on each output and the second-stage cascodes leave saturation near the rails. This is expected, because with a correct code the residue stays within 0.25 V, and the steps of 0.5 V need a code one off. The benches print the margin and gate nothing on it.
+The least Vds - Vdsat of the op-amp is negative at the end of each full-scale step, because a residue of 0.5 V puts 0.25 V on each output and the second-stage cascodes leave saturation there. A code one off at a sub-ADC threshold, which the redundancy must absorb, and every transition run of the code-error measurement reach that residue. The benches print the margin and gate nothing on it.
 
 6 Attempts
 ==========

@@ -175,6 +175,24 @@ CM1 loop phase margin          74.6 deg        80.2 deg        70.0 deg
 
 The ss_hot crossover met the 36 MHz of the design point with 3 % to spare, and ff_cold held 60 degrees with 0.2 degrees to spare. With the schematic netlist the same deck gave 49.4, 37.5 and 62.9 MHz and 71.3, 76.3 and 66.2 degrees. With the switches, the CMFB cell and the array in place, the loop bench found 51.9 deg at ff_cold, and the second stage was widened to 1.5 times for the figures of ``doc/loop.rst``.
 
+4.4 Gain over the output range
+------------------------------
+
+The stage's 1.0 Vpp range puts each output 0.25 V from VCM, at 0.35 V and 0.85 V. There both second-stage cascodes leave saturation, and the gain falls by 15 dB. The figures below come from ``signoff sim`` runs of a copy of ``bench/ota.sp`` on commit 701893c, in which the two feedback sources carry -0.25 V and +0.25 V in addition, so that the outputs settle 0.5 V apart (VOUTP high, and the mirror case for VOUTN). The copy is not part of the configuration.
+
+=============================  ==============  ==============  ==============
+Figure                         tt              ss_hot          ff_cold
+=============================  ==============  ==============  ==============
+gain_db at the centre          85.8            81.5            88.1
+gain_db, outputs 0.5 V apart   70.5            66.0            73.0
+least margin there             -135.4 mV       -158.1 mV       -109.4 mV
+device                         gain2 cascode   gain2 cascode   gain2 cascode
+=============================  ==============  ==============  ==============
+
+At tt and ss_hot both signs give the same figures to 0.1 dB. The centre figures are those of section 4.1.
+
+One redesign was tried for the range and not landed: a PMOS cascode on a narrower input pair (1.6 um x 24 fingers), its gate a PMOS diode below the tail node, each cascode in its own well on its source, NMOS loads at 2 um with 1 um cascodes, and a plain common-source second stage (NMOS 5 um / 2 um x 12, PMOS 4.5 um / 0.5 um x 44). The extracted op-amp held every device saturated with 49.8 to 52.0 mV at the centre and gave 79.9, 76.8 and 81.9 dB at tt, ss_hot and ff_cold. In the stage the full-scale step settled in 52.5 ns at tt and 88.7 ns at ss_hot against the 40 ns row. One bias trim earlier, the loop bench gave a crossover of 30.0 MHz and a margin of 53.0 deg at tt (26.9 MHz and 49.4 deg at ss_hot) against the 55 deg row, because the first-stage nodes carry the second-stage gates and the cascode drains, and the common-mode margin fell to 30 to 32 deg. The attempt is kept on the branch ``ota_range``, and its commit message gives the runs.
+
 5 Faults
 ========
 
@@ -185,5 +203,5 @@ The fault ``input_l_halved`` (``tests/faults/input_l_halved.patch``) draws and n
 
 The following was not run for this cell.
 
-- Output swing, slew, noise, PSRR and Monte Carlo. The gain at +/-0.25 V of output swing was not measured.
+- Slew, noise, PSRR and Monte Carlo.
 - Supply variation of the bias branches, which belongs to the crossing study.
