@@ -218,7 +218,7 @@ The third review measured the landed stage of commit 64ebd97. Its findings are l
    * - R4.7
      - at the crossing corners the settle, residue and common-mode checks miss, and the op-amp margin falls to -43 mV
      - bias branches that track, a CMFB reference that follows the loads, loop margin to spare
-     - not built yet (``yucap:item:crossings``)
+     - not built yet (``yucap:item:crossings``); the full-scale step at ff and 125 C settles past 40 ns at 1.2 V and 1.32 V (``yucap:crossing:settle_ff_hot``)
    * - R4.8
      - the triode nulling resistor spreads 939 to 2,792 ohm while 1/gm2 moves 358 to 574 ohm, leaving 56.1 deg at ff_cold
      - a nulling resistance that tracks 1/gm2 or is at least twice it at every corner
