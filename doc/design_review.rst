@@ -174,7 +174,7 @@ The third review measured the landed stage of commit 64ebd97. Its findings are l
    * - R4.3
      - the op-amp's second-stage cascodes leave saturation over the stage's 1.0 Vpp range, and the residue bench took only the range of a correct code
      - an op-amp that holds 50 mV of margin over +/-0.25 V per side, and residue points V_REF/8 beyond each code's range
-     - the residue bench takes the points and misses there (``mdac:spec:residue_error``); a redesign with a cascoded pair held the range but lost loop_pm and settling (``doc/ota.rst`` section 4.4)
+     - the residue bench takes the points and misses there (``mdac:spec:residue_error``); two redesigns with a cascoded pair held the range at tt and ff_cold at best but missed settling at ss_hot (``doc/ota.rst`` section 4.4)
    * - R4.4
      - two PMOS rows near the 20 um width limit in one n-tap ring leave P+ diffusion more than 20 um from a tap (LU.a), for parameter sets that every generator accepted
      - ``yc::fet::enclosed`` places a tap row between rows wherever a diffusion would lie more than 19.5 um from a tap (``doc/primitives.rst`` section 8)

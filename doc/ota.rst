@@ -191,7 +191,11 @@ device                         gain2 cascode   gain2 cascode   gain2 cascode
 
 At tt and ss_hot both signs give the same figures to 0.1 dB. The centre figures are those of section 4.1.
 
-One redesign was tried for the range and not landed: a PMOS cascode on a narrower input pair (1.6 um x 24 fingers), its gate a PMOS diode below the tail node, each cascode in its own well on its source, NMOS loads at 2 um with 1 um cascodes, and a plain common-source second stage (NMOS 5 um / 2 um x 12, PMOS 4.5 um / 0.5 um x 44). The extracted op-amp held every device saturated with 49.8 to 52.0 mV at the centre and gave 79.9, 76.8 and 81.9 dB at tt, ss_hot and ff_cold. In the stage the full-scale step settled in 52.5 ns at tt and 88.7 ns at ss_hot against the 40 ns row. One bias trim earlier, the loop bench gave a crossover of 30.0 MHz and a margin of 53.0 deg at tt (26.9 MHz and 49.4 deg at ss_hot) against the 55 deg row, because the first-stage nodes carry the second-stage gates and the cascode drains, and the common-mode margin fell to 30 to 32 deg. The attempt is kept on the branch ``ota_range``, and its commit message gives the runs.
+Two redesigns were drawn for the range and not landed. Both put a PMOS cascode on a narrower input pair (1.6 um x 24 fingers), with its gate a PMOS diode below the tail node and each cascode in its own well on its source, NMOS loads at 2 um with 1 um cascodes, and a plain common-source second stage with PMOS loads of 4.5 um / 0.5 um x 44. They are kept on the branch ``ota_range``, whose commit messages give every run.
+
+The first had its second-stage NMOS at 5 um / 2 um x 12. It held every device saturated with 49.8 to 52.0 mV at the centre and gave 79.9, 76.8 and 81.9 dB at tt, ss_hot and ff_cold, but the first-stage nodes carry the large second-stage gates, and one bias trim earlier the loop bench gave 53.0 deg at tt and 49.4 deg at ss_hot against the 55 deg row. The full-scale step settled in 52.5 ns at tt and 88.7 ns at ss_hot.
+
+The second had its second-stage NMOS at 3.5 um / 1 um x 12 and a 20 uA bleed into the first-stage common-mode diode, which lifted that loop from 30 deg to 65 to 69 deg. It gave 79.1, 76.0 and 81.2 dB, loop margins of 64.1, 57.8 and 60.7 deg, and the residue row over the extended range at tt (0.501 mV) and ff_cold (0.508 mV). At ss_hot the full-scale step rings near 45 MHz and settles in 61.6 ns, so the residue read 48 ns into PH2 is 4.59 mV off, and the output common mode lies 10 to 11 mV low. The output common-mode loop has only 4 to 6 dB of gain at DC, because the Miller capacitance of the load gates bounds the divider of the switched-capacitor CMFB near (C1 + C2 + Cgd) / Cgd once the output is not cascoded. Two variants of it, one with the CMFB moved onto the first-stage common-mode reference and one with a second stage 1.33 times wider, left the ss_hot step at 62 to 65 ns. The cause of the ss_hot tail was not found.
 
 5 Faults
 ========
