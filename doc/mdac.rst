@@ -113,13 +113,13 @@ The common modes are given against VCMI and VCM, in mV, and the supply bench's r
 
 Both step ends lie 1.0 to 2.0 mV inside 0.5 V, a gain about 0.3 % low, because at 0.25 V from VCM on each output the op-amp's second-stage cascodes leave saturation and its gain falls (``doc/ota.rst`` section 4.4).
 
-The residue bench misses its row over the stage's 1.0 Vpp range at all three corners. The figures below come from ``signoff sim signoff/mdac.toml residue`` at each corner on commit dcac131, whose stage is the one of the settle figures above. The error at a residue of +/-0.25 V is within 0.01 mV of the earlier bench that took only the range of a correct code.
+The residue bench misses its row over the stage's 1.0 Vpp range at all three corners. The figures below come from ``signoff sim signoff/mdac.toml residue`` at each corner on commit dcac131, whose stage is the one of the settle figures above. The worst point is code 7 at +0.25 V in, a residue of -0.5 V, at every corner. The error at a residue of +/-0.25 V is within 0.01 mV of the earlier bench that took only the range of a correct code.
 
 ===================================  ==============  ==============  ==============
 Figure                               tt              ss_hot          ff_cold
 ===================================  ==============  ==============  ==============
 err_max_mv (row limit 1.0 mV)        1.5327          1.9675          1.3429
-worst point                          code 7, +0.25 V in, residue -0.5 V (each corner)
+worst code, at +0.25 V in            7               7               7
 worst error at +/-0.25 V residue     0.544 mV        0.643 mV        0.556 mV
 code 4, residue +0.5 V               -1.234 mV       -1.686 mV       -0.960 mV
 code 4, residue +0.25 V              -0.202 mV       -0.346 mV       -0.107 mV
