@@ -15,7 +15,7 @@ LIB      := $(wildcard lib/*.tcl) layout/build.tcl
 
 export PDK_ROOT
 
-.PHONY: all layout netlist own views signoff test rings clean
+.PHONY: all layout netlist own views signoff test rings widespace clean
 
 all: signoff
 
@@ -72,3 +72,6 @@ clean:
 
 rings: layout
 	bash scripts/rings.sh $(CELLS)
+
+widespace: layout
+	tclsh checks/wide_space.tcl KNOWN_ISSUES build/gds build/wide_space $(CELLS)

@@ -15,7 +15,7 @@ Layer                   Shape
 Metal1                  floor sheet over the whole unit
 Metal2, Metal3          1.90 um walls, Metal3 cut only where an exit passes
 Metal4                  floor sheet with the drop hole and the bottom-plate hole
-Metal5                  1.48 um walls, 0.21 um clear of the bottom plates (see 1.1)
+Metal5                  1.42 um walls, 0.24 um clear of the bottom plates (see 1.1)
 TopMetal1               1.90 um walls carrying TopVia2, with the top-plate opening
 TopMetal2               lid over the unit
 ======================  ==========================================================
@@ -42,7 +42,7 @@ A sheet is the union of the outer boxes of units that touch, so a single unit ta
 2 Array
 =======
 
-The upper half of the array exits north and the lower half south, so every active top-plate net has the same shape by mirror symmetry. The AGG channel is 4.92 um high. AGG runs on Metal5 across the whole channel, 0.21 um from the Metal5 walls (0.60 um at the narrower walls of section 1.1), and on a 1.64 um TopMetal1 strip 1.64 um from the TopMetal1 walls. Metal1 to Metal3 bridges at both channel ends join the two halves of the shield. The signoff array of 8.0 um units is 24.1 um high in each half, so it has no slits.
+The upper half of the array exits north and the lower half south, so every active top-plate net has the same shape by mirror symmetry. The AGG channel is 5.00 um high, so the TopMetal2 lids of the two halves keep the 5.0 um that TM2.bR asks beside lines over 5 um wide and 50 um long. AGG runs on Metal5 across the whole channel, 0.24 um from the Metal5 walls (0.60 um at the narrower walls of section 1.1), and on a 1.72 um TopMetal1 strip 1.64 um from the TopMetal1 walls. Metal1 to Metal3 bridges at both channel ends join the two halves of the shield. The signoff array of 8.0 um units is 24.1 um high in each half, so it has no slits.
 
 3 Drawing mends
 ===============
@@ -59,9 +59,13 @@ M5.f           a bottom plate over 10 um wide both ways sat 0.21 um from the Met
 Slt.c.M1       the Metal1 floors of the 30 um unit and of the array of 30 um units had no slit; every floor or lid sheet over 30 um both ways now takes slits (section 1.1)
 Slt.c.M4       the same for the Metal4 floor, whose two exit holes do not break the sheet
 Slt.c.TM2      the same for the TopMetal2 lid
+M5.e           the Metal5 wall of a unit under 10 um sat 0.21 um from the bottom plate and from the Metal5 AGG line, where both lines are wider than 0.39 um and need 0.24 um; the wall is now 1.42 um wide and 0.24 um clear
+TM2.bR         the TopMetal2 lids of the two array halves were 4.92 um apart over the AGG channel, along the whole array; the channel is now 5.00 um high
 =============  ===============================================================================
 
-The last four rows were found by ``signoff run --only drc`` on yc_capunit_w12, yc_capunit_w26 (then 26.0 um x 17.5 um), yc_capunit_w30 and yc_caparray_w30 built from commit a2dfac7. The first three cells failed M5.f, the 30 um unit also failed the three slit rules, and the array failed all four. The mends were checked by the run of section 4.
+The last two rows were reported on commit 4e9c2c9 in yc_capunit, yc_caparray, yc_caparray_w12, yc_caparray_w30, yc_asm_demo, yc_asm_mix, yc_cmfb and yc_mdac3, none of which signoff's DRC had failed. The kit's deck checks these rules as the space between a layer and its own wide part, and KLayout shields that check, so where the other line is wide too its own edge stands between the pair and nothing is reported. ``checks/wide_space.drc`` runs M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR with the kit's values and no shielding (README section 5). Run on the cells built from that commit, it gave the four items named in the report with the same counts and places (M5.e 5 times in yc_asm_demo, 10 in yc_asm_mix and 266 in yc_caparray, TM2.bR once in yc_caparray), and six more, as many as the report counted without naming them (M5.e in yc_capunit, yc_cmfb and yc_mdac3, TM2.bR in yc_caparray_w12, yc_caparray_w30 and yc_mdac3). After the two mends it reports nothing in any cell.
+
+The M1.f to Slt.c.TM2 rows were found by ``signoff run --only drc`` on yc_capunit_w12, yc_capunit_w26 (then 26.0 um x 17.5 um), yc_capunit_w30 and yc_caparray_w30 built from commit a2dfac7. The first three cells failed M5.f, the 30 um unit also failed the three slit rules, and the array failed all four. The mends were checked by the run of section 4.
 
 Magic's coupling halo is 8 um, so extraction couples nothing farther apart than that.
 

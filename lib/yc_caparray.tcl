@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] yc_capunit.tcl]
 
 namespace eval yc::array {
     variable rows          4
-    variable channel    4920
+    variable channel    5000
     variable tm1_space  1640
     variable agg_layers {metal5 metal6}
 }

@@ -21,7 +21,7 @@ namespace eval yc::unit {
     variable band_inner     600
     variable band_outer    2500
     variable band_centre   1550
-    variable m5_inset       210
+    variable m5_inset       240
     variable m5_wide_space  600
     variable m5_wide_width 10000
     variable via_enclosure   50

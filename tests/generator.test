@@ -95,22 +95,22 @@ proc units_at {w l places} {
     }
 }
 
-test yc_capunit-m5-narrow "plate 10.0 um wide keeps the 0.21 um Metal5 space" -body {
+test yc_capunit-m5-narrow "plate 10.0 um wide keeps the 0.24 um Metal5 space" -body {
     yc::unit::m5_inset 8800 8800
-} -result 210
+} -result 240
 test yc_capunit-m5-wide "plate 10.01 um wide takes the 0.6 um Metal5 space" -body {
     yc::unit::m5_inset 8810 8810
 } -result 600
 test yc_capunit-m5-orders "narrow side decides, in both orders" -body {
     list [yc::unit::m5_inset 8800 30000] [yc::unit::m5_inset 30000 8800] \
          [yc::unit::m5_inset 8810 30000] [yc::unit::m5_inset 30000 8810]
-} -result {210 210 600 600}
+} -result {240 240 600 600}
 test yc_capunit-m5-walls "Metal5 wall and via strip widths, 8.0 um and 12.52 um x 11.8 um" -body {
     set small [yc::unit::boxes 8000 8000]
     set large [yc::unit::boxes 12520 11800]
     list [side_height $small m5band] [side_height $small strip] \
          [side_height $large m5band] [side_height $large strip]
-} -result {1480 720 700 600}
+} -result {1420 720 700 600}
 
 test yc_capunit-slit-sheet "single unit sheet of 30.0 um takes no slits, 30.01 um does" -body {
     set one [units_at 0 0 {{0 0}}]

@@ -62,9 +62,15 @@ The files are laid out as below.
 | `xschem/` | symbols, schematics and `xschemrc` |
 | `scripts/` | netlisting, the xschem views written from the design netlists, the merged extraction of the MDAC (`extract.tcl`) and its wiring figures (`wiring.tcl`) |
 | `bench/` | ngspice decks and their Tcl post-processing |
-| `checks/` | the guard-ring check, run in Magic (`make rings`), and the check of each array unit against the median of the others (`unit_spread.tcl`, run over the corners by `scripts/unit_spread.sh`) |
+| `checks/` | the guard-ring check, run in Magic (`make rings`), the check of each array unit against the median of the others (`unit_spread.tcl`, run over the corners by `scripts/unit_spread.sh`) and the space beside wide metal (`wide_space.drc`, run by `make widespace`) |
 | `hand/` | hand analysis of the stage equations (package `yucap_hand`) and its ideal ngspice stage |
 | `design/` | schematic-level design netlists (`yc_ota.spice`, `yc_cmfb.spice`, `yc_switch.spice`, `yc_mdac3.spice`) and design decks run by hand |
 | `signoff/` | `mdac.toml`, the locked limits files and `pending` |
 | `doc/` | layout notes, hand analysis, bench reports and the design review table |
 | `tests/` | tcltest suites, `cases/` and `faults/` (deliberate test bugs applied by signoff) |
+
+## 5 Known issues
+
+`signoff` judges DRC with the kit's KLayout deck, which checks the space beside wide metal (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) between a layer and its own wide part. KLayout shields that check, so a space between two wide lines is never reported. `checks/wide_space.drc` runs these rules with the kit's values and no shielding, and `make widespace` runs it on every cell. `make test` runs it too (`tests/wide_space.test`).
+
+A rule that this check or another check outside `signoff` finds broken, and that is not mended yet, is listed in `KNOWN_ISSUES` and not in `signoff/pending`. Each row is its name, `mdac:drc:CELL/RULE` for the check above, then the reason. A row under which nothing fails must be removed, and the check fails on such a row. The file holds no row now. The rules it was written for, found on commit 4e9c2c9, were mended as `doc/layout_notes.rst` section 3 records.
