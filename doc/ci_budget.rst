@@ -157,7 +157,7 @@ Test file                  Before      After
 
 Before the change the loop bench run took about 212 s of ``loop.test``, ``loop-step`` 240 s and ``loop-cm-break`` 55 s, so the step transient is now the largest item. ``fixtures.test`` spends its time in ``signoff extract`` of eleven cells, and in ``make test`` the other files reuse those netlists.
 
-The other tests that simulate or extract run what no signoff bench runs. ``hand_sim.test`` holds equations (2), (4), (5) and (6) against ideal ngspice benches and their planted bugs. ``latchup.test`` runs ``signoff run tests/cases/latchup.toml --only drc,faults`` on six cells built for it. ``rings.test`` builds its ring cases in Magic, and ``mdac.test`` extracts the stage and planted copies of it.
+The other tests that simulate or extract run what no signoff bench runs. ``hand_sim.test`` holds equations (2), (4), (5) and (6) against ideal ngspice benches and their planted bugs. ``latchup.test`` runs ``signoff run tests/cases/latchup.toml --only drc,faults`` on six cells built for it. ``wide_space.test`` runs KLayout on every built cell and on its drawn cases, and builds two planted cells in Magic. Run alone on commit 33b9554, beside two ngspice runs, it took 80 s, which the measured 444 s of ``make test`` in section 5 does not hold yet. ``rings.test`` builds its ring cases in Magic, and ``mdac.test`` extracts the stage and planted copies of it.
 
 5 Plan
 ======

@@ -131,6 +131,8 @@ summing_gain_db                      84.58           81.66           88.78
 least margin after the last PH2      -132.8 mV       -154.0 mV       -108.6 mV
 ===================================  ==============  ==============  ==============
 
+Commit 33b9554 moved the Metal5 wall of every unit 0.03 um away from its bottom plate and made the AGG channel 0.08 um higher (``doc/layout_notes.rst`` section 3). The ``signoff run signoff/mdac.toml`` made on its tree gave err_max_mv 1.5606, 1.9897 and 1.3607 mV at tt, ss_hot and ff_cold, at the same worst point, and 0.574, 0.662 and 0.574 mV at +/-0.25 V residue. Its t_settle_ns lay between 28.37 and 33.51 ns.
+
 Within +/-0.25 V the error of each conversion is close to an offset of about +0.15 mV plus a gain error of -0.14 % of the residue. Equation (2) accounts for -0.044 % of that gain at tt, and the gate-drain capacitance of the op-amp's input pair for -0.097 %, since it couples the summing node to a first-stage output that follows the residue (``doc/hand.rst`` section 5). Past 0.25 V the error grows faster than the residue, by about 1 mV for the last 0.25 V at tt, because the op-amp's gain falls there. ``stage_gain`` and ``summing_gain_db`` are taken between the ends of each code's own range. The last conversion leaves -0.5 V, where the second-stage NMOS cascode on VOUTP is in triode at every corner. The residue row stays in ``signoff/pending`` until the op-amp holds its gain over the range.
 
 Two faults guard the array inside the stage. ``cap_enlarged_residue`` draws unit P3 2 % larger (8.16 um x 8.00 um) in the layout and in the array schematic (``tests/faults/cap_enlarged_both.patch``). Signoff simulates only an extraction that matches its schematic, so a unit enlarged in the layout alone never reached the residue row. With both views patched, the residue row failed at every corner on the earlier bench, as listed below from the fault's run in the ``.ci/run`` of commit 5dbf62a on a clean clone. Since the row also misses on the clean stage over the extended range, signoff does not count the fault, and it stands in ``signoff/pending``.
