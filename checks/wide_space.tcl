@@ -83,7 +83,7 @@ proc widespace::read_known {text} {
         if {![regexp {^(\S+)\s+(\S.*)$} $line - name reason]} {
             widespace::fail "known issues line $number has a name and no reason"
         }
-        if {![string match mdac:drc:*/* $name]} { continue }
+        if {![string match mdac:drc:* $name]} { continue }
         if {![regexp {^mdac:drc:[A-Za-z0-9_]+/[A-Za-z0-9.]+$} $name]} {
             widespace::fail "known issues line $number: '$name' is not mdac:drc:CELL/RULE"
         }

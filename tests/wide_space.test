@@ -175,6 +175,18 @@ test wide-space-report-empty "an empty file fails" -body {
     report_error ""
 } -result {1 {wide_space: the report is not a whole report database}}
 
+test wide-space-report-no-items "a report without an item list fails" -body {
+    report_error [regsub {<items>.*</items>} [report_text] {}]
+} -result {1 {wide_space: the report has no item list}}
+
+test wide-space-report-open-item "an item that is not closed fails" -body {
+    report_error [string map {"</item>\n </items>" " </items>"} [report_text [list M5.e $pair_value M5.e $pair_value]]]
+} -result {1 {wide_space: an item is not closed}}
+
+test wide-space-report-multiplicity "an item without a multiplicity fails" -body {
+    report_error [regsub {<multiplicity>1</multiplicity>} [report_text [list M5.e $pair_value]] {}]
+} -result {1 {wide_space: an item of M5.e has no multiplicity}}
+
 test wide-space-known "a known issues row reads by name" -body {
     widespace::read_known "# comment\n\nmdac:drc:yc_x/M5.e  wall at 0.21 um\nmdac:spec:other  not ours\n"
 } -result {mdac:drc:yc_x/M5.e {wall at 0.21 um}}
@@ -186,6 +198,10 @@ test wide-space-known-reason "a row without a reason fails" -body {
 test wide-space-known-name "a drc row without a rule fails" -body {
     list [catch {widespace::read_known "mdac:drc:yc_x/ wall\n"} message] $message
 } -result {1 {wide_space: known issues line 1: 'mdac:drc:yc_x/' is not mdac:drc:CELL/RULE}}
+
+test wide-space-known-cell-only "a drc row with a cell and no rule fails" -body {
+    list [catch {widespace::read_known "mdac:drc:yc_x wall\n"} message] $message
+} -result {1 {wide_space: known issues line 1: 'mdac:drc:yc_x' is not mdac:drc:CELL/RULE}}
 
 test wide-space-known-twice "a row given twice fails" -body {
     list [catch {widespace::read_known "mdac:drc:yc_x/M5.e a\nmdac:drc:yc_x/M5.e b\n"} message] $message
