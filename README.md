@@ -49,7 +49,7 @@ The project uses the tools below, all found on PATH, with the kit at `$PDK_ROOT/
 | ngspice 45 | benches |
 | tclsh 8.6 with tcltest, GNU make | tests and build |
 
-Every tool that the specification names is served on this machine, so none is replaced. `.ci/run` installs make and Tcl from Debian's packages where they are missing, and fails at once when a chip tool or the kit is absent.
+Every tool that the specification names is served on this machine, so none is replaced. `.ci/run` installs make, Tcl and patch (which the tests use to plant faults) from Debian's packages where they are missing, and fails at once when a chip tool or the kit is absent.
 
 ## 4 Layout
 
