@@ -55,7 +55,7 @@ proc widespace::read_report {text} {
             widespace::fail "an item has no rule"
         }
         if {![dict exists $found $rule]} { widespace::fail "an item has the unknown rule '$rule'" }
-        if {![regexp {<multiplicity>([0-9]+)</multiplicity>} $item - times]} {
+        if {![regexp {<multiplicity>([0-9]+)</multiplicity>} $item - times] || $times < 1} {
             widespace::fail "an item of $rule has no multiplicity"
         }
         set values [regexp -all -inline {<value>[^<]*</value>} $item]
@@ -165,13 +165,6 @@ proc widespace::main {argv} {
     set known [widespace::read_known [read $channel]]
     close $channel
 
-    set deck [file join [file dirname [file normalize [info script]]] wide_space.drc]
-    file mkdir $report_dir
-    set found [dict create]
-    foreach cell $cells {
-        dict set found $cell [widespace::run_cell $deck [file join $gds_dir $cell.gds] \
-                                  [file join $report_dir $cell.lyrdb]]
-    }
     foreach name [dict keys $known] {
         regexp {^mdac:drc:([^/]+)/(.*)$} $name - cell rule
         if {$rule ni $widespace::rules} {
@@ -180,6 +173,14 @@ proc widespace::main {argv} {
         if {$cell ni $cells} {
             widespace::fail "known issues row $name names a cell that was not checked"
         }
+    }
+
+    set deck [file join [file dirname [file normalize [info script]]] wide_space.drc]
+    file mkdir $report_dir
+    set found [dict create]
+    foreach cell $cells {
+        dict set found $cell [widespace::run_cell $deck [file join $gds_dir $cell.gds] \
+                                  [file join $report_dir $cell.lyrdb]]
     }
     lassign [widespace::judge $found $known] failed lines
     puts [join $lines \n]

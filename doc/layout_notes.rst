@@ -47,7 +47,7 @@ The upper half of the array exits north and the lower half south, so every activ
 3 Drawing mends
 ===============
 
-Each rule that an earlier drawing broke, and the change made, is listed below. The first three were found with the kit's KLayout deck (``run_drc.py`` with its extra rules) and the last four with ``signoff run --only drc``, which runs the kit's deck too. All are held by ``signoff run signoff/mdac.toml --only drc,lvs,pex``.
+Each rule that an earlier drawing broke, and the change made, is listed below. The first three were found with the kit's KLayout deck (``run_drc.py`` with its extra rules) the next four with ``signoff run --only drc``, which runs the kit's deck too. All are held by ``signoff run signoff/mdac.toml --only drc,lvs,pex``.
 
 =============  ===============================================================================
 Rule           Mend
@@ -63,9 +63,9 @@ M5.e           the Metal5 wall of a unit under 10 um sat 0.21 um from the bottom
 TM2.bR         the TopMetal2 lids of the two array halves were 4.92 um apart over the AGG channel, along the whole array; the channel is now 5.00 um high
 =============  ===============================================================================
 
-The last two rows were reported on commit 4e9c2c9 in yc_capunit, yc_caparray, yc_caparray_w12, yc_caparray_w30, yc_asm_demo, yc_asm_mix, yc_cmfb and yc_mdac3, none of which signoff's DRC had failed. The kit's deck checks these rules as the space between a layer and its own wide part, and KLayout shields that check, so where the other line is wide too its own edge stands between the pair and nothing is reported. ``checks/wide_space.drc`` runs M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR with the kit's values and no shielding (README section 5). Run on the cells built from that commit, it gave the four items named in the report with the same counts and places (M5.e 5 times in yc_asm_demo, 10 in yc_asm_mix and 266 in yc_caparray, TM2.bR once in yc_caparray), and six more, as many as the report counted without naming them (M5.e in yc_capunit, yc_cmfb and yc_mdac3, TM2.bR in yc_caparray_w12, yc_caparray_w30 and yc_mdac3). After the two mends it reports nothing in any cell.
+The last two rows were reported on commit 4e9c2c9 in yc_capunit, yc_caparray, yc_caparray_w12, yc_caparray_w30, yc_asm_demo, yc_asm_mix, yc_cmfb and yc_mdac3, none of which signoff's DRC had failed. The kit's deck checks these rules as the space between a layer and its own wide part, and KLayout shields that check, so where the other line is wide too its own edge stands between the pair and nothing is reported. ``checks/wide_space.drc`` runs M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR with the kit's values as a space check of each layer alone, and keeps a pair when either of its edges runs along the wide part (README section 5). Run on the cells built from that commit, it gave the four items named in the report with the same counts and places (M5.e 5 times in yc_asm_demo, 10 in yc_asm_mix and 266 in yc_caparray, TM2.bR once in yc_caparray), and six more, as many as the report counted without naming them (M5.e in yc_capunit, yc_cmfb and yc_mdac3, TM2.bR in yc_caparray_w12, yc_caparray_w30 and yc_mdac3). After the two mends it reports nothing in any cell.
 
-The M1.f to Slt.c.TM2 rows were found by ``signoff run --only drc`` on yc_capunit_w12, yc_capunit_w26 (then 26.0 um x 17.5 um), yc_capunit_w30 and yc_caparray_w30 built from commit a2dfac7. The first three cells failed M5.f, the 30 um unit also failed the three slit rules, and the array failed all four. The mends were checked by the run of section 4.
+The M5.f to Slt.c.TM2 rows were found by ``signoff run --only drc`` on yc_capunit_w12, yc_capunit_w26 (then 26.0 um x 17.5 um), yc_capunit_w30 and yc_caparray_w30 built from commit a2dfac7. The first three cells failed M5.f, the 30 um unit also failed the three slit rules, and the array failed all four. The mends were checked by the run of section 4.
 
 Magic's coupling halo is 8 um, so extraction couples nothing farther apart than that.
 

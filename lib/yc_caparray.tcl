@@ -4,6 +4,9 @@
 
 source [file join [file dirname [info script]] yc_capunit.tcl]
 
+# The channel is 5.0 um high, although the AGG strip needs only 4.92 um,
+# because the TopMetal2 lids on either side are wide and long (TM2.bR).
+
 namespace eval yc::array {
     variable rows          4
     variable channel    5000

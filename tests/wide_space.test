@@ -187,6 +187,10 @@ test wide-space-report-multiplicity "an item without a multiplicity fails" -body
     report_error [regsub {<multiplicity>1</multiplicity>} [report_text [list M5.e $pair_value]] {}]
 } -result {1 {wide_space: an item of M5.e has no multiplicity}}
 
+test wide-space-report-multiplicity-zero "an item of multiplicity 0 fails" -body {
+    report_error [string map {<multiplicity>1 <multiplicity>0} [report_text [list M5.e $pair_value]]]
+} -result {1 {wide_space: an item of M5.e has no multiplicity}}
+
 test wide-space-known "a known issues row reads by name" -body {
     widespace::read_known "# comment\n\nmdac:drc:yc_x/M5.e  wall at 0.21 um\nmdac:spec:other  not ours\n"
 } -result {mdac:drc:yc_x/M5.e {wall at 0.21 um}}

@@ -71,6 +71,6 @@ The files are laid out as below.
 
 ## 5 Known issues
 
-`signoff` judges DRC with the kit's KLayout deck, which checks the space beside wide metal (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) between a layer and its own wide part. KLayout shields that check, so a space between two wide lines is never reported. `checks/wide_space.drc` runs these rules with the kit's values and no shielding, and `make widespace` runs it on every cell. `make test` runs it too (`tests/wide_space.test`).
+`signoff` judges DRC with the kit's KLayout deck, which checks the space beside wide metal (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) between a layer and its own wide part. KLayout shields that check, so a space between two wide lines is never reported. `checks/wide_space.drc` runs these rules with the kit's values as a space check of each layer alone, and keeps a pair when either of its edges runs along the wide part, and `make widespace` runs it on every cell. `make test` runs it too (`tests/wide_space.test`).
 
 A rule that this check or another check outside `signoff` finds broken, and that is not mended yet, is listed in `KNOWN_ISSUES` and not in `signoff/pending`. Each row is its name, `mdac:drc:CELL/RULE` for the check above, then the reason. A row under which nothing fails must be removed, and the check fails on such a row. The file holds no row now. The rules it was written for, found on commit 4e9c2c9, were mended as `doc/layout_notes.rst` section 3 records.
